@@ -1,0 +1,102 @@
+# ============================================================================
+# Makefile                 csdac netlists, benches and sign-off
+# ============================================================================
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG     := signoff/csdac.toml
+CORNER     ?= tt_1v80_27
+CORNERS    := tt_1v80_27 ss_1v62_m40 ff_1v98_85
+BENCHES    := static tone step crossing loop startup
+PYTHON     ?= python3
+export TMPDIR := /tmp
+
+LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+STIMULI    := build/stimulus/tone_codes.inc build/stimulus/step_codes.inc
+LOGIC_VVP  := build/rtl/csdac_logic.vvp
+
+.PHONY: all netlists rtl stimulus sch test unit signoff pending corners mc \
+        trim model sta layout clean
+
+all: netlists rtl stimulus
+
+# ----------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Logic for d_cosim
+# ----------------------------------------------------------------------------
+rtl: $(LOGIC_VVP)
+
+$(LOGIC_VVP): rtl/csdac_logic_cosim.sv rtl/csdac_logic.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s csdac_logic_cosim $^
+
+# ----------------------------------------------------------------------------
+# Bench code sequences
+# ----------------------------------------------------------------------------
+stimulus: $(STIMULI)
+
+build/stimulus/%_codes.inc: benches/stimulus.py
+	@mkdir -p build/stimulus
+	$(PYTHON) $< $* $@
+
+# ----------------------------------------------------------------------------
+# Typical run of the whole macro
+# ----------------------------------------------------------------------------
+sch: all
+	signoff sim $(CONFIG) static --corner tt_1v80_27
+	signoff sim $(CONFIG) tone --corner tt_1v80_27
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: all unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Longer sweeps
+# ----------------------------------------------------------------------------
+corners: all
+	for corner in $(CORNERS); do \
+	  for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+mc: all
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) static --corner $$corner --samples 10 || exit 1; \
+	done
+
+trim: all
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Parts not built yet
+# ----------------------------------------------------------------------------
+model sta layout:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

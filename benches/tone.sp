@@ -1,0 +1,72 @@
+* tone: whole macro converting a 128-sample coherent tone at bin 13
+
+* ============================================================================
+* tone.sp               bin-13 tone through the logic and the analog core
+* ============================================================================
+
+* Run by benches/trimmed.py, which finds the trim code first with trim.sp and
+* sets trim_code here. Icarus runs once in a process, so this deck holds the
+* transient alone.
+
+.include $ROOT/spice/logic_cosim.spice
+.include $ROOT/spice/msb_cell.spice
+.include $ROOT/spice/lsb_cell.spice
+.include $ROOT/spice/cell_array.spice
+.include $ROOT/spice/csdac.spice
+
+* XSPICE devices pull trtol down to 1 for the whole circuit; xtrtol restores a
+* normal step control (recorded against trtol = 1 in the design notes).
+.options xtrtol=7
+
+* ----------------------------------------------------------------------------
+* Supplies, reference and loads
+* ----------------------------------------------------------------------------
+vavdd   AVDD 0 {vdd}
+vdvdd   DVDD 0 {vdd}
+vref    vref_src 0 0.4
+rref    vref_src VREF 10k
+vloadp  AVDD loadp 0
+vloadn  AVDD loadn 0
+rloadp  loadp IOUTP 50
+rloadn  loadn IOUTN 50
+cloadp  IOUTP AVDD 2p
+cloadn  IOUTN AVDD 2p
+
+* ----------------------------------------------------------------------------
+* Clock, reset and codes
+* ----------------------------------------------------------------------------
+vclk    clk_src 0 PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
+rclk    clk_src CLK 50
+vrst    rst_src 0 PWL(0 0 3n 0 3.05n {vdd})
+rrst    rst_src RST_N 1k
+.include $ROOT/build/stimulus/tone_codes.inc
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+xdut    AVDD 0 DVDD 0 CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0
++       TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IOUTP IOUTN     csdac
+
+.include $ROOT/benches/trim_pins.inc
+.include $ROOT/benches/cells_off.inc
+
+* saved vectors
+.save i(vloadp) i(vloadn) i(vavdd) v(AVDD) v(IOUTP) v(IOUTN)
+
+* ----------------------------------------------------------------------------
+* Transient and spectrum data
+* ----------------------------------------------------------------------------
+* Sixteen cycles of reset and pipeline fill, then 128 cycles kept. The
+* spectrum reads 32 points a clock period after linearize.
+.control
+set num_threads=1
+tran 78.125p 360n 40n
+meas tran supply_current avg i(vavdd) from=40n to=360n
+let power = -1000 * supply_current * v(AVDD)[0]
+echo "power_mw = $&power"
+let vdiff = v(IOUTP) - v(IOUTN)
+linearize vdiff
+wrdata tone.dat vdiff
+.endc
+
+.end

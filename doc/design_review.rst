@@ -1,0 +1,97 @@
+===============================
+csdac design review
+===============================
+
+1. Findings
+===========
+
+The plan was reviewed before the first schematic by working concrete cases through
+it at the worst corner, and again after a second reading of the plan against the
+specification. Each finding below held for the plan as written. The table gives the
+failing case, its severity, the fix now in the design and the bench that covers it.
+A covering run marked "not built yet" is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 0.60 V reference lies outside the common-mode range of every input pair
+       at ss_1v62_m40, so the bias loop cannot regulate there.
+     - high
+     - VREF is 0.40 V into a pfet_01v8_lvt input pair, and the op-amp tail is set
+       by its own res_high_po from AVDD.
+     - loop bench (least op-amp saturation margin, every corner); static bench
+       full scale at ss_1v62_m40
+   * - R2
+     - With the common source node budgeted at 1.3 V the stack did not fit, since
+       the node sits at AVDD less the switch gate-source voltage.
+     - high
+     - Headroom is budgeted from the switch gate, with nfet_01v8_lvt switches at
+       0.3 V on overdrive and a crossing 50 mV or more above switch turn-on.
+     - crossing bench (crossing_margin_mv, source_node_dip_mv, stack_margin_mv)
+   * - R3
+     - A cell latch transparent while CLK is low left the logic half a period,
+       which the slow Liberty cannot meet.
+     - high
+     - Each cell has a rising-edge master-slave flip-flop, so the logic has a whole
+       period and the latency is two cycles.
+     - flow setup and hold slack (not built yet)
+   * - R4
+     - Zero-delay logic in d_cosim races through the cell flip-flops, and default
+       1 ns bridges fail the other way.
+     - high
+     - The d_cosim outputs carry a clock-to-output delay from the Liberty window,
+       and every bridge delay and edge is set.
+     - step bench at the least and the greatest logic delay, with a check that the
+       output holds until the capturing edge
+   * - R5
+     - The CLK-to-switch budget left out the clock buffer, so settling reached
+       about 1.53 ns at ss_1v62_m40.
+     - high
+     - CLK pin to crossing 0.6 ns or less, 0.3 pF or less of array capacitance per
+       output, falling edge delayed rather than slowed.
+     - crossing bench (clock_to_crossing_ns); step bench; extracted array (not
+       built yet)
+   * - R6
+     - The trim range missed the resistor's second-order temperature term, contact
+       heads and width bias at the resistor-against-transistor crossings.
+     - medium
+     - res_high_po at least 1.41 um wide and a trim of (60 + code) / 75.
+     - trim and static benches at every corner; crossings run (not built yet)
+   * - R7
+     - Capacitance-only extraction cannot show the AVSS drop that the switching
+       order must cancel.
+     - medium
+     - AVSS is drawn as a mesh with its drop computed from the geometry, and the
+       model applies the gradient with the switching order.
+     - layout script and model (not built yet)
+   * - R8
+     - XSPICE devices force trtol to 1, and 256 separate operating points make the
+       static bench slow.
+     - medium
+     - xtrtol = 7 in the tone and step decks after one comparison against
+       trtol = 1, and the static bench as one nested DC sweep.
+     - trtol comparison in the design notes; static bench
+   * - R9
+     - The SFDR and settling rows hold the extracted array, but the tone and step
+       benches simulate the schematic array, so both rows could pass on a circuit
+       that misses them once drawn (0.5 pF of drawn wiring moves settling from
+       1.42 ns to about 1.48 ns).
+     - high
+     - Once the array is drawn, the tone and step benches instantiate the array
+       extracted in the same run, at every corner, and fail when it is missing.
+     - extracted tone and step runs (not built yet)
+   * - R10
+     - Only the static bench searched the trim code, so the dynamic benches ran at
+       code 15, 10 % below 2 mA at ss_1v62_m40, where the stack is tightest.
+     - medium
+     - The tone, step and crossing benches run the same trim search at their
+       corner first, and stop without figures when the full scale is outside
+       2.00 mA +-2 %.
+     - tone, step and crossing benches (shared trim search)
