@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
-STIMULI    := build/stimulus/tone_codes.inc build/stimulus/step_codes.inc
+STIMULI    := build/stimulus/tone_codes.inc build/stimulus/step_codes.inc build/stimulus/static_codes.inc
 LOGIC_VVP  := build/rtl/csdac_logic.vvp
 
 .PHONY: all netlists rtl stimulus sch test unit signoff pending corners mc \

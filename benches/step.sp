@@ -63,13 +63,13 @@ let vdiff = v(IOUTP) - v(IOUTN)
 let half = v(AVDD)[0] / 2
 
 * clock edges at the pin that load 255 and 0 into the cells
-meas tran edge_up when v(CLK)=half rise=11
-meas tran edge_down when v(CLK)=half rise=19
-meas tran edge_before when v(CLK)=half rise=10
+meas tran edge_up when v(CLK)=half rise=1 from=24.5n
+meas tran edge_down when v(CLK)=half rise=1 from=44.5n
+meas tran edge_before when v(CLK)=half rise=1 from=22n
 meas tran high_value find vdiff at=44.9n
 meas tran low_value find vdiff at=59.9n
 meas tran start_value find vdiff at=24.9n
-let half_lsb = 0.5 * (high_value - low_value) / 255
+let half_lsb = 0.5 * abs(high_value - low_value) / 255
 
 * last instant outside half an LSB after each edge
 let window_up = (time ge edge_up) * (time le 44.9n)

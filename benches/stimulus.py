@@ -2,16 +2,19 @@
 # ============================================================================
 # stimulus.py           code sequences for the tone and step benches
 # ============================================================================
-"""Writes the PWL sources that drive D7..D0 of the tone and step benches.
+"""Writes the PWL sources of the tone, step and static benches.
 
-Each code is applied half a clock period after the rising edge at which the
-logic samples it, with 50 ps edges, so the input register sees stable data.
+The tone and step benches drive D7..D0 of the logic. The static bench drives
+the nineteen data lines of the core directly, decoded from each code as the
+logic's output register would. Each code is applied half a clock period
+before the rising edge that samples it, with 50 ps edges.
 """
 
 import math
 import sys
 
 PERIOD_NS = 2.5
+PERIOD_STATIC_NS = 5.0
 EDGE_NS = 0.05
 TONE_BIN = 13
 TONE_SAMPLES = 128
@@ -24,6 +27,36 @@ def tone_codes():
         phase = 2 * math.pi * TONE_BIN * (cycle % TONE_SAMPLES) / TONE_SAMPLES
         codes.append(min(255, max(0, math.floor(127.5 + 127.5 * math.sin(phase) + 0.5))))
     return codes
+
+
+def static_codes():
+    # one cycle at code 0, then every code once, rising
+    return [0] + list(range(256))
+
+
+def line_levels(code):
+    """The nineteen data lines of a code: thermometer steps, then LSB cells."""
+    thermometer = [1 if (code >> 4) > line else 0 for line in range(15)]
+    return thermometer + [(code >> bit) & 1 for bit in range(4)]
+
+
+def line_sources(codes, vdd="vdd"):
+    lines = []
+    for line in range(19):
+        levels = [line_levels(code)[line] for code in codes]
+        points = [(0.0, levels[0])]
+        for cycle in range(1, len(levels)):
+            if levels[cycle] != levels[cycle - 1]:
+                start = cycle * PERIOD_STATIC_NS - PERIOD_STATIC_NS / 2
+                points.append((start, levels[cycle - 1]))
+                points.append((start + EDGE_NS, levels[cycle]))
+        pairs = [f"{time:.4f}n {{{vdd}*{level}}}" for time, level in points]
+        lines.append(f"vl{line} l{line}_src 0 PWL(")
+        for first in range(0, len(pairs), 6):
+            lines.append("+ " + " ".join(pairs[first:first + 6]))
+        lines.append("+ )")
+        lines.append(f"rl{line} l{line}_src L{line} 1k")
+    return lines
 
 
 def step_codes():
@@ -52,14 +85,15 @@ def pwl_sources(codes, vdd="vdd"):
 
 
 def main():
-    if len(sys.argv) != 3 or sys.argv[1] not in ("tone", "step"):
-        sys.exit("usage: stimulus.py tone|step OUTPUT")
+    if len(sys.argv) != 3 or sys.argv[1] not in ("tone", "step", "static"):
+        sys.exit("usage: stimulus.py tone|step|static OUTPUT")
     kind, output = sys.argv[1], sys.argv[2]
-    codes = tone_codes() if kind == "tone" else step_codes()
+    codes = {"tone": tone_codes, "step": step_codes, "static": static_codes}[kind]()
+    sources = line_sources(codes) if kind == "static" else pwl_sources(codes)
     header = [f"* {kind} code sequence, written by benches/stimulus.py",
               f"* codes: {' '.join(str(code) for code in codes)}"]
     with open(output, "w") as handle:
-        handle.write("\n".join(header + pwl_sources(codes)) + "\n")
+        handle.write("\n".join(header + sources) + "\n")
 
 
 if __name__ == "__main__":

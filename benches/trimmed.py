@@ -31,11 +31,23 @@ def fail(message):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
+def inline(path, root):
+    """The text of PATH with $ROOT set and every .include under $ROOT inlined."""
+    lines = []
+    with open(path) as handle:
+        for line in handle.read().replace("$ROOT", root).splitlines():
+            fields = line.split()
+            if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(root):
+                lines.append(inline(fields[1], root))
+            else:
+                lines.append(line)
+    return "\n".join(lines)
+
+
 def assemble(bench, name, settings):
     """Write run folder deck NAME.sp from benches/BENCH.sp with .param settings."""
     root = os.getcwd()
-    with open(os.path.join("benches", f"{bench}.sp")) as handle:
-        title, body = handle.read().replace("$ROOT", root).split("\n", 1)
+    title, body = inline(os.path.join(root, "benches", f"{bench}.sp"), root).split("\n", 1)
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
     lines = [title,
              f".include {os.environ['SIGNOFF_HEADER']}",
