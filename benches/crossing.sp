@@ -65,6 +65,9 @@ xdut    AVDD 0 CLK
 +       TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IOUTP IOUTN     csdac_core
 
 .include $ROOT/benches/trim_pins.inc
+
+* KLU speeds up every transient step of the whole macro.
+.options klu
 .include $ROOT/benches/trim_search.inc
 
 * ----------------------------------------------------------------------------

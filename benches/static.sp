@@ -1,4 +1,4 @@
-* static: trimmed full scale, then INL and DNL over every code
+* static: trimmed full scale, then INL and DNL from one nested DC sweep
 
 * ============================================================================
 * static.sp             trim search and static transfer of the DAC core
@@ -23,15 +23,51 @@ cloadp  IOUTP AVDD 2p
 cloadn  IOUTN AVDD 2p
 
 * ----------------------------------------------------------------------------
-* Clock and decoded codes
+* Clock and decoded code
 * ----------------------------------------------------------------------------
-* Codes 0 to 255 rise one a 5 ns clock period. The nineteen data lines come
-* from bench sources that decode each code, as the logic's output register
-* would, half a period before the rising edge that captures it.
-vclk    clk_src 0 PULSE(0 {vdd} 5n 50p 50p 2.45n 5n)
+* The swept code is a voltage (1 V a code); the sources below decode it into
+* the nineteen data lines, as the logic's output register would.
+vclk    clk_src 0 0
 rclk    clk_src CLK 50
-.include $ROOT/build/stimulus/static_codes.inc
-
+vcode   code 0 0
+bl0  l0_src 0 V = (V(code) > 15.5) ? {vdd} : 0
+bl1  l1_src 0 V = (V(code) > 31.5) ? {vdd} : 0
+bl2  l2_src 0 V = (V(code) > 47.5) ? {vdd} : 0
+bl3  l3_src 0 V = (V(code) > 63.5) ? {vdd} : 0
+bl4  l4_src 0 V = (V(code) > 79.5) ? {vdd} : 0
+bl5  l5_src 0 V = (V(code) > 95.5) ? {vdd} : 0
+bl6  l6_src 0 V = (V(code) > 111.5) ? {vdd} : 0
+bl7  l7_src 0 V = (V(code) > 127.5) ? {vdd} : 0
+bl8  l8_src 0 V = (V(code) > 143.5) ? {vdd} : 0
+bl9  l9_src 0 V = (V(code) > 159.5) ? {vdd} : 0
+bl10 l10_src 0 V = (V(code) > 175.5) ? {vdd} : 0
+bl11 l11_src 0 V = (V(code) > 191.5) ? {vdd} : 0
+bl12 l12_src 0 V = (V(code) > 207.5) ? {vdd} : 0
+bl13 l13_src 0 V = (V(code) > 223.5) ? {vdd} : 0
+bl14 l14_src 0 V = (V(code) > 239.5) ? {vdd} : 0
+bl15 l15_src 0 V = {vdd} * (floor(V(code)/1 + 1e-3) - 2*floor(V(code)/2 + 1e-3))
+bl16 l16_src 0 V = {vdd} * (floor(V(code)/2 + 1e-3) - 2*floor(V(code)/4 + 1e-3))
+bl17 l17_src 0 V = {vdd} * (floor(V(code)/4 + 1e-3) - 2*floor(V(code)/8 + 1e-3))
+bl18 l18_src 0 V = {vdd} * (floor(V(code)/8 + 1e-3) - 2*floor(V(code)/16 + 1e-3))
+rl0  l0_src L0 1k
+rl1  l1_src L1 1k
+rl2  l2_src L2 1k
+rl3  l3_src L3 1k
+rl4  l4_src L4 1k
+rl5  l5_src L5 1k
+rl6  l6_src L6 1k
+rl7  l7_src L7 1k
+rl8  l8_src L8 1k
+rl9  l9_src L9 1k
+rl10 l10_src L10 1k
+rl11 l11_src L11 1k
+rl12 l12_src L12 1k
+rl13 l13_src L13 1k
+rl14 l14_src L14 1k
+rl15 l15_src L15 1k
+rl16 l16_src L16 1k
+rl17 l17_src L17 1k
+rl18 l18_src L18 1k
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
@@ -42,33 +78,8 @@ xdut    AVDD 0 CLK
 .include $ROOT/benches/trim_pins.inc
 .include $ROOT/benches/trim_search.inc
 
-* ----------------------------------------------------------------------------
-* Flip-flop states before the transient
-* ----------------------------------------------------------------------------
-* Every cell starts off, as code 0 asks, for the reason given in
-* cells_off.inc.
-.ic v(xdut.xarray.xmsb_r2c2.xflop.s)=0 v(xdut.xarray.xmsb_r2c2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r1c2.xflop.s)=0 v(xdut.xarray.xmsb_r1c2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r2c1.xflop.s)=0 v(xdut.xarray.xmsb_r2c1.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r0c0.xflop.s)=0 v(xdut.xarray.xmsb_r0c0.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r3c3.xflop.s)=0 v(xdut.xarray.xmsb_r3c3.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r0c3.xflop.s)=0 v(xdut.xarray.xmsb_r0c3.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r3c0.xflop.s)=0 v(xdut.xarray.xmsb_r3c0.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r1c0.xflop.s)=0 v(xdut.xarray.xmsb_r1c0.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r2c3.xflop.s)=0 v(xdut.xarray.xmsb_r2c3.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r1c3.xflop.s)=0 v(xdut.xarray.xmsb_r1c3.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r2c0.xflop.s)=0 v(xdut.xarray.xmsb_r2c0.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r0c1.xflop.s)=0 v(xdut.xarray.xmsb_r0c1.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r3c2.xflop.s)=0 v(xdut.xarray.xmsb_r3c2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r0c2.xflop.s)=0 v(xdut.xarray.xmsb_r0c2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r3c1.xflop.s)=0 v(xdut.xarray.xmsb_r3c1.xflop.sb)={vdd}
-.ic v(xdut.xarray.xlsb1.xflop.s)=0 v(xdut.xarray.xlsb1.xflop.sb)={vdd}
-.ic v(xdut.xarray.xlsb2.xflop.s)=0 v(xdut.xarray.xlsb2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xlsb4.xflop.s)=0 v(xdut.xarray.xlsb4.xflop.sb)={vdd}
-.ic v(xdut.xarray.xlsb8.xflop.s)=0 v(xdut.xarray.xlsb8.xflop.sb)={vdd}
-
 * saved vectors
-.save i(vloadp) i(vloadn)
+.save i(vloadp) i(vloadn) v(code) v(clk)
 .save v(l0_src) v(l1_src) v(l2_src) v(l3_src) v(l4_src) v(l5_src) v(l6_src) v(l7_src) v(l8_src) v(l9_src) v(l10_src) v(l11_src) v(l12_src) v(l13_src) v(l14_src) v(l15_src) v(l16_src) v(l17_src) v(l18_src)
 .save v(xdut.xarray.xmsb_r2c2.swp) v(xdut.xarray.xmsb_r2c2.swn)
 .save v(xdut.xarray.xmsb_r1c2.swp) v(xdut.xarray.xmsb_r1c2.swn)
@@ -90,50 +101,61 @@ xdut    AVDD 0 CLK
 .save v(xdut.xarray.xlsb4.swp) v(xdut.xarray.xlsb4.swn)
 .save v(xdut.xarray.xlsb8.swp) v(xdut.xarray.xlsb8.swn)
 
-.csparam static_half = {vdd/2}
-
 * ----------------------------------------------------------------------------
 * Transfer
 * ----------------------------------------------------------------------------
-* Code c is captured at the rising edge at 5 (c + 1) ns and read 0.1 ns before
-* the next edge, so linearize with the 5 ns print step gives one row a code.
-* The output settles to well below 0.01 LSB in that time.
+* CLK is the inner sweep, so every flip-flop takes its code through master and
+* slave, and each point starts from the last one's solution. Two CLK points a
+* code are enough, and the Sparse solver is kept: with KLU most points fall
+* back to gmin stepping, which can leave a holding latch balanced.
+.csparam vdd_value = {vdd}
+
 .control
 set num_threads=1
-tran 5n 1.285u 9.9n 0.5n
-linearize i(vloadp) i(vloadn) v(l0_src) v(l1_src) v(l2_src) v(l3_src) v(l4_src) v(l5_src) v(l6_src) v(l7_src) v(l8_src) v(l9_src) v(l10_src) v(l11_src) v(l12_src) v(l13_src) v(l14_src) v(l15_src) v(l16_src) v(l17_src) v(l18_src) v(xdut.xarray.xmsb_r2c2.swp) v(xdut.xarray.xmsb_r2c2.swn) v(xdut.xarray.xmsb_r1c2.swp) v(xdut.xarray.xmsb_r1c2.swn) v(xdut.xarray.xmsb_r2c1.swp) v(xdut.xarray.xmsb_r2c1.swn) v(xdut.xarray.xmsb_r0c0.swp) v(xdut.xarray.xmsb_r0c0.swn) v(xdut.xarray.xmsb_r3c3.swp) v(xdut.xarray.xmsb_r3c3.swn) v(xdut.xarray.xmsb_r0c3.swp) v(xdut.xarray.xmsb_r0c3.swn) v(xdut.xarray.xmsb_r3c0.swp) v(xdut.xarray.xmsb_r3c0.swn) v(xdut.xarray.xmsb_r1c0.swp) v(xdut.xarray.xmsb_r1c0.swn) v(xdut.xarray.xmsb_r2c3.swp) v(xdut.xarray.xmsb_r2c3.swn) v(xdut.xarray.xmsb_r1c3.swp) v(xdut.xarray.xmsb_r1c3.swn) v(xdut.xarray.xmsb_r2c0.swp) v(xdut.xarray.xmsb_r2c0.swn) v(xdut.xarray.xmsb_r0c1.swp) v(xdut.xarray.xmsb_r0c1.swn) v(xdut.xarray.xmsb_r3c2.swp) v(xdut.xarray.xmsb_r3c2.swn) v(xdut.xarray.xmsb_r0c2.swp) v(xdut.xarray.xmsb_r0c2.swn) v(xdut.xarray.xmsb_r3c1.swp) v(xdut.xarray.xmsb_r3c1.swn) v(xdut.xarray.xlsb1.swp) v(xdut.xarray.xlsb1.swn) v(xdut.xarray.xlsb2.swp) v(xdut.xarray.xlsb2.swn) v(xdut.xarray.xlsb4.swp) v(xdut.xarray.xlsb4.swn) v(xdut.xarray.xlsb8.swp) v(xdut.xarray.xlsb8.swn)
-let code = floor((time - 9.9e-9) / 5e-9 + 0.5)
-let idiff = i(vloadp) - i(vloadn)
+let clk_step = vdd_value
 
-* every cell must hold its line at each reading
-let half = static_half
-let wrong = 0 * code
-let wrong = wrong + ((v(l0_src) gt half) ne (v(xdut.xarray.xmsb_r2c2.swp) gt v(xdut.xarray.xmsb_r2c2.swn)))
-let wrong = wrong + ((v(l1_src) gt half) ne (v(xdut.xarray.xmsb_r1c2.swp) gt v(xdut.xarray.xmsb_r1c2.swn)))
-let wrong = wrong + ((v(l2_src) gt half) ne (v(xdut.xarray.xmsb_r2c1.swp) gt v(xdut.xarray.xmsb_r2c1.swn)))
-let wrong = wrong + ((v(l3_src) gt half) ne (v(xdut.xarray.xmsb_r0c0.swp) gt v(xdut.xarray.xmsb_r0c0.swn)))
-let wrong = wrong + ((v(l4_src) gt half) ne (v(xdut.xarray.xmsb_r3c3.swp) gt v(xdut.xarray.xmsb_r3c3.swn)))
-let wrong = wrong + ((v(l5_src) gt half) ne (v(xdut.xarray.xmsb_r0c3.swp) gt v(xdut.xarray.xmsb_r0c3.swn)))
-let wrong = wrong + ((v(l6_src) gt half) ne (v(xdut.xarray.xmsb_r3c0.swp) gt v(xdut.xarray.xmsb_r3c0.swn)))
-let wrong = wrong + ((v(l7_src) gt half) ne (v(xdut.xarray.xmsb_r1c0.swp) gt v(xdut.xarray.xmsb_r1c0.swn)))
-let wrong = wrong + ((v(l8_src) gt half) ne (v(xdut.xarray.xmsb_r2c3.swp) gt v(xdut.xarray.xmsb_r2c3.swn)))
-let wrong = wrong + ((v(l9_src) gt half) ne (v(xdut.xarray.xmsb_r1c3.swp) gt v(xdut.xarray.xmsb_r1c3.swn)))
-let wrong = wrong + ((v(l10_src) gt half) ne (v(xdut.xarray.xmsb_r2c0.swp) gt v(xdut.xarray.xmsb_r2c0.swn)))
-let wrong = wrong + ((v(l11_src) gt half) ne (v(xdut.xarray.xmsb_r0c1.swp) gt v(xdut.xarray.xmsb_r0c1.swn)))
-let wrong = wrong + ((v(l12_src) gt half) ne (v(xdut.xarray.xmsb_r3c2.swp) gt v(xdut.xarray.xmsb_r3c2.swn)))
-let wrong = wrong + ((v(l13_src) gt half) ne (v(xdut.xarray.xmsb_r0c2.swp) gt v(xdut.xarray.xmsb_r0c2.swn)))
-let wrong = wrong + ((v(l14_src) gt half) ne (v(xdut.xarray.xmsb_r3c1.swp) gt v(xdut.xarray.xmsb_r3c1.swn)))
-let wrong = wrong + ((v(l15_src) gt half) ne (v(xdut.xarray.xlsb1.swp) gt v(xdut.xarray.xlsb1.swn)))
-let wrong = wrong + ((v(l16_src) gt half) ne (v(xdut.xarray.xlsb2.swp) gt v(xdut.xarray.xlsb2.swn)))
-let wrong = wrong + ((v(l17_src) gt half) ne (v(xdut.xarray.xlsb4.swp) gt v(xdut.xarray.xlsb4.swn)))
-let wrong = wrong + ((v(l18_src) gt half) ne (v(xdut.xarray.xlsb8.swp) gt v(xdut.xarray.xlsb8.swn)))
-let wrong_count = mean(wrong) * length(wrong)
-echo "cell_state_errors = $&wrong_count"
-if wrong_count > 0
-  echo "a cell does not hold its data line, transfer not written"
-  quit 1
+* The first four codes are swept alone, so that a hand-off that fails shows
+* at once instead of after the whole transfer.
+set transfer_ok = 1
+foreach last_code 3 255
+  if $transfer_ok = 1
+    dc vclk 0 $&vdd_value $&clk_step vcode 0 $last_code 1
+    let idiff = i(vloadp) - i(vloadn)
+
+    * every cell must hold its line once CLK is high
+    let half = vdd_value / 2
+    let latched = v(clk) gt (0.99 * vdd_value)
+    let wrong = 0 * latched
+    let wrong = wrong + latched * ((v(l0_src) gt half) ne (v(xdut.xarray.xmsb_r2c2.swp) gt v(xdut.xarray.xmsb_r2c2.swn)))
+    let wrong = wrong + latched * ((v(l1_src) gt half) ne (v(xdut.xarray.xmsb_r1c2.swp) gt v(xdut.xarray.xmsb_r1c2.swn)))
+    let wrong = wrong + latched * ((v(l2_src) gt half) ne (v(xdut.xarray.xmsb_r2c1.swp) gt v(xdut.xarray.xmsb_r2c1.swn)))
+    let wrong = wrong + latched * ((v(l3_src) gt half) ne (v(xdut.xarray.xmsb_r0c0.swp) gt v(xdut.xarray.xmsb_r0c0.swn)))
+    let wrong = wrong + latched * ((v(l4_src) gt half) ne (v(xdut.xarray.xmsb_r3c3.swp) gt v(xdut.xarray.xmsb_r3c3.swn)))
+    let wrong = wrong + latched * ((v(l5_src) gt half) ne (v(xdut.xarray.xmsb_r0c3.swp) gt v(xdut.xarray.xmsb_r0c3.swn)))
+    let wrong = wrong + latched * ((v(l6_src) gt half) ne (v(xdut.xarray.xmsb_r3c0.swp) gt v(xdut.xarray.xmsb_r3c0.swn)))
+    let wrong = wrong + latched * ((v(l7_src) gt half) ne (v(xdut.xarray.xmsb_r1c0.swp) gt v(xdut.xarray.xmsb_r1c0.swn)))
+    let wrong = wrong + latched * ((v(l8_src) gt half) ne (v(xdut.xarray.xmsb_r2c3.swp) gt v(xdut.xarray.xmsb_r2c3.swn)))
+    let wrong = wrong + latched * ((v(l9_src) gt half) ne (v(xdut.xarray.xmsb_r1c3.swp) gt v(xdut.xarray.xmsb_r1c3.swn)))
+    let wrong = wrong + latched * ((v(l10_src) gt half) ne (v(xdut.xarray.xmsb_r2c0.swp) gt v(xdut.xarray.xmsb_r2c0.swn)))
+    let wrong = wrong + latched * ((v(l11_src) gt half) ne (v(xdut.xarray.xmsb_r0c1.swp) gt v(xdut.xarray.xmsb_r0c1.swn)))
+    let wrong = wrong + latched * ((v(l12_src) gt half) ne (v(xdut.xarray.xmsb_r3c2.swp) gt v(xdut.xarray.xmsb_r3c2.swn)))
+    let wrong = wrong + latched * ((v(l13_src) gt half) ne (v(xdut.xarray.xmsb_r0c2.swp) gt v(xdut.xarray.xmsb_r0c2.swn)))
+    let wrong = wrong + latched * ((v(l14_src) gt half) ne (v(xdut.xarray.xmsb_r3c1.swp) gt v(xdut.xarray.xmsb_r3c1.swn)))
+    let wrong = wrong + latched * ((v(l15_src) gt half) ne (v(xdut.xarray.xlsb1.swp) gt v(xdut.xarray.xlsb1.swn)))
+    let wrong = wrong + latched * ((v(l16_src) gt half) ne (v(xdut.xarray.xlsb2.swp) gt v(xdut.xarray.xlsb2.swn)))
+    let wrong = wrong + latched * ((v(l17_src) gt half) ne (v(xdut.xarray.xlsb4.swp) gt v(xdut.xarray.xlsb4.swn)))
+    let wrong = wrong + latched * ((v(l18_src) gt half) ne (v(xdut.xarray.xlsb8.swp) gt v(xdut.xarray.xlsb8.swn)))
+    let wrong_count = mean(wrong) * length(wrong)
+    echo "cell_state_errors = $&wrong_count"
+    if wrong_count > 0
+      set transfer_ok = 0
+      echo "cells do not hold their data lines after CLK rises, transfer not written"
+    end
+  end
 end
-wrdata static.dat code idiff
+if $transfer_ok = 1
+  wrdata static.dat code idiff
+end
 .endc
 
 .end

@@ -48,6 +48,9 @@ xdut    AVDD 0 DVDD 0 CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0
 +       TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IOUTP IOUTN     csdac
 
 .include $ROOT/benches/trim_pins.inc
+
+* KLU speeds up every transient step of the whole macro.
+.options klu
 .include $ROOT/benches/cells_off.inc
 
 * saved vectors

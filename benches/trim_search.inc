@@ -19,7 +19,7 @@
 * must outlive one is kept in a variable.
 .csparam trim_supply = {vdd}
 .csparam trim_clock_step = {vdd/2}
-.options klu
+
 
 .control
 set num_threads=1

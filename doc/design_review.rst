@@ -77,7 +77,9 @@ A covering run marked "not built yet" is on the pending list.
      - medium
      - xtrtol = 7 in the tone and step decks after one comparison against
        trtol = 1, and the static bench as one nested DC sweep.
-     - trtol comparison in the design notes; static bench
+     - trtol comparison in the design notes; static bench, whose nested DC
+       sweep cannot carry the master-slave hand-off of the cell flip-flops, so
+       its rows stay open (see the design notes)
    * - R9
      - The SFDR and settling rows hold the extracted array, but the tone and step
        benches simulate the schematic array, so both rows could pass on a circuit
