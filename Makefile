@@ -18,7 +18,7 @@ STIMULI    := build/stimulus/tone_codes.inc build/stimulus/step_codes.inc build/
 LOGIC_VVP  := build/rtl/csdac_logic.vvp
 
 .PHONY: all netlists rtl stimulus sch test unit signoff pending corners mc \
-        trim model sta layout clean
+        trim transfer model sta layout clean
 
 all: netlists rtl stimulus
 
@@ -91,6 +91,9 @@ mc: all
 
 trim: all
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+transfer: all
+	signoff sim $(CONFIG) transfer --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Parts not built yet

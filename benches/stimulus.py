@@ -40,22 +40,27 @@ def line_levels(code):
     return thermometer + [(code >> bit) & 1 for bit in range(4)]
 
 
-def line_sources(codes, vdd="vdd"):
+def pwl_source(name, node, pin, levels, period_ns, vdd="vdd"):
+    """A PWL source of 0/1 levels a clock period through 1 kohm to PIN."""
+    points = [(0.0, levels[0])]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            start = cycle * period_ns - period_ns / 2
+            points.append((start, levels[cycle - 1]))
+            points.append((start + EDGE_NS, levels[cycle]))
+    pairs = [f"{time:.4f}n {{{vdd}*{level}}}" for time, level in points]
+    lines = [f"v{name} {node} 0 PWL("]
+    for first in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[first:first + 6]))
+    lines += ["+ )", f"r{name} {node} {pin} 1k"]
+    return lines
+
+
+def line_sources(codes):
     lines = []
     for line in range(19):
         levels = [line_levels(code)[line] for code in codes]
-        points = [(0.0, levels[0])]
-        for cycle in range(1, len(levels)):
-            if levels[cycle] != levels[cycle - 1]:
-                start = cycle * PERIOD_STATIC_NS - PERIOD_STATIC_NS / 2
-                points.append((start, levels[cycle - 1]))
-                points.append((start + EDGE_NS, levels[cycle]))
-        pairs = [f"{time:.4f}n {{{vdd}*{level}}}" for time, level in points]
-        lines.append(f"vl{line} l{line}_src 0 PWL(")
-        for first in range(0, len(pairs), 6):
-            lines.append("+ " + " ".join(pairs[first:first + 6]))
-        lines.append("+ )")
-        lines.append(f"rl{line} l{line}_src L{line} 1k")
+        lines += pwl_source(f"l{line}", f"l{line}_src", f"L{line}", levels, PERIOD_STATIC_NS)
     return lines
 
 
@@ -64,23 +69,11 @@ def step_codes():
     return [0] * 8 + [255] * 8 + [0] * 8
 
 
-def pwl_sources(codes, vdd="vdd"):
+def pwl_sources(codes):
     lines = []
     for bit in range(7, -1, -1):
-        points = [(0.0, (codes[0] >> bit) & 1)]
-        for cycle in range(1, len(codes)):
-            old = (codes[cycle - 1] >> bit) & 1
-            new = (codes[cycle] >> bit) & 1
-            if old != new:
-                start = cycle * PERIOD_NS - PERIOD_NS / 2
-                points.append((start, old))
-                points.append((start + EDGE_NS, new))
-        pairs = [f"{time:.4f}n {{{vdd}*{level}}}" for time, level in points]
-        lines.append(f"vd{bit} d{bit}_src 0 PWL(")
-        for first in range(0, len(pairs), 6):
-            lines.append("+ " + " ".join(pairs[first:first + 6]))
-        lines.append("+ )")
-        lines.append(f"rd{bit} d{bit}_src D{bit} 1k")
+        levels = [(code >> bit) & 1 for code in codes]
+        lines += pwl_source(f"d{bit}", f"d{bit}_src", f"D{bit}", levels, PERIOD_NS)
     return lines
 
 

@@ -4,7 +4,8 @@
 
 * Every LSB cell has the MSB cell's flip-flop, driver and switch pair, so the
 * nineteen cells switch with one delay. The same switch pair carries less
-* current here, so its crossing margin is larger than in an MSB cell.
+* current here, so its on overdrive is small, and in the 1-unit cell the
+* crossing lies only about 2 mV above switch turn-on at ss_1v62_m40.
 
 * ----------------------------------------------------------------------------
 * 8-unit cell

@@ -29,7 +29,37 @@ nominal.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads; nothing
+is extracted yet. The locked rows come from the local `signoff run` of a clean
+clone (`.ci/run` with an empty HOME on 2026-12-20, 1,987 s on 8 cores); the crossing figures, which no locked row reads, come from
+`signoff sim signoff/csdac.toml crossing` at each corner, the trim figures
+from `signoff sim signoff/csdac.toml trim`, and the transfer figures from one
+plain ngspice run of the transfer deck.
+
+| Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Limit | Bench |
+|---|---|---|---|---|---|
+| ENOB, bin 13 (bit) | 7.978 | 7.987 | 7.983 | min 7 | tone |
+| SFDR, bin 13 (dBc) | 58.18 | 58.16 | 58.06 | min 48 | tone |
+| Power (mW) | 4.863 | - | - | max 11 | tone |
+| Full-scale settling (ns) | 1.097 | 1.269 | 1.024 | max 1.5 | step |
+| Full scale after trim (mA) | 1.9989 | 2.0005 | 2.0013 | 1.96 to 2.04 | trim (signoff sim) |
+| Trim code | 15 | 24 | 6 | 0 to 31 | trim (signoff sim) |
+| Full scale at code 15 (mA) | 1.9989 | 1.7897 | 2.2581 | - | trim (signoff sim) |
+| Loop phase margin (deg) | 93.0 | 95.9 | 91.2 | min 60 | loop |
+| Start-up to 1 % (us) | 1.501 | 1.501 | 1.316 | max 5 | startup |
+| Crossing above switch turn-on (mV) | 276 | 253 | 295 | 50 or more (plan) | crossing |
+| Common-source dip (mV) | 16.8 | 12.7 | 21.2 | - | crossing |
+| Least stack margin (mV) | 93.9 | 111.4 | 83.3 | - | crossing |
+| CLK pin to crossing (ns) | 0.341 | 0.498 | 0.271 | 0.6 or less (plan) | crossing |
+| INL, no mismatch (LSB) | 0.0033 | - | - | max 0.5 | transfer |
+| DNL, no mismatch (LSB) | 0.0037 | - | - | max 0.3 | transfer |
+
+The INL, DNL and full-scale rows are open. The static bench's nested DC sweep
+cannot carry the hand-off from master to slave in the cell flip-flops, so it
+writes no transfer, and the full scale that its trim search finds is voided
+with it. The transfer bench clocks the codes through in a transient instead,
+but one run takes about 20 minutes. `signoff/pending` lists every open row
+and every part not built yet.
 
 ## 3. Use
 
