@@ -130,6 +130,10 @@ xpsw    p_out p_swp p_cs 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.43
 * and SWN cross, less that turn-on voltage.
 .control
 set num_threads=1
+if $trim_ok = 0
+  echo "full scale outside 2.00 mA +-2 % after trim, crossing not run"
+  quit 1
+end
 run
 
 let half = supply/2
