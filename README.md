@@ -31,7 +31,7 @@ nominal.
 
 Every figure below is from the schematic with estimated wire loads; nothing
 is extracted yet. The locked rows come from the local `signoff run` of a clean
-clone (`.ci/run` with an empty HOME on 2026-12-20, 1,987 s on 8 cores); the crossing figures, which no locked row reads, come from
+clone (`.ci/run` with an empty HOME on 2026-12-20, 1,811 s on 8 cores); the crossing figures, which no locked row reads, come from
 `signoff sim signoff/csdac.toml crossing` at each corner, the trim figures
 from `signoff sim signoff/csdac.toml trim`, and the transfer figures from one
 plain ngspice run of the transfer deck.
