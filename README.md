@@ -33,8 +33,8 @@ Every figure below is from the schematic with estimated wire loads; nothing
 is extracted yet. The locked rows come from the local `signoff run` of a clean
 clone (`.ci/run` with an empty HOME on 2026-12-20, 1,811 s on 8 cores); the crossing figures, which no locked row reads, come from
 `signoff sim signoff/csdac.toml crossing` at each corner, the trim figures
-from `signoff sim signoff/csdac.toml trim`, and the transfer figures from one
-plain ngspice run of the transfer deck.
+from `signoff sim signoff/csdac.toml trim`, and the transfer figures from
+`signoff sim signoff/csdac.toml transfer --corner tt_1v80_27`.
 
 | Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Limit | Bench |
 |---|---|---|---|---|---|
