@@ -105,8 +105,8 @@ xdut    AVDD 0 CLK
 * Transfer
 * ----------------------------------------------------------------------------
 * CLK is the inner sweep, so every flip-flop takes its code through master and
-* slave, and each point starts from the last one's solution. Two CLK points a
-* code are enough, and the Sparse solver is kept: with KLU most points fall
+* slave, and each point starts from the last one's solution. CLK takes two
+* points a code, and the Sparse solver is kept: with KLU most points fall
 * back to gmin stepping, which can leave a holding latch balanced.
 .csparam vdd_value = {vdd}
 

@@ -20,7 +20,6 @@
 .csparam trim_supply = {vdd}
 .csparam trim_clock_step = {vdd/2}
 
-
 .control
 set num_threads=1
 
