@@ -4,8 +4,6 @@
 * crossing.sp           switch crossing, source node and stack of one cell
 * ============================================================================
 
-.include $ROOT/spice/msb_cell.spice
-.include $ROOT/spice/lsb_cell.spice
 .include $ROOT/spice/cell_array.spice
 .include $ROOT/spice/csdac.spice
 
@@ -75,25 +73,25 @@ xdut    AVDD 0 CLK
 * ----------------------------------------------------------------------------
 * The slaves hold while CLK is low, so each is set to its data line for the
 * operating point and released at time zero (see cells_off.inc).
-.ic v(xdut.xarray.xmsb_r2c2.xflop.s)=0 v(xdut.xarray.xmsb_r2c2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r1c2.xflop.s)={vdd} v(xdut.xarray.xmsb_r1c2.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r2c1.xflop.s)={vdd} v(xdut.xarray.xmsb_r2c1.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r0c0.xflop.s)={vdd} v(xdut.xarray.xmsb_r0c0.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r3c3.xflop.s)={vdd} v(xdut.xarray.xmsb_r3c3.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r0c3.xflop.s)={vdd} v(xdut.xarray.xmsb_r0c3.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r3c0.xflop.s)={vdd} v(xdut.xarray.xmsb_r3c0.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r1c0.xflop.s)={vdd} v(xdut.xarray.xmsb_r1c0.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r2c3.xflop.s)={vdd} v(xdut.xarray.xmsb_r2c3.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r1c3.xflop.s)={vdd} v(xdut.xarray.xmsb_r1c3.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r2c0.xflop.s)={vdd} v(xdut.xarray.xmsb_r2c0.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r0c1.xflop.s)={vdd} v(xdut.xarray.xmsb_r0c1.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r3c2.xflop.s)={vdd} v(xdut.xarray.xmsb_r3c2.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r0c2.xflop.s)={vdd} v(xdut.xarray.xmsb_r0c2.xflop.sb)=0
-.ic v(xdut.xarray.xmsb_r3c1.xflop.s)={vdd} v(xdut.xarray.xmsb_r3c1.xflop.sb)=0
-.ic v(xdut.xarray.xlsb1.xflop.s)={vdd} v(xdut.xarray.xlsb1.xflop.sb)=0
-.ic v(xdut.xarray.xlsb2.xflop.s)={vdd} v(xdut.xarray.xlsb2.xflop.sb)=0
-.ic v(xdut.xarray.xlsb4.xflop.s)={vdd} v(xdut.xarray.xlsb4.xflop.sb)=0
-.ic v(xdut.xarray.xlsb8.xflop.s)={vdd} v(xdut.xarray.xlsb8.xflop.sb)=0
+.ic v(xdut.xarray.xflop0.s)=0 v(xdut.xarray.xflop0.sb)={vdd}
+.ic v(xdut.xarray.xflop1.s)={vdd} v(xdut.xarray.xflop1.sb)=0
+.ic v(xdut.xarray.xflop2.s)={vdd} v(xdut.xarray.xflop2.sb)=0
+.ic v(xdut.xarray.xflop3.s)={vdd} v(xdut.xarray.xflop3.sb)=0
+.ic v(xdut.xarray.xflop4.s)={vdd} v(xdut.xarray.xflop4.sb)=0
+.ic v(xdut.xarray.xflop5.s)={vdd} v(xdut.xarray.xflop5.sb)=0
+.ic v(xdut.xarray.xflop6.s)={vdd} v(xdut.xarray.xflop6.sb)=0
+.ic v(xdut.xarray.xflop7.s)={vdd} v(xdut.xarray.xflop7.sb)=0
+.ic v(xdut.xarray.xflop8.s)={vdd} v(xdut.xarray.xflop8.sb)=0
+.ic v(xdut.xarray.xflop9.s)={vdd} v(xdut.xarray.xflop9.sb)=0
+.ic v(xdut.xarray.xflop10.s)={vdd} v(xdut.xarray.xflop10.sb)=0
+.ic v(xdut.xarray.xflop11.s)={vdd} v(xdut.xarray.xflop11.sb)=0
+.ic v(xdut.xarray.xflop12.s)={vdd} v(xdut.xarray.xflop12.sb)=0
+.ic v(xdut.xarray.xflop13.s)={vdd} v(xdut.xarray.xflop13.sb)=0
+.ic v(xdut.xarray.xflop14.s)={vdd} v(xdut.xarray.xflop14.sb)=0
+.ic v(xdut.xarray.xflop15.s)={vdd} v(xdut.xarray.xflop15.sb)=0
+.ic v(xdut.xarray.xflop16.s)={vdd} v(xdut.xarray.xflop16.sb)=0
+.ic v(xdut.xarray.xflop17.s)={vdd} v(xdut.xarray.xflop17.sb)=0
+.ic v(xdut.xarray.xflop18.s)={vdd} v(xdut.xarray.xflop18.sb)=0
 
 * ----------------------------------------------------------------------------
 * Operating-point probes
@@ -102,9 +100,9 @@ xdut    AVDD 0 CLK
 * cell's node voltages through unity buffers, so their saturation and
 * threshold voltages are those of the cell devices without naming devices
 * inside the cell, which extraction renames. They draw nothing from the cell.
-esd     p_ds  0 xdut.xarray.xmsb_r2c2.ds0 0 1
-escs    p_cs  0 xdut.xarray.xmsb_r2c2.cs  0 1
-eswp    p_swp 0 xdut.xarray.xmsb_r2c2.swp 0 1
+esd     p_ds  0 xdut.xarray.xcurrent.m_r9c9 0 1
+escs    p_cs  0 xdut.xarray.xcurrent.cs0  0 1
+eswp    p_swp 0 xdut.xarray.swp0 0 1
 eoutp   p_out 0 IOUTP     0 1
 evbn    p_vbn 0 xdut.vbn  0 1
 evbc    p_vbc 0 xdut.vbc  0 1
@@ -113,7 +111,7 @@ xpcas   p_cs  p_vbc p_ds  0 sky130_fd_pr__nfet_01v8     L=1    W=2   nf=1 ad=0.5
 xpsw    p_out p_swp p_cs 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .save i(vloadp) i(vloadn) v(CLK) v(xdut.ck) v(L0) v(IOUTP) v(IOUTN)
-.save v(xdut.xarray.xmsb_r2c2.q) v(xdut.xarray.xmsb_r2c2.swp) v(xdut.xarray.xmsb_r2c2.swn) v(xdut.xarray.xmsb_r2c2.cs) v(xdut.xarray.xmsb_r2c2.ds0)
+.save v(xdut.xarray.q0) v(xdut.xarray.swp0) v(xdut.xarray.swn0) v(xdut.xarray.xcurrent.cs0) v(xdut.xarray.xcurrent.m_r9c9)
 .save @m.xpsrc.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xpcas.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xpsw.msky130_fd_pr__nfet_01v8_lvt[vth]
@@ -141,9 +139,9 @@ let fault = 0
 let vdsat_src  = @m.xpsrc.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_cas  = @m.xpcas.msky130_fd_pr__nfet_01v8[vdsat]
 let vth_switch = @m.xpsw.msky130_fd_pr__nfet_01v8_lvt[vth]
-let src_margin = v(xdut.xarray.xmsb_r2c2.ds0) - vdsat_src
-let cas_margin = v(xdut.xarray.xmsb_r2c2.cs) - v(xdut.xarray.xmsb_r2c2.ds0) - vdsat_cas
-let swp_minus_swn = v(xdut.xarray.xmsb_r2c2.swp) - v(xdut.xarray.xmsb_r2c2.swn)
+let src_margin = v(xdut.xarray.xcurrent.m_r9c9) - vdsat_src
+let cas_margin = v(xdut.xarray.xcurrent.cs0) - v(xdut.xarray.xcurrent.m_r9c9) - vdsat_cas
+let swp_minus_swn = v(xdut.xarray.swp0) - v(xdut.xarray.swn0)
 
 * worst of the two edges
 let crossing_worst = 1e9
@@ -181,8 +179,8 @@ foreach edge 2 3
   else
     meas tran tcross when swp_minus_swn=0 fall=1 from=$&tedge to=$&tstop
   end
-  meas tran vcross find v(xdut.xarray.xmsb_r2c2.swp) when swp_minus_swn=0 cross=1 from=$&tedge to=$&tstop
-  meas tran cs_steady find v(xdut.xarray.xmsb_r2c2.cs) at=$&tstart
+  meas tran vcross find v(xdut.xarray.swp0) when swp_minus_swn=0 cross=1 from=$&tedge to=$&tstop
+  meas tran cs_steady find v(xdut.xarray.xcurrent.cs0) at=$&tstart
 
   * The probe copies the SWP switch, so the turn-on voltage is read where
   * SWP is on.
@@ -191,20 +189,20 @@ foreach edge 2 3
   else
     let ton = tstart
   end
-  meas tran cs_on find v(xdut.xarray.xmsb_r2c2.cs) at=$&ton
+  meas tran cs_on find v(xdut.xarray.xcurrent.cs0) at=$&ton
   meas tran vth_on find vth_switch at=$&ton
-  meas tran cs_min min v(xdut.xarray.xmsb_r2c2.cs) from=$&tedge to=$&tstop
+  meas tran cs_min min v(xdut.xarray.xcurrent.cs0) from=$&tedge to=$&tstop
   meas tran src_min min src_margin from=$&tedge to=$&tstop
   meas tran cas_min min cas_margin from=$&tedge to=$&tstop
 
   let vfall_hi = 0.9*supply
   let vfall_lo = 0.1*supply
   if $edge = 2
-    meas tran tfall_hi when v(xdut.xarray.xmsb_r2c2.swn)=vfall_hi fall=1 from=$&tedge to=$&tstop
-    meas tran tfall_lo when v(xdut.xarray.xmsb_r2c2.swn)=vfall_lo fall=1 from=$&tedge to=$&tstop
+    meas tran tfall_hi when v(xdut.xarray.swn0)=vfall_hi fall=1 from=$&tedge to=$&tstop
+    meas tran tfall_lo when v(xdut.xarray.swn0)=vfall_lo fall=1 from=$&tedge to=$&tstop
   else
-    meas tran tfall_hi when v(xdut.xarray.xmsb_r2c2.swp)=vfall_hi fall=1 from=$&tedge to=$&tstop
-    meas tran tfall_lo when v(xdut.xarray.xmsb_r2c2.swp)=vfall_lo fall=1 from=$&tedge to=$&tstop
+    meas tran tfall_hi when v(xdut.xarray.swp0)=vfall_hi fall=1 from=$&tedge to=$&tstop
+    meas tran tfall_lo when v(xdut.xarray.swp0)=vfall_lo fall=1 from=$&tedge to=$&tstop
   end
 
   * measure checks

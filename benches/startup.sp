@@ -4,8 +4,6 @@
 * startup.sp           bias start-up from a supply ramp
 * ============================================================================
 
-.include $ROOT/spice/msb_cell.spice
-.include $ROOT/spice/lsb_cell.spice
 .include $ROOT/spice/cell_array.spice
 .include $ROOT/spice/csdac.spice
 

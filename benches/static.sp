@@ -4,8 +4,6 @@
 * static.sp             trim search and static transfer of the DAC core
 * ============================================================================
 
-.include $ROOT/spice/msb_cell.spice
-.include $ROOT/spice/lsb_cell.spice
 .include $ROOT/spice/cell_array.spice
 .include $ROOT/spice/csdac.spice
 
@@ -81,25 +79,25 @@ xdut    AVDD 0 CLK
 * saved vectors
 .save i(vloadp) i(vloadn) v(code) v(clk)
 .save v(l0_src) v(l1_src) v(l2_src) v(l3_src) v(l4_src) v(l5_src) v(l6_src) v(l7_src) v(l8_src) v(l9_src) v(l10_src) v(l11_src) v(l12_src) v(l13_src) v(l14_src) v(l15_src) v(l16_src) v(l17_src) v(l18_src)
-.save v(xdut.xarray.xmsb_r2c2.swp) v(xdut.xarray.xmsb_r2c2.swn)
-.save v(xdut.xarray.xmsb_r1c2.swp) v(xdut.xarray.xmsb_r1c2.swn)
-.save v(xdut.xarray.xmsb_r2c1.swp) v(xdut.xarray.xmsb_r2c1.swn)
-.save v(xdut.xarray.xmsb_r0c0.swp) v(xdut.xarray.xmsb_r0c0.swn)
-.save v(xdut.xarray.xmsb_r3c3.swp) v(xdut.xarray.xmsb_r3c3.swn)
-.save v(xdut.xarray.xmsb_r0c3.swp) v(xdut.xarray.xmsb_r0c3.swn)
-.save v(xdut.xarray.xmsb_r3c0.swp) v(xdut.xarray.xmsb_r3c0.swn)
-.save v(xdut.xarray.xmsb_r1c0.swp) v(xdut.xarray.xmsb_r1c0.swn)
-.save v(xdut.xarray.xmsb_r2c3.swp) v(xdut.xarray.xmsb_r2c3.swn)
-.save v(xdut.xarray.xmsb_r1c3.swp) v(xdut.xarray.xmsb_r1c3.swn)
-.save v(xdut.xarray.xmsb_r2c0.swp) v(xdut.xarray.xmsb_r2c0.swn)
-.save v(xdut.xarray.xmsb_r0c1.swp) v(xdut.xarray.xmsb_r0c1.swn)
-.save v(xdut.xarray.xmsb_r3c2.swp) v(xdut.xarray.xmsb_r3c2.swn)
-.save v(xdut.xarray.xmsb_r0c2.swp) v(xdut.xarray.xmsb_r0c2.swn)
-.save v(xdut.xarray.xmsb_r3c1.swp) v(xdut.xarray.xmsb_r3c1.swn)
-.save v(xdut.xarray.xlsb1.swp) v(xdut.xarray.xlsb1.swn)
-.save v(xdut.xarray.xlsb2.swp) v(xdut.xarray.xlsb2.swn)
-.save v(xdut.xarray.xlsb4.swp) v(xdut.xarray.xlsb4.swn)
-.save v(xdut.xarray.xlsb8.swp) v(xdut.xarray.xlsb8.swn)
+.save v(xdut.xarray.swp0) v(xdut.xarray.swn0)
+.save v(xdut.xarray.swp1) v(xdut.xarray.swn1)
+.save v(xdut.xarray.swp2) v(xdut.xarray.swn2)
+.save v(xdut.xarray.swp3) v(xdut.xarray.swn3)
+.save v(xdut.xarray.swp4) v(xdut.xarray.swn4)
+.save v(xdut.xarray.swp5) v(xdut.xarray.swn5)
+.save v(xdut.xarray.swp6) v(xdut.xarray.swn6)
+.save v(xdut.xarray.swp7) v(xdut.xarray.swn7)
+.save v(xdut.xarray.swp8) v(xdut.xarray.swn8)
+.save v(xdut.xarray.swp9) v(xdut.xarray.swn9)
+.save v(xdut.xarray.swp10) v(xdut.xarray.swn10)
+.save v(xdut.xarray.swp11) v(xdut.xarray.swn11)
+.save v(xdut.xarray.swp12) v(xdut.xarray.swn12)
+.save v(xdut.xarray.swp13) v(xdut.xarray.swn13)
+.save v(xdut.xarray.swp14) v(xdut.xarray.swn14)
+.save v(xdut.xarray.swp15) v(xdut.xarray.swn15)
+.save v(xdut.xarray.swp16) v(xdut.xarray.swn16)
+.save v(xdut.xarray.swp17) v(xdut.xarray.swn17)
+.save v(xdut.xarray.swp18) v(xdut.xarray.swn18)
 
 * ----------------------------------------------------------------------------
 * Transfer
@@ -126,25 +124,25 @@ foreach last_code 3 255
     let half = vdd_value / 2
     let latched = v(clk) gt (0.99 * vdd_value)
     let wrong = 0 * latched
-    let wrong = wrong + latched * ((v(l0_src) gt half) ne (v(xdut.xarray.xmsb_r2c2.swp) gt v(xdut.xarray.xmsb_r2c2.swn)))
-    let wrong = wrong + latched * ((v(l1_src) gt half) ne (v(xdut.xarray.xmsb_r1c2.swp) gt v(xdut.xarray.xmsb_r1c2.swn)))
-    let wrong = wrong + latched * ((v(l2_src) gt half) ne (v(xdut.xarray.xmsb_r2c1.swp) gt v(xdut.xarray.xmsb_r2c1.swn)))
-    let wrong = wrong + latched * ((v(l3_src) gt half) ne (v(xdut.xarray.xmsb_r0c0.swp) gt v(xdut.xarray.xmsb_r0c0.swn)))
-    let wrong = wrong + latched * ((v(l4_src) gt half) ne (v(xdut.xarray.xmsb_r3c3.swp) gt v(xdut.xarray.xmsb_r3c3.swn)))
-    let wrong = wrong + latched * ((v(l5_src) gt half) ne (v(xdut.xarray.xmsb_r0c3.swp) gt v(xdut.xarray.xmsb_r0c3.swn)))
-    let wrong = wrong + latched * ((v(l6_src) gt half) ne (v(xdut.xarray.xmsb_r3c0.swp) gt v(xdut.xarray.xmsb_r3c0.swn)))
-    let wrong = wrong + latched * ((v(l7_src) gt half) ne (v(xdut.xarray.xmsb_r1c0.swp) gt v(xdut.xarray.xmsb_r1c0.swn)))
-    let wrong = wrong + latched * ((v(l8_src) gt half) ne (v(xdut.xarray.xmsb_r2c3.swp) gt v(xdut.xarray.xmsb_r2c3.swn)))
-    let wrong = wrong + latched * ((v(l9_src) gt half) ne (v(xdut.xarray.xmsb_r1c3.swp) gt v(xdut.xarray.xmsb_r1c3.swn)))
-    let wrong = wrong + latched * ((v(l10_src) gt half) ne (v(xdut.xarray.xmsb_r2c0.swp) gt v(xdut.xarray.xmsb_r2c0.swn)))
-    let wrong = wrong + latched * ((v(l11_src) gt half) ne (v(xdut.xarray.xmsb_r0c1.swp) gt v(xdut.xarray.xmsb_r0c1.swn)))
-    let wrong = wrong + latched * ((v(l12_src) gt half) ne (v(xdut.xarray.xmsb_r3c2.swp) gt v(xdut.xarray.xmsb_r3c2.swn)))
-    let wrong = wrong + latched * ((v(l13_src) gt half) ne (v(xdut.xarray.xmsb_r0c2.swp) gt v(xdut.xarray.xmsb_r0c2.swn)))
-    let wrong = wrong + latched * ((v(l14_src) gt half) ne (v(xdut.xarray.xmsb_r3c1.swp) gt v(xdut.xarray.xmsb_r3c1.swn)))
-    let wrong = wrong + latched * ((v(l15_src) gt half) ne (v(xdut.xarray.xlsb1.swp) gt v(xdut.xarray.xlsb1.swn)))
-    let wrong = wrong + latched * ((v(l16_src) gt half) ne (v(xdut.xarray.xlsb2.swp) gt v(xdut.xarray.xlsb2.swn)))
-    let wrong = wrong + latched * ((v(l17_src) gt half) ne (v(xdut.xarray.xlsb4.swp) gt v(xdut.xarray.xlsb4.swn)))
-    let wrong = wrong + latched * ((v(l18_src) gt half) ne (v(xdut.xarray.xlsb8.swp) gt v(xdut.xarray.xlsb8.swn)))
+    let wrong = wrong + latched * ((v(l0_src) gt half) ne (v(xdut.xarray.swp0) gt v(xdut.xarray.swn0)))
+    let wrong = wrong + latched * ((v(l1_src) gt half) ne (v(xdut.xarray.swp1) gt v(xdut.xarray.swn1)))
+    let wrong = wrong + latched * ((v(l2_src) gt half) ne (v(xdut.xarray.swp2) gt v(xdut.xarray.swn2)))
+    let wrong = wrong + latched * ((v(l3_src) gt half) ne (v(xdut.xarray.swp3) gt v(xdut.xarray.swn3)))
+    let wrong = wrong + latched * ((v(l4_src) gt half) ne (v(xdut.xarray.swp4) gt v(xdut.xarray.swn4)))
+    let wrong = wrong + latched * ((v(l5_src) gt half) ne (v(xdut.xarray.swp5) gt v(xdut.xarray.swn5)))
+    let wrong = wrong + latched * ((v(l6_src) gt half) ne (v(xdut.xarray.swp6) gt v(xdut.xarray.swn6)))
+    let wrong = wrong + latched * ((v(l7_src) gt half) ne (v(xdut.xarray.swp7) gt v(xdut.xarray.swn7)))
+    let wrong = wrong + latched * ((v(l8_src) gt half) ne (v(xdut.xarray.swp8) gt v(xdut.xarray.swn8)))
+    let wrong = wrong + latched * ((v(l9_src) gt half) ne (v(xdut.xarray.swp9) gt v(xdut.xarray.swn9)))
+    let wrong = wrong + latched * ((v(l10_src) gt half) ne (v(xdut.xarray.swp10) gt v(xdut.xarray.swn10)))
+    let wrong = wrong + latched * ((v(l11_src) gt half) ne (v(xdut.xarray.swp11) gt v(xdut.xarray.swn11)))
+    let wrong = wrong + latched * ((v(l12_src) gt half) ne (v(xdut.xarray.swp12) gt v(xdut.xarray.swn12)))
+    let wrong = wrong + latched * ((v(l13_src) gt half) ne (v(xdut.xarray.swp13) gt v(xdut.xarray.swn13)))
+    let wrong = wrong + latched * ((v(l14_src) gt half) ne (v(xdut.xarray.swp14) gt v(xdut.xarray.swn14)))
+    let wrong = wrong + latched * ((v(l15_src) gt half) ne (v(xdut.xarray.swp15) gt v(xdut.xarray.swn15)))
+    let wrong = wrong + latched * ((v(l16_src) gt half) ne (v(xdut.xarray.swp16) gt v(xdut.xarray.swn16)))
+    let wrong = wrong + latched * ((v(l17_src) gt half) ne (v(xdut.xarray.swp17) gt v(xdut.xarray.swn17)))
+    let wrong = wrong + latched * ((v(l18_src) gt half) ne (v(xdut.xarray.swp18) gt v(xdut.xarray.swn18)))
     let wrong_count = mean(wrong) * length(wrong)
     echo "cell_state_errors = $&wrong_count"
     if wrong_count > 0

@@ -9,8 +9,6 @@
 * Icarus runs once in a process, so each run holds one transient.
 
 .include $ROOT/spice/logic_cosim.spice
-.include $ROOT/spice/msb_cell.spice
-.include $ROOT/spice/lsb_cell.spice
 .include $ROOT/spice/cell_array.spice
 .include $ROOT/spice/csdac.spice
 

@@ -9,8 +9,6 @@
 * transient alone.
 
 .include $ROOT/spice/logic_cosim.spice
-.include $ROOT/spice/msb_cell.spice
-.include $ROOT/spice/lsb_cell.spice
 .include $ROOT/spice/cell_array.spice
 .include $ROOT/spice/csdac.spice
 

@@ -9,8 +9,6 @@
 * transient instead. It takes about 20 minutes a run, too long for the 33 runs
 * of sign-off, and no row reads it.
 
-.include $ROOT/spice/msb_cell.spice
-.include $ROOT/spice/lsb_cell.spice
 .include $ROOT/spice/cell_array.spice
 .include $ROOT/spice/csdac.spice
 
@@ -55,47 +53,47 @@ xdut    AVDD 0 CLK
 * ----------------------------------------------------------------------------
 * Every cell starts off, as code 0 asks, for the reason given in
 * cells_off.inc.
-.ic v(xdut.xarray.xmsb_r2c2.xflop.s)=0 v(xdut.xarray.xmsb_r2c2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r1c2.xflop.s)=0 v(xdut.xarray.xmsb_r1c2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r2c1.xflop.s)=0 v(xdut.xarray.xmsb_r2c1.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r0c0.xflop.s)=0 v(xdut.xarray.xmsb_r0c0.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r3c3.xflop.s)=0 v(xdut.xarray.xmsb_r3c3.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r0c3.xflop.s)=0 v(xdut.xarray.xmsb_r0c3.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r3c0.xflop.s)=0 v(xdut.xarray.xmsb_r3c0.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r1c0.xflop.s)=0 v(xdut.xarray.xmsb_r1c0.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r2c3.xflop.s)=0 v(xdut.xarray.xmsb_r2c3.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r1c3.xflop.s)=0 v(xdut.xarray.xmsb_r1c3.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r2c0.xflop.s)=0 v(xdut.xarray.xmsb_r2c0.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r0c1.xflop.s)=0 v(xdut.xarray.xmsb_r0c1.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r3c2.xflop.s)=0 v(xdut.xarray.xmsb_r3c2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r0c2.xflop.s)=0 v(xdut.xarray.xmsb_r0c2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xmsb_r3c1.xflop.s)=0 v(xdut.xarray.xmsb_r3c1.xflop.sb)={vdd}
-.ic v(xdut.xarray.xlsb1.xflop.s)=0 v(xdut.xarray.xlsb1.xflop.sb)={vdd}
-.ic v(xdut.xarray.xlsb2.xflop.s)=0 v(xdut.xarray.xlsb2.xflop.sb)={vdd}
-.ic v(xdut.xarray.xlsb4.xflop.s)=0 v(xdut.xarray.xlsb4.xflop.sb)={vdd}
-.ic v(xdut.xarray.xlsb8.xflop.s)=0 v(xdut.xarray.xlsb8.xflop.sb)={vdd}
+.ic v(xdut.xarray.xflop0.s)=0 v(xdut.xarray.xflop0.sb)={vdd}
+.ic v(xdut.xarray.xflop1.s)=0 v(xdut.xarray.xflop1.sb)={vdd}
+.ic v(xdut.xarray.xflop2.s)=0 v(xdut.xarray.xflop2.sb)={vdd}
+.ic v(xdut.xarray.xflop3.s)=0 v(xdut.xarray.xflop3.sb)={vdd}
+.ic v(xdut.xarray.xflop4.s)=0 v(xdut.xarray.xflop4.sb)={vdd}
+.ic v(xdut.xarray.xflop5.s)=0 v(xdut.xarray.xflop5.sb)={vdd}
+.ic v(xdut.xarray.xflop6.s)=0 v(xdut.xarray.xflop6.sb)={vdd}
+.ic v(xdut.xarray.xflop7.s)=0 v(xdut.xarray.xflop7.sb)={vdd}
+.ic v(xdut.xarray.xflop8.s)=0 v(xdut.xarray.xflop8.sb)={vdd}
+.ic v(xdut.xarray.xflop9.s)=0 v(xdut.xarray.xflop9.sb)={vdd}
+.ic v(xdut.xarray.xflop10.s)=0 v(xdut.xarray.xflop10.sb)={vdd}
+.ic v(xdut.xarray.xflop11.s)=0 v(xdut.xarray.xflop11.sb)={vdd}
+.ic v(xdut.xarray.xflop12.s)=0 v(xdut.xarray.xflop12.sb)={vdd}
+.ic v(xdut.xarray.xflop13.s)=0 v(xdut.xarray.xflop13.sb)={vdd}
+.ic v(xdut.xarray.xflop14.s)=0 v(xdut.xarray.xflop14.sb)={vdd}
+.ic v(xdut.xarray.xflop15.s)=0 v(xdut.xarray.xflop15.sb)={vdd}
+.ic v(xdut.xarray.xflop16.s)=0 v(xdut.xarray.xflop16.sb)={vdd}
+.ic v(xdut.xarray.xflop17.s)=0 v(xdut.xarray.xflop17.sb)={vdd}
+.ic v(xdut.xarray.xflop18.s)=0 v(xdut.xarray.xflop18.sb)={vdd}
 
 * saved vectors
 .save i(vloadp) i(vloadn)
-.save v(xdut.xarray.xmsb_r2c2.swp) v(xdut.xarray.xmsb_r2c2.swn)
-.save v(xdut.xarray.xmsb_r1c2.swp) v(xdut.xarray.xmsb_r1c2.swn)
-.save v(xdut.xarray.xmsb_r2c1.swp) v(xdut.xarray.xmsb_r2c1.swn)
-.save v(xdut.xarray.xmsb_r0c0.swp) v(xdut.xarray.xmsb_r0c0.swn)
-.save v(xdut.xarray.xmsb_r3c3.swp) v(xdut.xarray.xmsb_r3c3.swn)
-.save v(xdut.xarray.xmsb_r0c3.swp) v(xdut.xarray.xmsb_r0c3.swn)
-.save v(xdut.xarray.xmsb_r3c0.swp) v(xdut.xarray.xmsb_r3c0.swn)
-.save v(xdut.xarray.xmsb_r1c0.swp) v(xdut.xarray.xmsb_r1c0.swn)
-.save v(xdut.xarray.xmsb_r2c3.swp) v(xdut.xarray.xmsb_r2c3.swn)
-.save v(xdut.xarray.xmsb_r1c3.swp) v(xdut.xarray.xmsb_r1c3.swn)
-.save v(xdut.xarray.xmsb_r2c0.swp) v(xdut.xarray.xmsb_r2c0.swn)
-.save v(xdut.xarray.xmsb_r0c1.swp) v(xdut.xarray.xmsb_r0c1.swn)
-.save v(xdut.xarray.xmsb_r3c2.swp) v(xdut.xarray.xmsb_r3c2.swn)
-.save v(xdut.xarray.xmsb_r0c2.swp) v(xdut.xarray.xmsb_r0c2.swn)
-.save v(xdut.xarray.xmsb_r3c1.swp) v(xdut.xarray.xmsb_r3c1.swn)
-.save v(xdut.xarray.xlsb1.swp) v(xdut.xarray.xlsb1.swn)
-.save v(xdut.xarray.xlsb2.swp) v(xdut.xarray.xlsb2.swn)
-.save v(xdut.xarray.xlsb4.swp) v(xdut.xarray.xlsb4.swn)
-.save v(xdut.xarray.xlsb8.swp) v(xdut.xarray.xlsb8.swn)
+.save v(xdut.xarray.swp0) v(xdut.xarray.swn0)
+.save v(xdut.xarray.swp1) v(xdut.xarray.swn1)
+.save v(xdut.xarray.swp2) v(xdut.xarray.swn2)
+.save v(xdut.xarray.swp3) v(xdut.xarray.swn3)
+.save v(xdut.xarray.swp4) v(xdut.xarray.swn4)
+.save v(xdut.xarray.swp5) v(xdut.xarray.swn5)
+.save v(xdut.xarray.swp6) v(xdut.xarray.swn6)
+.save v(xdut.xarray.swp7) v(xdut.xarray.swn7)
+.save v(xdut.xarray.swp8) v(xdut.xarray.swn8)
+.save v(xdut.xarray.swp9) v(xdut.xarray.swn9)
+.save v(xdut.xarray.swp10) v(xdut.xarray.swn10)
+.save v(xdut.xarray.swp11) v(xdut.xarray.swn11)
+.save v(xdut.xarray.swp12) v(xdut.xarray.swn12)
+.save v(xdut.xarray.swp13) v(xdut.xarray.swn13)
+.save v(xdut.xarray.swp14) v(xdut.xarray.swn14)
+.save v(xdut.xarray.swp15) v(xdut.xarray.swn15)
+.save v(xdut.xarray.swp16) v(xdut.xarray.swn16)
+.save v(xdut.xarray.swp17) v(xdut.xarray.swn17)
+.save v(xdut.xarray.swp18) v(xdut.xarray.swn18)
 
 * ----------------------------------------------------------------------------
 * Transfer
@@ -106,31 +104,31 @@ xdut    AVDD 0 CLK
 .control
 set num_threads=1
 tran 5n 1.285u 9.9n 0.5n
-linearize i(vloadp) i(vloadn) v(xdut.xarray.xmsb_r2c2.swp) v(xdut.xarray.xmsb_r2c2.swn) v(xdut.xarray.xmsb_r1c2.swp) v(xdut.xarray.xmsb_r1c2.swn) v(xdut.xarray.xmsb_r2c1.swp) v(xdut.xarray.xmsb_r2c1.swn) v(xdut.xarray.xmsb_r0c0.swp) v(xdut.xarray.xmsb_r0c0.swn) v(xdut.xarray.xmsb_r3c3.swp) v(xdut.xarray.xmsb_r3c3.swn) v(xdut.xarray.xmsb_r0c3.swp) v(xdut.xarray.xmsb_r0c3.swn) v(xdut.xarray.xmsb_r3c0.swp) v(xdut.xarray.xmsb_r3c0.swn) v(xdut.xarray.xmsb_r1c0.swp) v(xdut.xarray.xmsb_r1c0.swn) v(xdut.xarray.xmsb_r2c3.swp) v(xdut.xarray.xmsb_r2c3.swn) v(xdut.xarray.xmsb_r1c3.swp) v(xdut.xarray.xmsb_r1c3.swn) v(xdut.xarray.xmsb_r2c0.swp) v(xdut.xarray.xmsb_r2c0.swn) v(xdut.xarray.xmsb_r0c1.swp) v(xdut.xarray.xmsb_r0c1.swn) v(xdut.xarray.xmsb_r3c2.swp) v(xdut.xarray.xmsb_r3c2.swn) v(xdut.xarray.xmsb_r0c2.swp) v(xdut.xarray.xmsb_r0c2.swn) v(xdut.xarray.xmsb_r3c1.swp) v(xdut.xarray.xmsb_r3c1.swn) v(xdut.xarray.xlsb1.swp) v(xdut.xarray.xlsb1.swn) v(xdut.xarray.xlsb2.swp) v(xdut.xarray.xlsb2.swn) v(xdut.xarray.xlsb4.swp) v(xdut.xarray.xlsb4.swn) v(xdut.xarray.xlsb8.swp) v(xdut.xarray.xlsb8.swn)
+linearize i(vloadp) i(vloadn) v(xdut.xarray.swp0) v(xdut.xarray.swn0) v(xdut.xarray.swp1) v(xdut.xarray.swn1) v(xdut.xarray.swp2) v(xdut.xarray.swn2) v(xdut.xarray.swp3) v(xdut.xarray.swn3) v(xdut.xarray.swp4) v(xdut.xarray.swn4) v(xdut.xarray.swp5) v(xdut.xarray.swn5) v(xdut.xarray.swp6) v(xdut.xarray.swn6) v(xdut.xarray.swp7) v(xdut.xarray.swn7) v(xdut.xarray.swp8) v(xdut.xarray.swn8) v(xdut.xarray.swp9) v(xdut.xarray.swn9) v(xdut.xarray.swp10) v(xdut.xarray.swn10) v(xdut.xarray.swp11) v(xdut.xarray.swn11) v(xdut.xarray.swp12) v(xdut.xarray.swn12) v(xdut.xarray.swp13) v(xdut.xarray.swn13) v(xdut.xarray.swp14) v(xdut.xarray.swn14) v(xdut.xarray.swp15) v(xdut.xarray.swn15) v(xdut.xarray.swp16) v(xdut.xarray.swn16) v(xdut.xarray.swp17) v(xdut.xarray.swn17) v(xdut.xarray.swp18) v(xdut.xarray.swn18)
 let code = floor((time - 9.9e-9) / 5e-9 + 0.5)
 let idiff = i(vloadp) - i(vloadn)
 
 * every cell must hold the lines of the code it was read at
 let wrong = 0 * code
-let wrong = wrong + ((floor(code / 16) gt 0) ne (v(xdut.xarray.xmsb_r2c2.swp) gt v(xdut.xarray.xmsb_r2c2.swn)))
-let wrong = wrong + ((floor(code / 16) gt 1) ne (v(xdut.xarray.xmsb_r1c2.swp) gt v(xdut.xarray.xmsb_r1c2.swn)))
-let wrong = wrong + ((floor(code / 16) gt 2) ne (v(xdut.xarray.xmsb_r2c1.swp) gt v(xdut.xarray.xmsb_r2c1.swn)))
-let wrong = wrong + ((floor(code / 16) gt 3) ne (v(xdut.xarray.xmsb_r0c0.swp) gt v(xdut.xarray.xmsb_r0c0.swn)))
-let wrong = wrong + ((floor(code / 16) gt 4) ne (v(xdut.xarray.xmsb_r3c3.swp) gt v(xdut.xarray.xmsb_r3c3.swn)))
-let wrong = wrong + ((floor(code / 16) gt 5) ne (v(xdut.xarray.xmsb_r0c3.swp) gt v(xdut.xarray.xmsb_r0c3.swn)))
-let wrong = wrong + ((floor(code / 16) gt 6) ne (v(xdut.xarray.xmsb_r3c0.swp) gt v(xdut.xarray.xmsb_r3c0.swn)))
-let wrong = wrong + ((floor(code / 16) gt 7) ne (v(xdut.xarray.xmsb_r1c0.swp) gt v(xdut.xarray.xmsb_r1c0.swn)))
-let wrong = wrong + ((floor(code / 16) gt 8) ne (v(xdut.xarray.xmsb_r2c3.swp) gt v(xdut.xarray.xmsb_r2c3.swn)))
-let wrong = wrong + ((floor(code / 16) gt 9) ne (v(xdut.xarray.xmsb_r1c3.swp) gt v(xdut.xarray.xmsb_r1c3.swn)))
-let wrong = wrong + ((floor(code / 16) gt 10) ne (v(xdut.xarray.xmsb_r2c0.swp) gt v(xdut.xarray.xmsb_r2c0.swn)))
-let wrong = wrong + ((floor(code / 16) gt 11) ne (v(xdut.xarray.xmsb_r0c1.swp) gt v(xdut.xarray.xmsb_r0c1.swn)))
-let wrong = wrong + ((floor(code / 16) gt 12) ne (v(xdut.xarray.xmsb_r3c2.swp) gt v(xdut.xarray.xmsb_r3c2.swn)))
-let wrong = wrong + ((floor(code / 16) gt 13) ne (v(xdut.xarray.xmsb_r0c2.swp) gt v(xdut.xarray.xmsb_r0c2.swn)))
-let wrong = wrong + ((floor(code / 16) gt 14) ne (v(xdut.xarray.xmsb_r3c1.swp) gt v(xdut.xarray.xmsb_r3c1.swn)))
-let wrong = wrong + (((floor(code / 1) - 2 * floor(code / 2)) gt 0.5) ne (v(xdut.xarray.xlsb1.swp) gt v(xdut.xarray.xlsb1.swn)))
-let wrong = wrong + (((floor(code / 2) - 2 * floor(code / 4)) gt 0.5) ne (v(xdut.xarray.xlsb2.swp) gt v(xdut.xarray.xlsb2.swn)))
-let wrong = wrong + (((floor(code / 4) - 2 * floor(code / 8)) gt 0.5) ne (v(xdut.xarray.xlsb4.swp) gt v(xdut.xarray.xlsb4.swn)))
-let wrong = wrong + (((floor(code / 8) - 2 * floor(code / 16)) gt 0.5) ne (v(xdut.xarray.xlsb8.swp) gt v(xdut.xarray.xlsb8.swn)))
+let wrong = wrong + ((floor(code / 16) gt 0) ne (v(xdut.xarray.swp0) gt v(xdut.xarray.swn0)))
+let wrong = wrong + ((floor(code / 16) gt 1) ne (v(xdut.xarray.swp1) gt v(xdut.xarray.swn1)))
+let wrong = wrong + ((floor(code / 16) gt 2) ne (v(xdut.xarray.swp2) gt v(xdut.xarray.swn2)))
+let wrong = wrong + ((floor(code / 16) gt 3) ne (v(xdut.xarray.swp3) gt v(xdut.xarray.swn3)))
+let wrong = wrong + ((floor(code / 16) gt 4) ne (v(xdut.xarray.swp4) gt v(xdut.xarray.swn4)))
+let wrong = wrong + ((floor(code / 16) gt 5) ne (v(xdut.xarray.swp5) gt v(xdut.xarray.swn5)))
+let wrong = wrong + ((floor(code / 16) gt 6) ne (v(xdut.xarray.swp6) gt v(xdut.xarray.swn6)))
+let wrong = wrong + ((floor(code / 16) gt 7) ne (v(xdut.xarray.swp7) gt v(xdut.xarray.swn7)))
+let wrong = wrong + ((floor(code / 16) gt 8) ne (v(xdut.xarray.swp8) gt v(xdut.xarray.swn8)))
+let wrong = wrong + ((floor(code / 16) gt 9) ne (v(xdut.xarray.swp9) gt v(xdut.xarray.swn9)))
+let wrong = wrong + ((floor(code / 16) gt 10) ne (v(xdut.xarray.swp10) gt v(xdut.xarray.swn10)))
+let wrong = wrong + ((floor(code / 16) gt 11) ne (v(xdut.xarray.swp11) gt v(xdut.xarray.swn11)))
+let wrong = wrong + ((floor(code / 16) gt 12) ne (v(xdut.xarray.swp12) gt v(xdut.xarray.swn12)))
+let wrong = wrong + ((floor(code / 16) gt 13) ne (v(xdut.xarray.swp13) gt v(xdut.xarray.swn13)))
+let wrong = wrong + ((floor(code / 16) gt 14) ne (v(xdut.xarray.swp14) gt v(xdut.xarray.swn14)))
+let wrong = wrong + (((floor(code / 1) - 2 * floor(code / 2)) gt 0.5) ne (v(xdut.xarray.swp15) gt v(xdut.xarray.swn15)))
+let wrong = wrong + (((floor(code / 2) - 2 * floor(code / 4)) gt 0.5) ne (v(xdut.xarray.swp16) gt v(xdut.xarray.swn16)))
+let wrong = wrong + (((floor(code / 4) - 2 * floor(code / 8)) gt 0.5) ne (v(xdut.xarray.swp17) gt v(xdut.xarray.swn17)))
+let wrong = wrong + (((floor(code / 8) - 2 * floor(code / 16)) gt 0.5) ne (v(xdut.xarray.swp18) gt v(xdut.xarray.swn18)))
 let wrong_count = mean(wrong) * length(wrong)
 echo "cell_state_errors = $&wrong_count"
 if wrong_count > 0

@@ -4,8 +4,6 @@
 * trim.sp               full scale before and after the trim search
 * ============================================================================
 
-.include $ROOT/spice/msb_cell.spice
-.include $ROOT/spice/lsb_cell.spice
 .include $ROOT/spice/cell_array.spice
 .include $ROOT/spice/csdac.spice
 

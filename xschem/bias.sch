@@ -701,16 +701,16 @@ C {lab_pin.sym} 460 960 0 1 {name=l157 sig_type=std_logic lab=AVDD}
 T {25 units: untrimmed, so the VBC
 shift follows a resistor ratio} 380 1010 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 960 0 0 {name=MR
-W=3
-L=3.3
+W=4
+L=4
 nf=1
 mult=6
-ad=0.87
-as=0.87
-pd=6.58
-ps=6.58
-nrd=0.0967
-nrs=0.0967
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
+nrd=0.0725
+nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}

@@ -87,8 +87,8 @@ The sources are arranged as follows.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: bias, cascode_bias, unit_source, unit_cascode, switch_pair, cell_flop, switch_driver, clock_buffer |
-| spice/ | levels above the leaves: msb_cell, lsb_cell, cell_array (switching order and dummies), csdac (core and top), the logic's d_cosim view |
+| xschem/ | leaf cells: bias, cascode_bias, unit_source, unit_cascode, switch_pair and its four LSB sizes, cell_flop, switch_driver, clock_buffer |
+| spice/ | levels above the leaves: current_array (the drawn array, written by its floor-plan script), cell_array (flip-flops and drivers), csdac (core and top), the logic's d_cosim view |
 | rtl/ | synthesisable logic and its Icarus wrapper |
 | benches/ | ngspice testbenches, the shared trim search and the driver of the d_cosim benches |
 | measure/ | INL, DNL and spectrum measurements run after the benches |
