@@ -97,3 +97,58 @@ A covering run marked "not built yet" is on the pending list.
        corner first, and stop without figures when the full scale is outside
        2.00 mA +-2 %.
      - tone, step and crossing benches (shared trim search)
+   * - R11
+     - In the kit's compatibility mode every point of a DC sweep restarts from
+       junction defaults unless the circuit holds an event-driven instance, so no
+       flip-flop state carries from one point to the next. Every static run of the
+       first clean-clone sign-off voided its transfer (12 to 72 wrong cell
+       states), and at ss_1v62_m40 the masters fell to 0 when CLK crossed the
+       clock buffer's threshold in one step.
+     - high
+     - One swept source decoded into the 19 lines and CLK, the lines changing only
+       while CLK is low and CLK stepped finely through the buffer threshold, an
+       XSPICE instance whose outputs never change, and a cell flip-flop whose
+       slave is fed through inverters so that it cannot pull the master.
+     - static bench cell-state check at every corner and sample; inl, dnl and
+       full_scale rows
+   * - R12
+     - The first clean-clone sign-off took 58.5 minutes and 387 core-minutes,
+       beyond the 120-minute CI limit on a 2-core machine.
+     - high
+     - Each bench has a budget from measured rates (static 3 minutes a run, tone
+       10 minutes, step 3 minutes, 194 core-minutes in all).
+     - wall time and core-minutes of the clean-clone CI run, in the README
+   * - R13
+     - A trim reading taken with a cell balanced between its switches hides
+       16/255 of full scale, so the search settled five codes high, and at two
+       legal corners it read 0.77 and 1.61 mA at code 15 where a continued
+       sweep reads 1.70 and 2.23 mA.
+     - high
+     - The full scale is read at CLK = AVDD in the continued sweep, and a reading
+       with any switch gate between 10 % and 90 % of AVDD is rejected.
+     - trim and static benches; full_scale row
+   * - R14
+     - A 10 um2 unit gives about 0.95 % current sigma, so a 30-seed estimate of
+       the 1 % row fails at some corner by chance, and a bench biased from a
+       fixed VBN reaches about 1.5 %.
+     - medium
+     - The unit source is W = 4 um, L = 4 um (16 um2, about 0.8 %), and the
+       matching bench biases VBN and VBC through replica diodes fed with the
+       unit current.
+     - unit bench of current_array, unit_sigma row at every corner
+   * - R15
+     - The drawn array's SPICE level is the LVS reference but carried estimated
+       loads, and a dummy whose middle diffusion floats is not dropped as a
+       shorted dummy.
+     - medium
+     - current_array carries no estimated loads, and every dummy's gate and
+       middle diffusion are tied to AVSS.
+     - LVS of current_array
+   * - R16
+     - The one-unit LSB cell's crossing lay 2 mV above its switch turn-on at
+       ss_1v62_m40, because its switch, sized for sixteen units, ran in weak
+       inversion.
+     - medium
+     - Each LSB cell's switches are scaled to its own current.
+     - crossing bench on an MSB cell and the one-unit cell at every corner,
+       project row for a margin of 50 mV or more
