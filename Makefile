@@ -6,6 +6,8 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG     := signoff/csdac.toml
+CONFIGS    := signoff/current_array.toml $(CONFIG)
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER     ?= tt_1v80_27
 CORNERS    := tt_1v80_27 ss_1v62_m40 ff_1v98_85
 BENCHES    := static tone step crossing loop startup
@@ -16,11 +18,14 @@ LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 STIMULI    := build/stimulus/tone_codes.inc build/stimulus/step_codes.inc build/stimulus/static_codes.inc
 LOGIC_VVP  := build/rtl/csdac_logic.vvp
+ARRAY_GDS  := build/layout/current_array.gds
+ARRAY_LEAVES := unit_source unit_cascode switch_pair switch_pair_lsb1 \
+                switch_pair_lsb2 switch_pair_lsb4 switch_pair_lsb8
 
 .PHONY: all netlists rtl stimulus sch test unit signoff pending corners mc \
-        trim transfer model sta layout clean
+        trim transfer model sta gds layout clean
 
-all: netlists rtl stimulus
+all: netlists rtl stimulus gds
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -53,6 +58,25 @@ build/stimulus/%_codes.inc: benches/stimulus.py
 	$(PYTHON) $< $* $@
 
 # ----------------------------------------------------------------------------
+# Drawn current array
+# ----------------------------------------------------------------------------
+gds: $(ARRAY_GDS)
+
+$(ARRAY_GDS): layout/current_array.tcl spice/current_array.spice \
+              $(addprefix build/xschem/,$(addsuffix .spice,$(ARRAY_LEAVES)))
+	@mkdir -p build/layout
+	@rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/current_array.tcl < /dev/null > build/layout/current_array.log 2>&1
+	@test -s $@ || { cat build/layout/current_array.log; echo "no $@"; exit 1; }
+	@grep -E '^(avss_drop_mv|size_um) ' build/layout/current_array.log
+
+layout: all
+	signoff run signoff/current_array.toml
+	signoff sim $(CONFIG) tone --corner $(CORNER)
+	signoff sim $(CONFIG) step --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
 # Typical run of the whole macro
 # ----------------------------------------------------------------------------
 sch: all
@@ -68,7 +92,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"
@@ -98,7 +122,7 @@ transfer: all
 # ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
-model sta layout:
+model sta:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
