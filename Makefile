@@ -12,6 +12,7 @@ CORNER     ?= tt_1v80_27
 CORNERS    := tt_1v80_27 ss_1v62_m40 ff_1v98_85
 BENCHES    := static tone step crossing loop startup
 PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -73,6 +74,7 @@ $(ARRAY_GDS): layout/current_array.tcl spice/current_array.spice \
 
 layout: all
 	signoff run signoff/current_array.toml
+	$(PYTHON_EXE) layout/render.py $(ARRAY_GDS) doc/current_array.png
 	signoff sim $(CONFIG) tone --corner $(CORNER)
 	signoff sim $(CONFIG) step --corner $(CORNER)
 

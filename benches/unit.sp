@@ -8,8 +8,8 @@
 * Supply and loads
 * ----------------------------------------------------------------------------
 vavdd    AVDD     0        {vdd}
-vmeasp   AVDD     loadp    0
-vmeasn   AVDD     loadn    0
+vmeasp   AVDD     loadp    0 ac 1
+vmeasn   AVDD     loadn    0 ac 0
 rloadp   loadp    IOUTP    50
 rloadn   loadn    IOUTN    50
 
@@ -110,6 +110,19 @@ let vbn_v = v(VBN)
 let vbc_v = v(VBC)
 let shift_v = v(shift)
 print current_ua full_ua vbn_v vbc_v shift_v
+
+* Output capacitance at 100 MHz, each output driven in turn through its
+* 50 ohm load while the other sits at AC ground
+ac lin 1 100meg 100meg
+let zp = -1 / i(vmeasp) - 50
+let cout_p_ff = imag(1 / zp) / (2 * pi * 100e6) * 1e15
+print cout_p_ff
+alter @vmeasp[acmag] = 0
+alter @vmeasn[acmag] = 1
+ac lin 1 100meg 100meg
+let zn = -1 / i(vmeasn) - 50
+let cout_n_ff = imag(1 / zn) / (2 * pi * 100e6) * 1e15
+print cout_n_ff
 .endc
 
 .end

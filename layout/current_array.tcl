@@ -238,6 +238,20 @@ for {set r 0} {$r <= 17} {incr r} {
     }
 }
 
+# Middle nets carry their schematic names, so that benches can probe them
+# on the extracted array.
+set middle_y [expr {($src_y + $l_src + 0.32 + $cas_y + 0.26) / 2.0}]
+set middle_x [expr {($cas_row0 + $cas_row1) / 2.0}]
+for {set r 1} {$r <= 16} {incr r} {
+    for {set c 1} {$c <= 16} {incr c} {
+        if {$cell_at($r,$c) eq "dummy"} continue
+        set x [expr {[unit_x $c] + $middle_x}]
+        set y [expr {[unit_y $r] + $middle_y}]
+        box values [grid [expr {$x - 0.05}]]um [grid [expr {$y - 0.05}]]um [grid [expr {$x + 0.05}]]um [grid [expr {$y + 0.05}]]um
+        label m_r${r}c${c} c metal1
+    }
+}
+
 # ----------------------------------------------------------------------------
 # AVSS rails with substrate taps, straps and trunks
 # ----------------------------------------------------------------------------
@@ -360,6 +374,8 @@ for {set i 0} {$i < 19} {incr i} {
     }
     rect m2 [expr {$xmin - 0.2}] [expr {$yb - 0.2}] [expr {$xmax + 0.2}] [expr {$yb + 0.2}]
     via2 $xs $yb
+    box values [grid [expr {$xs - 0.05}]]um [grid [expr {$yb - 0.05}]]um [grid [expr {$xs + 0.05}]]um [grid [expr {$yb + 0.05}]]um
+    label CS$cell c metal2
 }
 set bars_bottom [expr {-1.2 - 18 * $bar_pitch - 0.2}]
 
