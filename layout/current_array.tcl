@@ -9,7 +9,6 @@
 # (the LVS reference) and device sizes from the leaf netlists in build/xschem/,
 # so a floor-plan or size change only needs this script rerun.
 
-set root     [pwd]
 set out_dir  build/layout
 set top      current_array
 file mkdir $out_dir
@@ -82,8 +81,13 @@ proc leaf_size {leaf device} {
 
 lassign [leaf_size unit_source  XM1] w_src l_src
 lassign [leaf_size unit_cascode XM1] w_cas l_cas
+set switch_w_max 0.0
+set pair_w_max   0.0
 foreach kind {switch_pair switch_pair_lsb1 switch_pair_lsb2 switch_pair_lsb4 switch_pair_lsb8} {
     set switch_size($kind) [leaf_size $kind XMSWP]
+    lassign $switch_size($kind) w l
+    set switch_w_max [expr {max($switch_w_max, $w)}]
+    set pair_w_max   [expr {max($pair_w_max, 2 * ($l + 0.58) + 0.4)}]
 }
 
 # ----------------------------------------------------------------------------
@@ -215,6 +219,13 @@ cellname create $top
 load $top
 
 set trunk_w    8.0
+set bar_pitch  0.8
+set bars_bottom [expr {-1.2 - 18 * $bar_pitch - 0.2}]
+set trunk_n_y  [expr {$bars_bottom - 0.6 - 1.2}]
+set trunk_p_y  [expr {$trunk_n_y - 0.6 - 1.2}]
+set gate_top   [expr {$trunk_p_y - 1.3}]
+set bottom_y   [expr {$gate_top - $switch_w_max - 4.8}]
+set pin_bottom [expr {$bottom_y + 1.5}]
 set array_x0   [expr {$trunk_w + 3.0}]
 set array_x1   [expr {$array_x0 + 18 * $pitch_x}]
 set array_y1   [expr {18 * $pitch_y}]
@@ -255,7 +266,6 @@ for {set r 1} {$r <= 16} {incr r} {
 # ----------------------------------------------------------------------------
 # AVSS rails with substrate taps, straps and trunks
 # ----------------------------------------------------------------------------
-set bottom_y  -27.0
 for {set r 0} {$r <= 17} {incr r} {
     set y [unit_y $r]
     rect m1 0 $y $width [expr {$y + $rail_w}]
@@ -339,7 +349,7 @@ for {set i 0} {$i < 19} {incr i} {
     set ideal [expr {$array_x0 + ($i + 0.5) * $spread}]
     set best {}
     foreach x $candidates {
-        if {$x - $last < 3.6} continue
+        if {$x - $last < $pair_w_max + 0.7} continue
         if {$best eq "" || abs($x - $ideal) < abs($best - $ideal)} { set best $x }
     }
     if {$best eq ""} { error "no drop position for switch $i" }
@@ -355,7 +365,6 @@ foreach cell [lsort -integer [array names tracks]] {
 }
 set order [lsort -real -index 1 $order]
 
-set bar_pitch 0.8
 for {set i 0} {$i < 19} {incr i} {
     set cell [lindex $order $i 0]
     set xs [lindex $drops $i]
@@ -377,15 +386,10 @@ for {set i 0} {$i < 19} {incr i} {
     box values [grid [expr {$xs - 0.05}]]um [grid [expr {$yb - 0.05}]]um [grid [expr {$xs + 0.05}]]um [grid [expr {$yb + 0.05}]]um
     label CS$cell c metal2
 }
-set bars_bottom [expr {-1.2 - 18 * $bar_pitch - 0.2}]
 
 # ----------------------------------------------------------------------------
 # Switch row, output trunks and gate pins
 # ----------------------------------------------------------------------------
-set trunk_n_y  [expr {$bars_bottom - 0.6 - 1.2}]
-set trunk_p_y  [expr {$trunk_n_y - 0.6 - 1.2}]
-set gate_top   [expr {$trunk_p_y - 1.3}]
-set pin_bottom [expr {$bottom_y + 1.5}]
 set half_gap   0.2
 set out_x0     [expr {[lindex $drops 0] - 2.5}]
 set out_x1     [expr {[lindex $drops end] + 2.5}]
