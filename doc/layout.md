@@ -120,7 +120,18 @@ their drawn sizes and 2,100 wiring capacitors (`Cw0` onwards) instead of the
 schematic's unit and switch instances. That run, on the extracted array,
 gave trim code 15, 2.012 mA full scale, a crossing 267 mV above switch
 turn-on, a common-source dip of 6.2 mV, a stack margin of 110 mV and 0.344 ns
-from CLK to the crossing.
+from CLK to the crossing. The tone and step benches also ran on the
+extracted array at tt_1v80_27, as listed below.
+
+| Figure | Value | Run |
+|---|---|---|
+| SFDR, bin 13 | 57.96 dBc | signoff sim signoff/csdac.toml tone --corner tt_1v80_27 |
+| ENOB, bin 13 | 7.963 bit | same |
+| Power | 4.890 mW | same |
+| Full-scale settling | 1.139 ns | signoff sim signoff/csdac.toml step --corner tt_1v80_27 |
+
+The other blocks in these runs are still schematic, so signoff prints the
+rows as met on the schematic.
 
 ## 7. Planted fault
 
