@@ -15,7 +15,10 @@ C {opin.sym} -440 -140 0 0 {name=p_q lab=Q}
 C {opin.sym} -440 -100 0 0 {name=p_qb lab=QB}
 T {Master transparent while CK is low, slave while CK is high.
 Q and QB come from the two slave nodes, which are driven at the
-same time from M and MB, and a weak keeper holds them while CK is low.} -480 -20 0 0 0.25 0.25 {}
+same time from MS and MBS, and a weak keeper holds them while CK is low.
+MS and MBS buffer the master, so that the slave never loads the
+master loop A-M-MB: in a DC sweep a slave that still holds the old
+code cannot pull the master over when its pass gates open.} -480 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN_DIN
 L=0.15
 W=0.84
@@ -150,8 +153,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l25 lab=M}
 C {lab_pin.sym} -20 660 0 0 {name=l26 lab=A}
 C {lab_pin.sym} 20 690 0 1 {name=l27 lab=AVSS}
 C {lab_pin.sym} 20 660 0 1 {name=l28 lab=AVSS}
-T {W=1.26: drives MB and a slave gate
-against the keeper} 140 635 0 0 0.2 0.2 {}
+T {W=1.26: drives the MB and MBS inverters} 140 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 660 0 0 {name=MP_M
 L=0.15
 W=2.52
@@ -189,7 +191,7 @@ C {lab_pin.sym} 20 850 0 1 {name=l33 lab=MB}
 C {lab_pin.sym} -20 880 0 0 {name=l34 lab=M}
 C {lab_pin.sym} 20 910 0 1 {name=l35 lab=AVSS}
 C {lab_pin.sym} 20 880 0 1 {name=l36 lab=AVSS}
-T {W=1.26: drives a slave gate and the
+T {W=1.26: drives the MS inverter and the
 master feedback} 140 855 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 880 0 0 {name=MP_MB
 L=0.15
@@ -264,7 +266,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1290 0 1 {name=l49 lab=S}
 C {lab_pin.sym} -20 1320 0 0 {name=l50 lab=CK}
-C {lab_pin.sym} 20 1350 0 1 {name=l51 lab=M}
+C {lab_pin.sym} 20 1350 0 1 {name=l51 lab=MS}
 C {lab_pin.sym} 20 1320 0 1 {name=l52 lab=AVSS}
 T {W=1.26: overrides the slave keeper and sets
 most of the CK-to-Q delay} 140 1295 0 0 0.2 0.2 {}
@@ -284,7 +286,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 1350 0 1 {name=l53 lab=S}
 C {lab_pin.sym} 540 1320 0 0 {name=l54 lab=CKB}
-C {lab_pin.sym} 580 1290 0 1 {name=l55 lab=M}
+C {lab_pin.sym} 580 1290 0 1 {name=l55 lab=MS}
 C {lab_pin.sym} 580 1320 0 1 {name=l56 lab=AVDD}
 T {W=1.26: overrides the slave keeper and sets
 most of the CK-to-Q delay} 700 1295 0 0 0.2 0.2 {}
@@ -304,7 +306,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1510 0 1 {name=l57 lab=SB}
 C {lab_pin.sym} -20 1540 0 0 {name=l58 lab=CK}
-C {lab_pin.sym} 20 1570 0 1 {name=l59 lab=MB}
+C {lab_pin.sym} 20 1570 0 1 {name=l59 lab=MBS}
 C {lab_pin.sym} 20 1540 0 1 {name=l60 lab=AVSS}
 T {W=1.26: overrides the slave keeper and sets
 most of the CK-to-Q delay} 140 1515 0 0 0.2 0.2 {}
@@ -324,7 +326,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 1570 0 1 {name=l61 lab=SB}
 C {lab_pin.sym} 540 1540 0 0 {name=l62 lab=CKB}
-C {lab_pin.sym} 580 1510 0 1 {name=l63 lab=MB}
+C {lab_pin.sym} 580 1510 0 1 {name=l63 lab=MBS}
 C {lab_pin.sym} 580 1540 0 1 {name=l64 lab=AVDD}
 T {W=1.26: overrides the slave keeper and sets
 most of the CK-to-Q delay} 700 1515 0 0 0.2 0.2 {}
@@ -484,3 +486,81 @@ C {lab_pin.sym} 540 2420 0 0 {name=l94 lab=S}
 C {lab_pin.sym} 580 2390 0 1 {name=l95 lab=AVDD}
 C {lab_pin.sym} 580 2420 0 1 {name=l96 lab=AVDD}
 T {2x the nfet for equal edges} 700 2395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=MN_MS
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
+nrd=0.2302 nrs=0.2302
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2610 0 1 {name=l97 lab=MS}
+C {lab_pin.sym} -20 2640 0 0 {name=l98 lab=MB}
+C {lab_pin.sym} 20 2670 0 1 {name=l99 lab=AVSS}
+C {lab_pin.sym} 20 2640 0 1 {name=l100 lab=AVSS}
+T {W=1.26: as strong as the master inverters,
+so the slave flips as fast as when M drove it} 140 2615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 2640 0 0 {name=MP_MS
+L=0.15
+W=2.52
+nf=1
+mult=1
+ad=0.7308
+pd=5.62
+as=0.7308
+ps=5.62
+nrd=0.1151 nrs=0.1151
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 2670 0 1 {name=l101 lab=MS}
+C {lab_pin.sym} 540 2640 0 0 {name=l102 lab=MB}
+C {lab_pin.sym} 580 2610 0 1 {name=l103 lab=AVDD}
+C {lab_pin.sym} 580 2640 0 1 {name=l104 lab=AVDD}
+T {2x the nfet for equal edges} 700 2615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=MN_MBS
+L=0.15
+W=1.26
+nf=1
+mult=1
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
+nrd=0.2302 nrs=0.2302
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2830 0 1 {name=l105 lab=MBS}
+C {lab_pin.sym} -20 2860 0 0 {name=l106 lab=M}
+C {lab_pin.sym} 20 2890 0 1 {name=l107 lab=AVSS}
+C {lab_pin.sym} 20 2860 0 1 {name=l108 lab=AVSS}
+T {W=1.26: as strong as the master inverters,
+so the slave flips as fast as when MB drove it} 140 2835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 2860 0 0 {name=MP_MBS
+L=0.15
+W=2.52
+nf=1
+mult=1
+ad=0.7308
+pd=5.62
+as=0.7308
+ps=5.62
+nrd=0.1151 nrs=0.1151
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 2890 0 1 {name=l109 lab=MBS}
+C {lab_pin.sym} 540 2860 0 0 {name=l110 lab=M}
+C {lab_pin.sym} 580 2830 0 1 {name=l111 lab=AVDD}
+C {lab_pin.sym} 580 2860 0 1 {name=l112 lab=AVDD}
+T {2x the nfet for equal edges} 700 2835 0 0 0.2 0.2 {}
