@@ -10,6 +10,8 @@ CORNER     ?= tt_1v80_27
 CORNERS    := tt_1v80_27 ss_1v62_m40 ff_1v98_85
 BENCHES    := static tone step crossing loop startup
 PYTHON     ?= python3
+SAMPLES    ?= 10
+JOBS       ?= $(shell nproc)
 export TMPDIR := /tmp
 
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -86,14 +88,14 @@ corners: all
 
 mc: all
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) static --corner $$corner --samples 10 || exit 1; \
+	  signoff sim -j $(JOBS) $(CONFIG) static --corner $$corner --samples $(SAMPLES) || exit 1; \
 	done
 
 trim: all
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 transfer: all
-	signoff sim $(CONFIG) transfer --corner $(CORNER)
+	signoff sim -j 1 $(CONFIG) transfer --corner tt_1v80_27 --samples 0
 
 # ----------------------------------------------------------------------------
 # Parts not built yet

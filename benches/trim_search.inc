@@ -3,99 +3,244 @@
 * ============================================================================
 
 * The including deck holds the trim pins of trim_pins.inc, drives CLK from
-* vclk and feeds the output loads through vloadp and vloadn. A binary
-* search finds the largest code whose full scale (IOUTP + IOUTN) stays at or
-* below 2.00 mA, and the next code up is taken where it lies nearer. The
-* code is left on the trim sources, and trim_ok tells the deck whether its
-* full scale lies inside 2.00 mA +-2 %.
+* vclk and feeds the output loads through vloadp and vloadn. The code is left
+* on the trim sources, and trim_ok tells the deck whether its full scale lies
+* inside 2.00 mA +-2 %.
 
-* Each full scale is read from a DC sweep of CLK from 0 to AVDD, never from a
-* lone operating point. With CLK low every slave latch holds, and an operating
-* point can leave it balanced, with both switches half on and the full scale
-* far too low. Sweeping CLK up passes each master's defined state through.
+* ----------------------------------------------------------------------------
+* Continuation of DC points
+* ----------------------------------------------------------------------------
+* The PDK runs ngspice in its hsa mode, which solves every point of a DC sweep
+* from junction defaults unless the circuit holds an event-driven instance.
+* This bridge reads AVDD, so its output never changes, and its presence makes
+* each point continue from the last one. Without it no flip-flop state
+* survives from one point of a sweep to the next.
+ahold   [AVDD] [avdd_held]      dc_hold_bridge
+.model  dc_hold_bridge adc_bridge(in_low=0.4 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 
-* The pins are set with alter, never alterparam, because a reset would expand
-* the whole netlist again. Every analysis makes a new plot, so each value that
-* must outlive one is kept in a variable.
+* ngspice sets trtol to xtrtol once the circuit holds an XSPICE instance.
+* Keep the default of 7, so that a transient of the including deck takes the
+* same steps as it would without the bridge.
+.options xtrtol=7
+
+* ----------------------------------------------------------------------------
+* Search
+* ----------------------------------------------------------------------------
+* Every reading is taken at CLK = AVDD in a continued DC sweep in which CLK
+* has risen from 0 in fine steps, so that each master's state has passed to
+* its slave. A reading with any switch gate between 10 % and 90 % of AVDD has
+* a balanced cell and is never used.
+*
+* A deck whose vsweep decodes a trim sweep (static_sweep.inc, which sets
+* trim_sweep_first) reads all 32 codes in one sweep: CLK rises once, and the
+* code then steps from 0 to 31, three points a code, read at the third. Any
+* rejected reading stops the bench. Every other deck sweeps vclk from 0 to
+* AVDD for each reading. The code nearest 2.00 mA is predicted from the
+* reading at code 15, the full scale being close to proportional to
+* 60 + code, and kept when its reading lies within half a code step of
+* 2.00 mA. Otherwise its neighbours are read until two neighbouring codes
+* bracket 2.00 mA, at most six readings in all. A rejected reading is taken
+* once more with half the clock step, and a second rejection stops the bench.
 .csparam trim_supply = {vdd}
-.csparam trim_clock_step = {vdd/2}
+.csparam trim_clock_step = {vdd/240}
 
 .control
 set num_threads=1
 
-* ----------------------------------------------------------------------------
-* Untrimmed full scale at code 15
-* ----------------------------------------------------------------------------
-dc vclk 0 $&trim_supply $&trim_clock_step
-let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
-let fs_now = fs_sweep[2]
-set fs_untrimmed = "$&fs_now"
+* Values that must outlive an analysis are kept in variables, because every
+* analysis makes a new plot.
+set trim_code = -1
+set trim_readings = 0
+set trim_retries = 0
+set trim_rejected = 0
+set trim_ok = 0
+set fs_untrimmed = -1
+set fs_trimmed = -1
 
-* ----------------------------------------------------------------------------
-* Binary search, MSB first
-* ----------------------------------------------------------------------------
-set trim_code = 0
-set trim_step = 16
-set fs_below = 0
-repeat 7
-  if $trim_step ge 1
-    let trial = $trim_code + $trim_step
-  else
-    let trial = $trim_code + 1
+if $?trim_sweep_first
+
+  * ----------------------------------------------------------------------
+  * All codes in one sweep
+  * ----------------------------------------------------------------------
+  alter vmode dc = 2
+  let last_index = $trim_sweep_first + 3 * 32 - 1
+  dc vsweep 0 $&last_index 1
+  let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
+  let gate_low = 0.1 * trim_supply
+  let gate_high = 0.9 * trim_supply
+  let midrail = 0 * fs_sweep
+  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+    let gate_p = v(xdut.xarray.swp$cell)
+    let gate_n = v(xdut.xarray.swn$cell)
+    let midrail = midrail + (gate_p gt gate_low) * (gate_p lt gate_high)
+    let midrail = midrail + (gate_n gt gate_low) * (gate_n lt gate_high)
   end
-  if trial le 31
-    set trial_text = "$&trial"
-    let level4 = trim_supply * floor(trial/16)
-    let level3 = trim_supply * (floor(trial/8) - 2*floor(trial/16))
-    let level2 = trim_supply * (floor(trial/4) - 2*floor(trial/8))
-    let level1 = trim_supply * (floor(trial/2) - 2*floor(trial/4))
-    let level0 = trim_supply * (trial - 2*floor(trial/2))
-    alter vtrim4 dc = $&level4
-    alter vtrim3 dc = $&level3
-    alter vtrim2 dc = $&level2
-    alter vtrim1 dc = $&level1
-    alter vtrim0 dc = $&level0
-    dc vclk 0 $&trim_supply $&trim_clock_step
-    let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
-    let fs_now = fs_sweep[2]
-    if $trim_step ge 1
-      if fs_now le 2.0
-        set trim_code = $trial_text
-        set fs_below = "$&fs_now"
-      end
+  let best_error = 1e9
+  let best_code = -1
+  let fs_best = -1
+  let fs_nominal = -1
+  let rejected = 0
+  let code = 0
+  repeat 32
+    let read_index = $trim_sweep_first + 3 * code + 2
+    let fs_read = fs_sweep[read_index]
+    if midrail[read_index] gt 0
+      let rejected = rejected + 1
     else
-      if (fs_now - 2.0) lt (2.0 - $fs_below)
-        set trim_code = $trial_text
+      if abs(fs_read - 2.0) lt best_error
+        let best_error = abs(fs_read - 2.0)
+        let best_code = code
+        let fs_best = fs_read
+      end
+    end
+    if code = 15
+      let fs_nominal = fs_read
+    end
+    let code = code + 1
+  end
+  set trim_readings = 32
+  set trim_rejected = "$&rejected"
+  set trim_code = "$&best_code"
+  set fs_trimmed = "$&fs_best"
+  set fs_untrimmed = "$&fs_nominal"
+  alter vmode dc = 0
+
+else
+
+  * ----------------------------------------------------------------------
+  * One sweep a reading
+  * ----------------------------------------------------------------------
+  set best_error = 1e9
+  set code_below = -1
+  set code_above = 99
+  set next_code = 15
+  foreach pass 1 2 3 4 5 6
+    if $next_code ge 0
+      let trial = $next_code
+      set trial_text = "$&trial"
+      alter vtrim dc = $trial_text
+
+      * reading, retried once with half the step
+      set reading_ok = 0
+      let step_now = trim_clock_step
+      set step_text = "$&step_now"
+      foreach attempt 1 2
+        if $reading_ok = 0
+          dc vclk 0 $&trim_supply $step_text
+          let count = $trim_readings + 1
+          set trim_readings = "$&count"
+          let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
+          let last = length(fs_sweep) - 1
+          let fs_now = fs_sweep[last]
+          let gate_low = 0.1 * trim_supply
+          let gate_high = 0.9 * trim_supply
+          let midrail = 0
+          foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+            let gate_p = v(xdut.xarray.swp$cell)
+            let gate_n = v(xdut.xarray.swn$cell)
+            let midrail = midrail + (gate_p[last] gt gate_low) * (gate_p[last] lt gate_high)
+            let midrail = midrail + (gate_n[last] gt gate_low) * (gate_n[last] lt gate_high)
+          end
+          if midrail = 0
+            set reading_ok = 1
+            set fs_text = "$&fs_now"
+          else
+            echo "trim reading at code $trial_text: $&midrail switch gates between 10 % and 90 % of AVDD, rejected"
+            let step_now = $step_text / 2
+            set step_text = "$&step_now"
+            let count = $trim_retries + 1
+            set trim_retries = "$&count"
+          end
+        end
+      end
+
+      if $reading_ok = 0
+        let count = $trim_rejected + 1
+        set trim_rejected = "$&count"
+        set next_code = -1
+      else
+        echo "trim reading at code $trial_text: $fs_text mA"
+        let fs_now = $fs_text
+        let trial = $trial_text
+        if $pass = 1
+          set fs_untrimmed = $fs_text
+        end
+        if abs(fs_now - 2.0) lt $best_error
+          let error_now = abs(fs_now - 2.0)
+          set best_error = "$&error_now"
+          set trim_code = $trial_text
+          set fs_trimmed = $fs_text
+        end
+        if fs_now le 2.0
+          if trial gt $code_below
+            set code_below = $trial_text
+          end
+        else
+          if trial lt $code_above
+            set code_above = $trial_text
+          end
+        end
+
+        * next code
+        if $pass = 1
+          let next = floor(75 * 2.0 / fs_now - 60 + 0.5)
+          if next gt 31
+            let next = 31
+          end
+          if next lt 0
+            let next = 0
+          end
+        else
+          if fs_now le 2.0
+            let next = trial + 1
+          else
+            let next = trial - 1
+          end
+        end
+        if next = trial
+          if fs_now le 2.0
+            let next = trial + 1
+          else
+            let next = trial - 1
+          end
+        end
+        if (next gt 31) or (next lt 0) or (next = $code_below) or (next = $code_above)
+          let next = -1
+        end
+        if ($code_above - $code_below) le 1
+          let next = -1
+        end
+        if ($pass > 1) and (trial ne 15)
+          let code_step = abs(fs_now - $fs_untrimmed) / abs(trial - 15)
+          if abs(fs_now - 2.0) le (code_step / 2)
+            let next = -1
+          end
+        end
+        set next_code = "$&next"
       end
     end
   end
-  let half_step = floor($trim_step / 2)
-  set trim_step = "$&half_step"
 end
 
 * ----------------------------------------------------------------------------
-* Settle on the chosen code
+* Chosen code
 * ----------------------------------------------------------------------------
-let chosen = $trim_code
-let level4 = trim_supply * floor(chosen/16)
-let level3 = trim_supply * (floor(chosen/8) - 2*floor(chosen/16))
-let level2 = trim_supply * (floor(chosen/4) - 2*floor(chosen/8))
-let level1 = trim_supply * (floor(chosen/2) - 2*floor(chosen/4))
-let level0 = trim_supply * (chosen - 2*floor(chosen/2))
-alter vtrim4 dc = $&level4
-alter vtrim3 dc = $&level3
-alter vtrim2 dc = $&level2
-alter vtrim1 dc = $&level1
-alter vtrim0 dc = $&level0
-dc vclk 0 $&trim_supply $&trim_clock_step
-let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
-let fs_now = fs_sweep[2]
-set fs_trimmed = "$&fs_now"
-set trim_ok = 0
-if (fs_now ge 1.96) and (fs_now le 2.04)
-  set trim_ok = 1
+echo "trim_readings = $trim_readings"
+echo "trim_retries = $trim_retries"
+if $trim_rejected > 0
+  echo "error: $trim_rejected trim readings rejected for balanced cells"
+  quit 1
 end
+if $trim_code < 0
+  echo "error: the trim search took no reading"
+  quit 1
+end
+alter vtrim dc = $trim_code
 echo "trim_code = $trim_code"
 echo "fs_untrimmed_ma = $fs_untrimmed"
 echo "fs_ma = $fs_trimmed"
+let fs_chosen = $fs_trimmed
+if (fs_chosen ge 1.96) and (fs_chosen le 2.04)
+  set trim_ok = 1
+end
 .endc

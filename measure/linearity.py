@@ -2,14 +2,20 @@
 # ============================================================================
 # linearity.py             endpoint INL and DNL of the static transfer
 # ============================================================================
-"""Endpoint INL and DNL from the static bench.
+"""Endpoint INL and DNL from the static benches.
 
-The input is ngspice wrdata output of the vectors code and Idiff (A), in that
-order, with any further vectors after them, so every row holds x/y pairs and
-columns 2 and 4 are read. Rows that repeat a code, as an inner clock sweep
-writes them, are reduced to the last row of that code.
+The benches write ngspice wrdata files of the vectors step, Idiff (A) and
+readout, in that order, so every row holds x/y pairs and columns 2, 4 and 6
+are read. Only rows with readout = 1 count, one for each step:
 
-Usage: python3 measure/linearity.py [FILE]   (default $SIGNOFF_DIR/static.dat)
+  cells.dat   20 cell states: every cell off, then line k alone on (k = 0..18)
+  codes.dat   256 codes
+
+Usage: python3 measure/linearity.py cells|codes|compare [FOLDER]
+
+cells builds the 256 codes from the cell states, codes reads them directly,
+and compare reads both files of one run and also prints the largest
+difference between the two transfers. FOLDER defaults to $SIGNOFF_DIR.
 """
 
 import os
@@ -18,6 +24,8 @@ import sys
 import numpy as np
 
 CODES = 256
+STATES = 20
+LINES = 19
 
 
 def fail(message):
@@ -28,16 +36,15 @@ def fail(message):
 # ----------------------------------------------------------------------------
 # Reader
 # ----------------------------------------------------------------------------
-def read_transfer(path):
-    """Return the Idiff of codes 0 to 255, one value a code."""
+def read_steps(path, count):
+    """Return the Idiff read at steps 0 to COUNT - 1, one value a step."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         fail(f"cannot read {path}: {error.strerror}")
 
-    codes, currents = [], []
-    width = None
+    steps, currents = [], []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -46,32 +53,43 @@ def read_transfer(path):
             values = [float(field) for field in fields]
         except ValueError:
             fail(f"{path}:{number}: not a number in '{line.strip()}'")
-        if width is None:
-            width = len(values)
-        if len(values) != width or width < 4 or width % 2:
-            fail(f"{path}:{number}: {len(values)} columns, expected pairs like the first row")
+        if len(values) != 6:
+            fail(f"{path}:{number}: {len(values)} columns, expected step, Idiff and readout pairs")
         if not np.all(np.isfinite(values)):
             fail(f"{path}:{number}: value is not finite")
-        code = round(values[1])
-        if abs(values[1] - code) > 1e-6:
-            fail(f"{path}:{number}: code {values[1]} is not an integer")
-        if codes and code < codes[-1]:
-            fail(f"{path}:{number}: code {code} after code {codes[-1]}")
-        if codes and code == codes[-1]:
-            currents[-1] = values[3]
-        else:
-            codes.append(code)
-            currents.append(values[3])
+        step, current, readout = values[1], values[3], values[5]
+        if readout not in (0.0, 1.0):
+            fail(f"{path}:{number}: readout {readout} is neither 0 nor 1")
+        if readout == 0.0:
+            continue
+        if abs(step - round(step)) > 1e-6:
+            fail(f"{path}:{number}: step {step} is not an integer")
+        steps.append(round(step))
+        currents.append(current)
 
-    if codes != list(range(CODES)):
-        fail(f"{path}: {len(codes)} codes from {codes[:1]} to {codes[-1:]}, "
-             f"expected 0 to {CODES - 1} in steps of one")
+    if steps != list(range(count)):
+        fail(f"{path}: {len(steps)} steps read from {steps[:1]} to {steps[-1:]}, "
+             f"expected 0 to {count - 1} once each")
     return np.array(currents)
 
 
 # ----------------------------------------------------------------------------
-# Endpoint INL and DNL
+# Transfer
 # ----------------------------------------------------------------------------
+def line_levels(code):
+    """The nineteen data lines of a code: thermometer steps, then LSB cells."""
+    thermometer = [1 if (code >> 4) > line else 0 for line in range(15)]
+    return thermometer + [(code >> bit) & 1 for bit in range(4)]
+
+
+def from_cells(states):
+    """The 256 codes built from every cell off (state 0) and each cell alone."""
+    off = states[0]
+    cell = states[1:] - off
+    levels = np.array([line_levels(code) for code in range(CODES)])
+    return off + levels @ cell
+
+
 def linearity(current):
     """INL and DNL in LSB after removing offset and gain through the ends."""
     lsb = (current[-1] - current[0]) / (CODES - 1)
@@ -83,19 +101,36 @@ def linearity(current):
     return inl, dnl
 
 
-def main(arguments):
-    if len(arguments) > 1:
-        fail("usage: linearity.py [FILE]")
-    if arguments:
-        path = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "static.dat")
-    else:
-        fail("no file given and SIGNOFF_DIR is not set")
+def peaks(current, suffix=""):
+    inl, dnl = linearity(current)
+    print(f"inl{suffix}_peak_lsb = {np.max(np.abs(inl)):.4f}")
+    print(f"dnl{suffix}_peak_lsb = {np.max(np.abs(dnl)):.4f}")
+    return inl
 
-    inl, dnl = linearity(read_transfer(path))
-    print(f"inl_peak_lsb = {np.max(np.abs(inl)):.4f}")
-    print(f"dnl_peak_lsb = {np.max(np.abs(dnl)):.4f}")
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in ("cells", "codes", "compare"):
+        fail("usage: linearity.py cells|codes|compare [FOLDER]")
+    if len(arguments) == 2:
+        folder = arguments[1]
+    elif os.environ.get("SIGNOFF_DIR"):
+        folder = os.environ["SIGNOFF_DIR"]
+    else:
+        fail("no folder given and SIGNOFF_DIR is not set")
+    mode = arguments[0]
+
+    if mode == "cells":
+        peaks(from_cells(read_steps(os.path.join(folder, "cells.dat"), STATES)))
+    elif mode == "codes":
+        peaks(read_steps(os.path.join(folder, "codes.dat"), CODES))
+    else:
+        swept = read_steps(os.path.join(folder, "codes.dat"), CODES)
+        built = from_cells(read_steps(os.path.join(folder, "cells.dat"), STATES))
+        inl_swept = peaks(swept)
+        inl_built = peaks(built, "_cells")
+        lsb = (swept[-1] - swept[0]) / (CODES - 1)
+        print(f"cells_current_error_lsb = {np.max(np.abs(built - swept)) / abs(lsb):.4f}")
+        print(f"cells_inl_error_lsb = {np.max(np.abs(inl_built - inl_swept)):.4f}")
     return 0
 
 

@@ -15,7 +15,8 @@ C {opin.sym} -440 -140 0 0 {name=p_q lab=Q}
 C {opin.sym} -440 -100 0 0 {name=p_qb lab=QB}
 T {Master transparent while CK is low, slave while CK is high.
 Q and QB come from the two slave nodes, which are driven at the
-same time from MS and MBS, and a weak keeper holds them while CK is low.
+same time from MS and MBS. A weak keeper holds them while CK is low
+and is gated off while CK is high, so the pass gates never fight it.
 MS and MBS buffer the master, so that the slave never loads the
 master loop A-M-MB: in a DC sweep a slave that still holds the old
 code cannot pull the master over when its pass gates open.} -480 -20 0 0 0.25 0.25 {}
@@ -346,7 +347,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1730 0 1 {name=l65 lab=SB}
 C {lab_pin.sym} -20 1760 0 0 {name=l66 lab=S}
-C {lab_pin.sym} 20 1790 0 1 {name=l67 lab=AVSS}
+C {lab_pin.sym} 20 1790 0 1 {name=l67 lab=KSN}
 C {lab_pin.sym} 20 1760 0 1 {name=l68 lab=AVSS}
 T {W=0.42 L=0.5: keeper about 10 times weaker
 than the slave gates} 140 1735 0 0 0.2 0.2 {}
@@ -366,7 +367,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 1790 0 1 {name=l69 lab=SB}
 C {lab_pin.sym} 540 1760 0 0 {name=l70 lab=S}
-C {lab_pin.sym} 580 1730 0 1 {name=l71 lab=AVDD}
+C {lab_pin.sym} 580 1730 0 1 {name=l71 lab=KSP}
 C {lab_pin.sym} 580 1760 0 1 {name=l72 lab=AVDD}
 T {W=0.42 L=0.5: weak keeper} 700 1735 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MN_KSB
@@ -385,7 +386,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1950 0 1 {name=l73 lab=S}
 C {lab_pin.sym} -20 1980 0 0 {name=l74 lab=SB}
-C {lab_pin.sym} 20 2010 0 1 {name=l75 lab=AVSS}
+C {lab_pin.sym} 20 2010 0 1 {name=l75 lab=KSBN}
 C {lab_pin.sym} 20 1980 0 1 {name=l76 lab=AVSS}
 T {W=0.42 L=0.5: keeper about 10 times weaker
 than the slave gates} 140 1955 0 0 0.2 0.2 {}
@@ -405,7 +406,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 2010 0 1 {name=l77 lab=S}
 C {lab_pin.sym} 540 1980 0 0 {name=l78 lab=SB}
-C {lab_pin.sym} 580 1950 0 1 {name=l79 lab=AVDD}
+C {lab_pin.sym} 580 1950 0 1 {name=l79 lab=KSBP}
 C {lab_pin.sym} 580 1980 0 1 {name=l80 lab=AVDD}
 T {W=0.42 L=0.5: weak keeper} 700 1955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MN_Q
@@ -564,3 +565,79 @@ C {lab_pin.sym} 540 2860 0 0 {name=l110 lab=M}
 C {lab_pin.sym} 580 2830 0 1 {name=l111 lab=AVDD}
 C {lab_pin.sym} 580 2860 0 1 {name=l112 lab=AVDD}
 T {2x the nfet for equal edges} 700 2835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3080 0 0 {name=MN_KSC
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3050 0 1 {name=l113 lab=KSN}
+C {lab_pin.sym} -20 3080 0 0 {name=l114 lab=CKB}
+C {lab_pin.sym} 20 3110 0 1 {name=l115 lab=AVSS}
+C {lab_pin.sym} 20 3080 0 1 {name=l116 lab=AVSS}
+T {min size: in series with the keeper, off while CK is high} 140 3055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 3080 0 0 {name=MP_KSC
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 3110 0 1 {name=l117 lab=KSP}
+C {lab_pin.sym} 540 3080 0 0 {name=l118 lab=CK}
+C {lab_pin.sym} 580 3050 0 1 {name=l119 lab=AVDD}
+C {lab_pin.sym} 580 3080 0 1 {name=l120 lab=AVDD}
+T {min size: in series with the keeper, off while CK is high} 700 3055 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MN_KSBC
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3270 0 1 {name=l121 lab=KSBN}
+C {lab_pin.sym} -20 3300 0 0 {name=l122 lab=CKB}
+C {lab_pin.sym} 20 3330 0 1 {name=l123 lab=AVSS}
+C {lab_pin.sym} 20 3300 0 1 {name=l124 lab=AVSS}
+T {min size: in series with the keeper, off while CK is high} 140 3275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 3300 0 0 {name=MP_KSBC
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 3330 0 1 {name=l125 lab=KSBP}
+C {lab_pin.sym} 540 3300 0 0 {name=l126 lab=CK}
+C {lab_pin.sym} 580 3270 0 1 {name=l127 lab=AVDD}
+C {lab_pin.sym} 580 3300 0 1 {name=l128 lab=AVDD}
+T {min size: in series with the keeper, off while CK is high} 700 3275 0 0 0.2 0.2 {}
