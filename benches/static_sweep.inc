@@ -137,20 +137,11 @@ xdut    AVDD 0 CLK
 .options sparse itl2=400
 
 * saved vectors
-.save i(vloadp) i(vloadn) v(stepnum) v(phase) v(clk) v(xdut.ck)
+* The trim search saves the loads and the switch gates.
+.save v(stepnum) v(phase) v(clk) v(xdut.ck)
 .save v(line0) v(line1) v(line2) v(line3) v(line4) v(line5) v(line6)
 .save v(line7) v(line8) v(line9) v(line10) v(line11) v(line12)
 .save v(line13) v(line14) v(line15) v(line16) v(line17) v(line18)
-.save v(xdut.xarray.swp0)  v(xdut.xarray.swn0)  v(xdut.xarray.swp1)  v(xdut.xarray.swn1)
-.save v(xdut.xarray.swp2)  v(xdut.xarray.swn2)  v(xdut.xarray.swp3)  v(xdut.xarray.swn3)
-.save v(xdut.xarray.swp4)  v(xdut.xarray.swn4)  v(xdut.xarray.swp5)  v(xdut.xarray.swn5)
-.save v(xdut.xarray.swp6)  v(xdut.xarray.swn6)  v(xdut.xarray.swp7)  v(xdut.xarray.swn7)
-.save v(xdut.xarray.swp8)  v(xdut.xarray.swn8)  v(xdut.xarray.swp9)  v(xdut.xarray.swn9)
-.save v(xdut.xarray.swp10) v(xdut.xarray.swn10) v(xdut.xarray.swp11) v(xdut.xarray.swn11)
-.save v(xdut.xarray.swp12) v(xdut.xarray.swn12) v(xdut.xarray.swp13) v(xdut.xarray.swn13)
-.save v(xdut.xarray.swp14) v(xdut.xarray.swn14) v(xdut.xarray.swp15) v(xdut.xarray.swn15)
-.save v(xdut.xarray.swp16) v(xdut.xarray.swn16) v(xdut.xarray.swp17) v(xdut.xarray.swn17)
-.save v(xdut.xarray.swp18) v(xdut.xarray.swn18)
 
 .csparam sweep_supply = {vdd}
 .csparam sweep_points = {static_points}

@@ -41,6 +41,19 @@ ahold   [AVDD] [avdd_held]      dc_hold_bridge
 * 2.00 mA. Otherwise its neighbours are read until two neighbouring codes
 * bracket 2.00 mA, at most six readings in all. A rejected reading is taken
 * once more with half the clock step, and a second rejection stops the bench.
+* vectors that every reading needs, whatever the including deck saves
+.save i(vloadp) i(vloadn)
+.save v(xdut.xarray.swp0)  v(xdut.xarray.swn0)  v(xdut.xarray.swp1)  v(xdut.xarray.swn1)
+.save v(xdut.xarray.swp2)  v(xdut.xarray.swn2)  v(xdut.xarray.swp3)  v(xdut.xarray.swn3)
+.save v(xdut.xarray.swp4)  v(xdut.xarray.swn4)  v(xdut.xarray.swp5)  v(xdut.xarray.swn5)
+.save v(xdut.xarray.swp6)  v(xdut.xarray.swn6)  v(xdut.xarray.swp7)  v(xdut.xarray.swn7)
+.save v(xdut.xarray.swp8)  v(xdut.xarray.swn8)  v(xdut.xarray.swp9)  v(xdut.xarray.swn9)
+.save v(xdut.xarray.swp10) v(xdut.xarray.swn10) v(xdut.xarray.swp11) v(xdut.xarray.swn11)
+.save v(xdut.xarray.swp12) v(xdut.xarray.swn12) v(xdut.xarray.swp13) v(xdut.xarray.swn13)
+.save v(xdut.xarray.swp14) v(xdut.xarray.swn14) v(xdut.xarray.swp15) v(xdut.xarray.swn15)
+.save v(xdut.xarray.swp16) v(xdut.xarray.swn16) v(xdut.xarray.swp17) v(xdut.xarray.swn17)
+.save v(xdut.xarray.swp18) v(xdut.xarray.swn18)
+
 .csparam trim_supply = {vdd}
 .csparam trim_clock_step = {vdd/240}
 
