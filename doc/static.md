@@ -53,11 +53,11 @@ Every figure below is from the schematic with estimated wire loads. The sample r
 | ff_1v98_85 | 1 | 6 | 2.2542 | 1.9902 | 0.1076 | 0.0461 | 95 | 0 |
 | ff_1v98_85 | 2 | 4 | 2.3127 | 1.9858 | 0.0689 | 0.0490 | 409 | 4 |
 
-Every cell of every step was resolved in these runs. Without mismatch, plain ngspice runs of the static deck with the sign-off header gave the figures below.
+Every cell of every step was resolved in these runs. The nominal runs that the same commands make for the full-scale row gave code 6 and 2.0124 mA at ff_1v98_85 with every cell resolved (95 s), but at ss_1v62_m40 the state sweep restarted nine times and ended with 361 wrong cells and 199 mid-rail switch gates, so the check stopped that run and the full-scale row has no figure there. Without mismatch, plain ngspice runs of the static deck with the sign-off header gave the figures below.
 
 | Corner | Trim code | Full scale (mA) | INL (LSB) | DNL (LSB) | Run time (s) |
 |---|---|---|---|---|---|
 | tt_1v80_27 | 15 | 2.0093 | 0.0006 | 0.0006 | 121 |
 | ff_1v98_85 | 6 | 2.0124 | 0.0006 | 0.0007 | 177 |
 
-At tt_1v80_27 with seed 1 the run restarted so often that it was stopped after more than ten minutes, so the tt_1v80_27 samples, the third ff_1v98_85 sample, the transfer bench and the 0.02 LSB row have no figure yet. The run time of 3 minutes a run is met at ss_1v62_m40 and not yet wherever points restart.
+At tt_1v80_27 with seed 1 the run restarted so often that it was stopped after more than ten minutes, so the tt_1v80_27 samples, the transfer bench and the 0.02 LSB row have no figure yet. The method resolves every cell only where no point restarts after the clock has captured a step, and the run time of 3 minutes a run is met only where few points restart.
