@@ -53,7 +53,7 @@ Every figure below is from the schematic with estimated wire loads. The sample r
 | ff_1v98_85 | 1 | 6 | 2.2542 | 1.9902 | 0.1076 | 0.0461 | 95 | 0 |
 | ff_1v98_85 | 2 | 4 | 2.3127 | 1.9858 | 0.0689 | 0.0490 | 409 | 4 |
 
-Every cell of every step was resolved in these runs. The nominal runs that the same commands make for the full-scale row gave code 6 and 2.0124 mA at ff_1v98_85 with every cell resolved (95 s), but at ss_1v62_m40 the state sweep restarted nine times and ended with 361 wrong cells and 199 mid-rail switch gates, so the check stopped that run and the full-scale row has no figure there. Without mismatch, plain ngspice runs of the static deck with the sign-off header gave the figures below.
+Every cell of every step was resolved in these runs. The nominal runs that the same commands make for the full-scale row gave code 6 and 2.0124 mA at ff_1v98_85 with every cell resolved (95 s), but at ss_1v62_m40 the state sweep restarted nine times and ended with 361 wrong cells and 199 mid-rail switch gates, so the check stopped that run and the full-scale row has no figure there. The third ff_1v98_85 sample (code 7, 2.0084 mA) restarted six times in its state sweep and was stopped after 7.5 minutes. Without mismatch, plain ngspice runs of the static deck with the sign-off header gave the figures below.
 
 | Corner | Trim code | Full scale (mA) | INL (LSB) | DNL (LSB) | Run time (s) |
 |---|---|---|---|---|---|
