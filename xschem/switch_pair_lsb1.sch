@@ -33,8 +33,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SWP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=AVSS}
-T {W=0.42 L=0.67: W/L of about 0.63, the MSB
-switch's 10 scaled by 1/16 for 7.8 uA} 140 -25 0 0 0.2 0.2 {}
+T {W=0.42 L=0.67: W/L 0.63, the MSB switch's 10 scaled to
+7.8 uA, for 0.28 V on overdrive at ss_1v62_m40 (MSB 0.27 V);
+W at the lvt model's least keeps the drain small} 140 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MSWN
 L=0.67
 W=0.42
