@@ -12,7 +12,12 @@
 .include $ROOT/spice/cell_array.spice
 .include $ROOT/spice/csdac.spice
 
-.options xtrtol=7
+* Transient tolerances. XSPICE devices pull trtol down to 1 for the whole
+* circuit, and xtrtol restores the usual 7. The project's reltol of 1e-4
+* serves the static benches; 1e-3 here halves the time points and leaves
+* SFDR and settling as they were (see Transient settings of the tone and
+* step benches).
+.options xtrtol=7 reltol=1e-3
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and loads
@@ -31,8 +36,10 @@ cloadn  IOUTN AVDD 2p
 * ----------------------------------------------------------------------------
 * Clock, reset and codes
 * ----------------------------------------------------------------------------
-* Code 255 is sampled at rising edge 8 and reaches the cells at edge 10
-* (25 ns); code 0 follows at edge 16 and reaches them at edge 18 (45 ns).
+* The reset synchronizer lets the first code in at edge 4, so the cells hold
+* code 0 from edge 6. Code 255 is sampled at rising edge 6 and reaches the
+* cells at edge 8 (20 ns); code 0 follows at edge 10 and reaches them at
+* edge 12 (30 ns).
 vclk    clk_src 0 PULSE(0 {vdd} 0 50p 50p 1.2n 2.5n)
 rclk    clk_src CLK 50
 vrst    rst_src 0 PWL(0 0 3n 0 3.05n {vdd})
@@ -52,33 +59,57 @@ xdut    AVDD 0 DVDD 0 CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0
 .include $ROOT/benches/cells_off.inc
 
 * saved vectors
-.save i(vloadp) i(vloadn) v(AVDD) v(CLK) v(IOUTP) v(IOUTN)
+.save v(AVDD) v(CLK) v(IOUTP) v(IOUTN)
 
 * ----------------------------------------------------------------------------
 * Steps
 * ----------------------------------------------------------------------------
+* The settling instant is the last crossing of the half-LSB band, found by
+* interpolation between time points, so the step size bounds the waveform
+* error and not the time resolution.
 .control
 set num_threads=1
-tran 5p 60n 15n 10p
+tran 10p 35n 17n 20p
+rusage traniter accept rejected trantime
 let vdiff = v(IOUTP) - v(IOUTN)
 let half = v(AVDD)[0] / 2
 
 * clock edges at the pin that load 255 and 0 into the cells
-meas tran edge_up when v(CLK)=half rise=1 from=24.5n
-meas tran edge_down when v(CLK)=half rise=1 from=44.5n
-meas tran edge_before when v(CLK)=half rise=1 from=22n
-meas tran high_value find vdiff at=44.9n
-meas tran low_value find vdiff at=59.9n
-meas tran start_value find vdiff at=24.9n
+let edge_up = -1
+let edge_down = -1
+let edge_before = -1
+meas tran edge_up when v(CLK)=half rise=1 from=19.5n
+meas tran edge_down when v(CLK)=half rise=1 from=29.5n
+meas tran edge_before when v(CLK)=half rise=1 from=17n
+if edge_up < 0 | edge_down < 0 | edge_before < 0
+  echo "error: a clock edge was not found"
+  quit 1
+end
+let high_value = 1e9
+let low_value = 1e9
+let start_value = 1e9
+meas tran high_value find vdiff at=29.9n
+meas tran low_value find vdiff at=34.9n
+meas tran start_value find vdiff at=19.9n
+if high_value > 1e8 | low_value > 1e8 | start_value > 1e8
+  echo "error: an output level was not found"
+  quit 1
+end
 let half_lsb = 0.5 * abs(high_value - low_value) / 255
 
-* last instant outside half an LSB after each edge
-let window_up = (time ge edge_up) * (time le 44.9n)
-let window_down = (time ge edge_down) * (time le 59.9n)
-let out_up = window_up * (abs(vdiff - high_value) gt half_lsb)
-let out_down = window_down * (abs(vdiff - low_value) gt half_lsb)
-let settle_up = 1e9 * (vecmax(time * out_up) - edge_up)
-let settle_down = 1e9 * (vecmax(time * out_down) - edge_down)
+* last crossing of the half-LSB band after each edge
+let error_up = abs(vdiff - high_value)
+let error_down = abs(vdiff - low_value)
+let cross_up = -1
+let cross_down = -1
+meas tran cross_up when error_up=half_lsb cross=last from=$&edge_up to=29.9n
+meas tran cross_down when error_down=half_lsb cross=last from=$&edge_down to=34.9n
+if cross_up < 0 | cross_down < 0
+  echo "error: a step never left or never reached the half-LSB band"
+  quit 1
+end
+let settle_up = 1e9 * (cross_up - edge_up)
+let settle_down = 1e9 * (cross_down - edge_down)
 echo "settle_up_ns = $&settle_up"
 echo "settle_down_ns = $&settle_down"
 

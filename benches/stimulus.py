@@ -18,7 +18,8 @@ PERIOD_STATIC_NS = 5.0
 EDGE_NS = 0.05
 TONE_BIN = 13
 TONE_SAMPLES = 128
-TONE_CYCLES = 16 + TONE_SAMPLES
+TONE_WARMUP = 8
+TONE_CYCLES = TONE_WARMUP + TONE_SAMPLES
 
 
 def tone_codes():
@@ -65,8 +66,8 @@ def line_sources(codes):
 
 
 def step_codes():
-    # low, rise, high, fall, low: 8 cycles each
-    return [0] * 8 + [255] * 8 + [0] * 8
+    # reset and low, then high and low again: 6, 4 and 4 cycles
+    return [0] * 6 + [255] * 4 + [0] * 4
 
 
 def pwl_sources(codes):

@@ -12,9 +12,12 @@
 .include $ROOT/spice/cell_array.spice
 .include $ROOT/spice/csdac.spice
 
-* XSPICE devices pull trtol down to 1 for the whole circuit; xtrtol restores a
-* normal step control (recorded against trtol = 1 in the design notes).
-.options xtrtol=7
+* Transient tolerances. XSPICE devices pull trtol down to 1 for the whole
+* circuit, and xtrtol restores the usual 7. The project's reltol of 1e-4
+* serves the static benches; 1e-3 here halves the time points and leaves
+* SFDR and settling as they were (see Transient settings of the tone and
+* step benches).
+.options xtrtol=7 reltol=1e-3
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and loads
@@ -52,17 +55,21 @@ xdut    AVDD 0 DVDD 0 CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0
 .include $ROOT/benches/cells_off.inc
 
 * saved vectors
-.save i(vloadp) i(vloadn) i(vavdd) v(AVDD) v(IOUTP) v(IOUTN)
+.save i(vavdd) v(AVDD) v(IOUTP) v(IOUTN)
 
 * ----------------------------------------------------------------------------
 * Transient and spectrum data
 * ----------------------------------------------------------------------------
-* Sixteen cycles of reset and pipeline fill, then 128 cycles kept. The
-* spectrum reads 32 points a clock period after linearize.
+* Eight cycles of reset and pipeline fill, then 128 cycles kept. The reset
+* synchronizer lets the first code in at edge 4, and it drives the cells from
+* edge 6, so the record starts two cycles later, after a transition between
+* two codes of the tone. The spectrum reads 32 points a clock period after
+* linearize.
 .control
 set num_threads=1
-tran 78.125p 360n 40n
-meas tran supply_current avg i(vavdd) from=40n to=360n
+tran 78.125p 340n 20n
+rusage traniter accept rejected trantime
+meas tran supply_current avg i(vavdd) from=20n to=340n
 let power = -1000 * supply_current * v(AVDD)[0]
 echo "power_mw = $&power"
 let vdiff = v(IOUTP) - v(IOUTN)

@@ -1,10 +1,50 @@
-# Transient tolerance of the tone bench
+# Transient settings of the tone and step benches
 
-XSPICE devices make ngspice lower trtol to 1 for the whole circuit, which slows every transient that holds the d_cosim logic. The tone and step decks therefore set xtrtol = 7. The tone bench was run once at tt_1v80_27 with each setting, on the same netlist and trim code (15), with the KLU option not yet in the deck and other simulations sharing the machine.
+The tone and step benches simulate the whole macro (about 8,200 circuit equations and 1,100 MOSFETs, with the logic in d_cosim) and set the CPU time of sign-off. This note records what sets their step count and cost, the settings chosen and the runs that show that the figures did not move. Every figure here is from the schematic array with estimated wire loads, at tt_1v80_27 and trim code 15.
 
-| Setting | SFDR (dBc) | SINAD (dB) | ENOB (bit) | Power (mW) | Run time (s) |
+## 1. Cost of a time point
+
+A 20 ns window of the tone deck (40 to 60 ns, KLU, reltol 1e-4, xtrtol 7, scratch run of the deck with ngspice and the signoff header) took 3,404 accepted and 978 rejected points and 15,705 Newton iterations, 3.6 a point. Device evaluation took 77 % of the time, factorisation 9 % and the solve 2 %, so the cost follows the iteration count.
+
+The points crowd round the events of each clock period. Of about 150 points a period, 60 fall in the 0.5 ns after the rising CLK edge (clock buffer, flip-flops, drivers, switches and the output settling), 43 round the falling edge, where the data inputs change too, and 15 where the logic's output bridges switch. Between events the step grows to the 78 ps maximum. The truncation-error tolerance scales with reltol, and each breakpoint of a bench source restarts the step at a tenth of the distance to the next one.
+
+## 2. Settings tried
+
+The same 20 ns window was run with each setting below. Bypass skips the evaluation of a device whose terminal voltages moved less than the tolerance.
+
+| Setting | Accepted | Rejected | Iterations |
+|---|---|---|---|
+| reltol 1e-4, xtrtol 7 (before) | 3,404 | 978 | 15,705 |
+| bypass | 3,380 | 982 | 15,627 |
+| bypass, xtrtol 20 | 2,452 | 623 | 11,583 |
+| bypass, method gear | 4,482 | 1,412 | 20,089 |
+| bypass, reltol 3e-4 | 2,388 | 576 | 11,094 |
+| bypass, reltol 1e-3 | 1,593 | 222 | 7,275 |
+
+The decks now set reltol = 1e-3 and keep xtrtol = 7, KLU and trapezoidal integration. The project's reltol of 1e-4 stays for every other bench. Bypass is not used, because every tone run with it lost 0.18 dB of SINAD (0.03 bit of ENOB) against the same run without it, an error that the spectrum would count as noise and distortion. Gear integration took more points than the trapezoidal rule.
+
+Two changes shorten the runs without touching the tolerances. The tone keeps 8 cycles of reset and pipeline fill instead of 16 before its 128-cycle record. The reset synchronizer admits the first code at edge 4, so the record starts two cycles after the first code of the tone reaches the cells. The step deck runs 14 cycles instead of 24 (code 0 from reset, then 4 cycles of code 255 and 4 of code 0), takes its settling instant as the last crossing of the half-LSB band, interpolated between points, and limits the step to 20 ps instead of 10 ps. With a 50 ps limit the settling moved by 13 ps against the 20 ps run, so 20 ps is kept. Each deck saves only the supply current and the node voltages that it measures.
+
+## 3. Comparison
+
+The tone runs below differ only in the settings named. The first and last are `signoff sim signoff/csdac.toml tone --corner tt_1v80_27`, before and after the change (their wall time holds the trim search), and the others are scratch runs of the tone deck with ngspice from the same header and netlist, on a machine shared with other simulations.
+
+| Run | SFDR (dBc) | SINAD (dB) | ENOB (bit) | Power (mW) | Iterations | Wall time |
+|---|---|---|---|---|---|---|
+| signoff sim, before (16 cycles, reltol 1e-4) | 58.26 | 49.95 | 8.005 | 4.880 | - | 15 min 29 s |
+| scratch, 8 cycles, reltol 1e-4 | 58.27 | 49.96 | 8.007 | 4.880 | 93,056 | 14 min 17 s |
+| scratch, 8 cycles, reltol 1e-3 | 58.42 | 49.95 | 8.005 | 4.891 | 42,079 | 6 min 29 s |
+| scratch, 8 cycles, reltol 1e-3, bypass | 58.51 | 49.76 | 7.974 | 4.886 | 42,141 | 3 min 46 s |
+| scratch, 8 cycles, reltol 3e-4, xtrtol 20, bypass | 58.96 | 49.77 | 7.974 | 4.884 | 47,008 | 5 min 51 s |
+| signoff sim, after (8 cycles, reltol 1e-3) | 58.42 | 49.95 | 8.005 | 4.891 | 42,079 | 7 min 50 s |
+
+The step runs below are at the greatest logic delay. The first is a scratch run of the step deck before the change, the last `signoff sim signoff/csdac.toml step --corner tt_1v80_27` after it, whose wall time holds the trim search and both logic delays.
+
+| Run | Up (ns) | Down (ns) | Early move (LSB) | Iterations | Wall time |
 |---|---|---|---|---|---|
-| xtrtol = 7 | 58.12 | 49.88 | 7.993 | 4.863 | 993 |
-| trtol = 1 | 58.09 | 49.85 | 7.988 | 4.862 | 1865 |
+| scratch, before (24 cycles, 10 ps, reltol 1e-4) | 1.013 | 1.010 | 0.023 | - | 4 min 6 s |
+| scratch, 14 cycles, 20 ps, reltol 1e-4 | 1.016 | 1.015 | 0.023 | 10,030 | 1 min 8 s |
+| scratch, 14 cycles, 50 ps, reltol 1e-3 | 1.003 | 1.003 | 0.015 | 4,305 | 44 s |
+| signoff sim, after (14 cycles, 20 ps, reltol 1e-3) | 1.016 | 1.017 | 0.018 | 6,913 | 3 min 11 s |
 
-The SFDR differs by 0.03 dB, inside the 1 dB allowed, so xtrtol = 7 stays in the tone and step decks. The step bench was not run with trtol = 1, so its settling time has no such comparison yet.
+The SFDR moved by 0.16 dB and the settling by 7 ps at most, inside the 1 dB and 20 ps allowed. The earlier comparison of xtrtol = 7 against trtol = 1 (58.12 against 58.09 dBc on the first-cut netlist) still holds for the choice of xtrtol.
