@@ -9,6 +9,8 @@ CONFIG     := signoff/csdac.toml
 CORNER     ?= tt_1v80_27
 CORNERS    := tt_1v80_27 ss_1v62_m40 ff_1v98_85
 BENCHES    := static tone step crossing loop startup
+CROSSINGS  := ff_1v62_85 ss_1v62_m40_rclow ff_1v98_85_rchigh
+SHORT      := loop startup trim crossing
 PYTHON     ?= python3
 export TMPDIR := /tmp
 
@@ -18,7 +20,7 @@ STIMULI    := build/stimulus/tone_codes.inc build/stimulus/step_codes.inc build/
 LOGIC_VVP  := build/rtl/csdac_logic.vvp
 
 .PHONY: all netlists rtl stimulus sch test unit signoff pending corners mc \
-        trim transfer model sta layout clean
+        crossings trim transfer model sta layout clean
 
 all: netlists rtl stimulus
 
@@ -77,12 +79,29 @@ pending:
 # ----------------------------------------------------------------------------
 # Longer sweeps
 # ----------------------------------------------------------------------------
+# Every bench runs at every corner even after a failure; the logs stay in
+# build/corners and build/crossings, and the target fails at the end.
 corners: all
+	@mkdir -p build/corners; failed=""; \
 	for corner in $(CORNERS); do \
 	  for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner 2>&1 | tee build/corners/$$bench.$$corner.log; \
+	    test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$bench/$$corner"; \
 	  done; \
-	done
+	done; \
+	test -z "$$failed" || { echo "make corners: failed:$$failed"; exit 1; }
+
+# Shortest bench of each block at the crossings of the specification's
+# ranges, which CI does not run.
+crossings: all
+	@mkdir -p build/crossings; failed=""; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(SHORT); do \
+	    signoff sim corners/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
+	    test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$bench/$$corner"; \
+	  done; \
+	done; \
+	test -z "$$failed" || { echo "make crossings: failed:$$failed"; exit 1; }
 
 mc: all
 	for corner in $(CORNERS); do \

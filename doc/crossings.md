@@ -1,0 +1,46 @@
+# Corner crossings
+
+The three locked corners pair slow transistors with low supply, cold and high resistors, and fast transistors with high supply, hot and low resistors. The specification's ranges also allow three crossings that those corners do not reach, and each block's shortest bench was run once at each of them. The corners are kept in corners/crossings.toml, which includes the sign-off configuration and adds only the corners, so CI never runs them. `make crossings` runs the benches below through `signoff sim corners/crossings.toml BENCH --corner NAME` and keeps the logs in build/crossings.
+
+## 1. Corners
+
+The crossings are defined in the following table.
+
+| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors | Stress |
+|---|---|---|---|---|---|
+| ff_1v62_85 | ff | 1.62 | 85 | typical | fast and hot at low supply: least headroom under the switches |
+| ss_1v62_m40_rclow | ss | 1.62 | -40 | low | slow transistors, high reference current: trim at its low end |
+| ff_1v98_85_rchigh | ff | 1.98 | 85 | high | fast transistors, low reference current: trim at its high end |
+
+## 2. Results
+
+Every figure below is from the schematic with estimated wire loads, and each column comes from one run of `signoff sim corners/crossings.toml BENCH --corner NAME`, with BENCH named in the last column.
+
+| Figure | ff_1v62_85 | ss_1v62_m40_rclow | ff_1v98_85_rchigh | Limit | Bench |
+|---|---|---|---|---|---|
+| Loop phase margin (deg) | 90.1 | 90.0 | 95.6 | min 60 | loop |
+| Loop unity gain (MHz) | 2.03 | 4.71 | 2.18 | - | loop |
+| Op-amp saturation margin (mV) | 150.9 | 168.7 | 143.3 | - | loop |
+| Start-up to 1 % (us) | 1.513 | 1.501 | 1.652 | max 5 | startup |
+| Full scale at code 15, start-up transient (mA) | 1.9329 | 2.3968 | 1.7137 | - | startup |
+| Trim code | 31 (see 3.1) | 2 | 28 | 0 to 31 | trim |
+| Full scale after trim (mA) | 1.6377 (see 3.1) | 1.9877 | 1.9978 | 1.96 to 2.04 | trim |
+| Trim code, crossing deck | 18 | 2 | 28 | 0 to 31 | crossing |
+| Full scale after trim, crossing deck (mA) | 2.0058 | 1.9877 | 1.9978 | 1.96 to 2.04 | crossing |
+| MSB crossing above switch turn-on (mV) | 326.9 | 250.3 | 292.6 | min 50 | crossing |
+| Least LSB crossing above switch turn-on (mV) | 295.1 | 258.0 | 260.5 | min 50 | crossing |
+| Common-source dip (mV) | 22.4 | 14.5 | 28.5 | - | crossing |
+| Least stack margin (mV) | 58.6 | 107.8 | 75.6 | - | crossing |
+| CLK pin to crossing (ns) | 0.359 | 0.498 | 0.271 | 0.6 or less | crossing |
+
+Every block works at the three crossings, and every row that these benches feed holds, except the trim bench's reading at ff_1v62_85.
+
+## 3. Findings
+
+### 3.1 Trim reading at ff_1v62_85
+
+The trim bench read 1.4979 mA at code 15 at ff_1v62_85, so its search ran to code 31 and stopped at 1.6377 mA, outside the 1.96 to 2.04 mA row. The circuit itself delivers the current. The crossing deck, which runs the same trim search on the same netlist with its data lines high instead of low, read 1.9329 mA at code 15 and trimmed to 2.0058 mA at code 18, and the start-up transient settled at 1.9329 mA at code 15. A scratch DC sweep of the trim deck at this corner showed all nineteen cells balanced at CLK = AVDD, with SWP and SWN both at 0.834 V, where the search reads the full scale. The fault therefore lies in the trim bench's DC reading, not in the bias or the array: its DC points restart from junction defaults and can land on the balanced state, and the search does not yet reject a reading with a switch gate between 10 % and 90 % of AVDD. The case is kept as the trim bench at ff_1v62_85 in `make crossings`, which fails until the reading is mended.
+
+### 3.2 Stack margin when fast and hot at low supply
+
+At ff_1v62_85 the unit source keeps 58.6 mV above its saturation voltage during switching, the least of any corner run (75.6 mV at ff_1v98_85_rchigh, 107.8 mV at ss_1v62_m40_rclow, and 95 to 120 mV at the locked corners). The stack still holds its 50 mV margin there, with the crossing 327 mV above the switch turn-on, so no block was changed.
