@@ -33,6 +33,20 @@ Every figure below is from the schematic with estimated wire loads, and each col
 | Least stack margin (mV) | 58.6 | 107.8 | 75.6 | - | crossing |
 | CLK pin to crossing (ns) | 0.359 | 0.498 | 0.271 | 0.6 or less | crossing |
 
+The same crossing bench at the locked corners gives the figures below, each from `signoff sim signoff/csdac.toml crossing --corner NAME` on the schematic, for comparison with the crossings.
+
+| Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
+|---|---|---|---|
+| Trim code | 15 | 24 | 6 |
+| MSB crossing above switch turn-on (mV) | 276.4 | 252.5 | 294.1 |
+| 1-unit LSB crossing above its turn-on (mV) | 267.0 | 259.9 | 261.9 |
+| 2-unit LSB crossing above its turn-on (mV) | 281.8 | 277.3 | 273.3 |
+| 4-unit LSB crossing above its turn-on (mV) | 289.3 | 284.0 | 290.5 |
+| 8-unit LSB crossing above its turn-on (mV) | 282.2 | 265.8 | 288.4 |
+| Common-source dip (mV) | 21.8 | 15.3 | 28.5 |
+| Least stack margin (mV) | 105.5 | 120.3 | 95.4 |
+| CLK pin to crossing (ns) | 0.341 | 0.498 | 0.271 |
+
 Every block works at the three crossings, and every row that these benches feed holds, except the trim bench's reading at ff_1v62_85.
 
 ## 3. Findings

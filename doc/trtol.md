@@ -48,3 +48,16 @@ The step runs below are at the greatest logic delay. The first is a scratch run 
 | signoff sim, after (14 cycles, 20 ps, reltol 1e-3) | 1.016 | 1.017 | 0.018 | 6,913 | 3 min 11 s |
 
 The SFDR moved by 0.16 dB and the settling by 7 ps at most, inside the 1 dB and 20 ps allowed. The earlier comparison of xtrtol = 7 against trtol = 1 (58.12 against 58.09 dBc on the first-cut netlist) still holds for the choice of xtrtol.
+
+## 4. Run times
+
+The committed benches were run once at two of the locked corners, on a machine shared with other simulations. The trim search runs first in every tone and step run, and its time is shown apart.
+
+| Run | Trim search | Transients | Whole run | Figures |
+|---|---|---|---|---|
+| `signoff sim signoff/csdac.toml tone --corner tt_1v80_27` | 1.0 min | 6.8 min | 7.8 min | SFDR 58.42 dBc, ENOB 8.005 bit, 4.891 mW |
+| `signoff sim signoff/csdac.toml tone --corner ss_1v62_m40` | 3.0 min | 4.7 min | 7.7 min | SFDR 57.93 dBc, ENOB 7.862 bit, 4.251 mW |
+| `signoff sim signoff/csdac.toml step --corner tt_1v80_27` | 1.0 min | 2 x 1.1 min | 3.2 min | settling 1.017 ns |
+| `signoff sim signoff/csdac.toml step --corner ss_1v62_m40` | 3.0 min | 2 x 1.3 min | 5.6 min | settling 1.202 ns |
+
+At ss_1v62_m40 the trim search takes longer than the transient of either step run, because most of its DC points fall back to gmin stepping.
