@@ -16,7 +16,7 @@
 * circuit, and xtrtol restores the usual 7. The project's reltol of 1e-4
 * serves the static benches; 1e-3 here halves the time points and leaves
 * SFDR and settling as they were (see Transient settings of the tone and
-* step benches).
+* step benches, section 3).
 .options xtrtol=7 reltol=1e-3
 
 * ----------------------------------------------------------------------------

@@ -16,7 +16,7 @@
 * circuit, and xtrtol restores the usual 7. The project's reltol of 1e-4
 * serves the static benches; 1e-3 here halves the time points and leaves
 * SFDR and settling as they were (see Transient settings of the tone and
-* step benches).
+* step benches, section 3).
 .options xtrtol=7 reltol=1e-3
 
 * ----------------------------------------------------------------------------
@@ -64,10 +64,12 @@ xdut    AVDD 0 DVDD 0 CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0
 * synchronizer lets the first code in at edge 4, and it drives the cells from
 * edge 6, so the record starts two cycles later, after a transition between
 * two codes of the tone. The spectrum reads 32 points a clock period after
-* linearize.
+* linearize. The step is held to half that grid, because linearize joins the
+* points with straight lines and longer steps across the output's settling
+* read as noise (0.8 dB of SINAD at ss_1v62_m40).
 .control
 set num_threads=1
-tran 78.125p 340n 20n
+tran 78.125p 340n 20n 39.0625p
 rusage traniter accept rejected trantime
 meas tran supply_current avg i(vavdd) from=20n to=340n
 let power = -1000 * supply_current * v(AVDD)[0]

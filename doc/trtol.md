@@ -21,7 +21,7 @@ The same 20 ns window was run with each setting below. Bypass skips the evaluati
 | bypass, reltol 3e-4 | 2,388 | 576 | 11,094 |
 | bypass, reltol 1e-3 | 1,593 | 222 | 7,275 |
 
-The decks now set reltol = 1e-3 and keep xtrtol = 7, KLU and trapezoidal integration. The project's reltol of 1e-4 stays for every other bench. Bypass is not used, because every tone run with it lost 0.18 dB of SINAD (0.03 bit of ENOB) against the same run without it, an error that the spectrum would count as noise and distortion. Gear integration took more points than the trapezoidal rule.
+The decks now set reltol = 1e-3 and keep xtrtol = 7, KLU and trapezoidal integration, and the tone deck holds its step to 39 ps, half the 78 ps grid that the spectrum reads. The project's reltol of 1e-4 stays for every other bench. Bypass is not used, because every tone run with it lost 0.18 dB of SINAD (0.03 bit of ENOB) against the same run without it, an error that the spectrum would count as noise and distortion. Gear integration took more points than the trapezoidal rule. Raising xtrtol to 70 at reltol 1e-4 gave the same points as reltol 1e-3 (1,592 accepted, 7,546 iterations) and the same loss at ss_1v62_m40 (section 3), so the loss comes from the step size and not from the Newton tolerance. It comes from linearize, which joins the simulated points with straight lines: steps of up to 78 ps across the output's settling (115 ps time constant) read as noise. The 39 ps limit removes it for about 25 % more iterations.
 
 Two changes shorten the runs without touching the tolerances. The tone keeps 8 cycles of reset and pipeline fill instead of 16 before its 128-cycle record. The reset synchronizer admits the first code at edge 4, so the record starts two cycles after the first code of the tone reaches the cells. The step deck runs 14 cycles instead of 24 (code 0 from reset, then 4 cycles of code 255 and 4 of code 0), takes its settling instant as the last crossing of the half-LSB band, interpolated between points, and limits the step to 20 ps instead of 10 ps. With a 50 ps limit the settling moved by 13 ps against the 20 ps run, so 20 ps is kept. Each deck saves only the supply current and the node voltages that it measures.
 
@@ -36,7 +36,17 @@ The tone runs below differ only in the settings named. The first and last are `s
 | scratch, 8 cycles, reltol 1e-3 | 58.42 | 49.95 | 8.005 | 4.891 | 42,079 | 6 min 29 s |
 | scratch, 8 cycles, reltol 1e-3, bypass | 58.51 | 49.76 | 7.974 | 4.886 | 42,141 | 3 min 46 s |
 | scratch, 8 cycles, reltol 3e-4, xtrtol 20, bypass | 58.96 | 49.77 | 7.974 | 4.884 | 47,008 | 5 min 51 s |
-| signoff sim, after (8 cycles, reltol 1e-3) | 58.42 | 49.95 | 8.005 | 4.891 | 42,079 | 7 min 50 s |
+| scratch, 8 cycles, reltol 1e-3, step 39 ps | 58.26 | 49.92 | 8.000 | 4.884 | 51,977 | 5 min 43 s |
+| signoff sim, after (8 cycles, reltol 1e-3, step 39 ps) | 58.26 | 49.92 | 8.000 | 4.884 | 51,977 | 7 min 1 s |
+
+The same comparison was repeated at ss_1v62_m40 (trim code 24), where the unlimited step at reltol 1e-3 lost 0.8 dB of SINAD. The wall times are those of the transient alone.
+
+| Run at ss_1v62_m40 | SFDR (dBc) | SINAD (dB) | ENOB (bit) | Power (mW) | Iterations | Wall time |
+|---|---|---|---|---|---|---|
+| scratch, reltol 1e-4 | 58.16 | 49.91 | 7.998 | 4.250 | 96,513 | 13 min 39 s |
+| `signoff sim`, reltol 1e-3, no step limit (transient alone) | 57.93 | 49.09 | 7.862 | 4.251 | 42,378 | 4 min 40 s |
+| scratch, reltol 1e-4, xtrtol 70 | 57.54 | 48.71 | 7.799 | 4.251 | 43,739 | 5 min 11 s |
+| scratch, reltol 1e-3, step 39 ps (as committed) | 57.88 | 49.85 | 7.989 | 4.250 | 51,895 | 6 min 4 s |
 
 The step runs below are at the greatest logic delay. The first is a scratch run of the step deck before the change, the last `signoff sim signoff/csdac.toml step --corner tt_1v80_27` after it, whose wall time holds the trim search and both logic delays.
 
@@ -47,16 +57,16 @@ The step runs below are at the greatest logic delay. The first is a scratch run 
 | scratch, 14 cycles, 50 ps, reltol 1e-3 | 1.003 | 1.003 | 0.015 | 4,305 | 44 s |
 | signoff sim, after (14 cycles, 20 ps, reltol 1e-3) | 1.016 | 1.017 | 0.018 | 6,913 | 3 min 11 s |
 
-The SFDR moved by 0.16 dB and the settling by 7 ps at most, inside the 1 dB and 20 ps allowed. The earlier comparison of xtrtol = 7 against trtol = 1 (58.12 against 58.09 dBc on the first-cut netlist) still holds for the choice of xtrtol.
+The SFDR moved by 0.00 dB at tt_1v80_27 and by 0.28 dB at ss_1v62_m40, and the settling by 7 ps at most, inside the 1 dB and 20 ps allowed. The earlier comparison of xtrtol = 7 against trtol = 1 (58.12 against 58.09 dBc on the first-cut netlist) still holds for the choice of xtrtol.
 
 ## 4. Run times
 
-The committed benches were run once at two of the locked corners, on a machine shared with other simulations. The trim search runs first in every tone and step run, and its time is shown apart.
+The benches as committed were run at two of the locked corners, on a machine shared with other simulations. The trim search runs first in every tone and step run, and its time is shown apart.
 
 | Run | Trim search | Transients | Whole run | Figures |
 |---|---|---|---|---|
-| `signoff sim signoff/csdac.toml tone --corner tt_1v80_27` | 1.0 min | 6.8 min | 7.8 min | SFDR 58.42 dBc, ENOB 8.005 bit, 4.891 mW |
-| `signoff sim signoff/csdac.toml tone --corner ss_1v62_m40` | 3.0 min | 4.7 min | 7.7 min | SFDR 57.93 dBc, ENOB 7.862 bit, 4.251 mW |
+| `signoff sim signoff/csdac.toml tone --corner tt_1v80_27` | 1.0 min | 6.0 min | 7.0 min | SFDR 58.26 dBc, ENOB 8.000 bit, 4.884 mW |
+| tone at ss_1v62_m40 (trim from `signoff sim`, transient from the scratch run in section 3) | 3.0 min | 6.1 min | 9.1 min | SFDR 57.88 dBc, ENOB 7.989 bit, 4.250 mW |
 | `signoff sim signoff/csdac.toml step --corner tt_1v80_27` | 1.0 min | 2 x 1.1 min | 3.2 min | settling 1.017 ns |
 | `signoff sim signoff/csdac.toml step --corner ss_1v62_m40` | 3.0 min | 2 x 1.3 min | 5.6 min | settling 1.202 ns |
 
