@@ -11,6 +11,8 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER     ?= tt_1v80_27
 CORNERS    := tt_1v80_27 ss_1v62_m40 ff_1v98_85
 BENCHES    := static tone step crossing loop startup
+CROSSINGS  := ff_1v62_85 ss_1v62_m40_rclow ff_1v98_85_rchigh
+SHORT      := loop startup trim crossing
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SAMPLES    ?= 10
@@ -26,7 +28,7 @@ ARRAY_LEAVES := unit_source unit_cascode switch_pair switch_pair_lsb1 \
                 switch_pair_lsb2 switch_pair_lsb4 switch_pair_lsb8
 
 .PHONY: all netlists rtl stimulus sch test unit signoff pending corners mc \
-        trim transfer model sta gds layout clean
+        crossings trim transfer model sta gds layout clean
 
 all: netlists rtl stimulus gds
 
@@ -105,12 +107,29 @@ pending:
 # ----------------------------------------------------------------------------
 # Longer sweeps
 # ----------------------------------------------------------------------------
+# Every bench runs at every corner even after a failure; the logs stay in
+# build/corners and build/crossings, and the target fails at the end.
 corners: all
+	@mkdir -p build/corners; failed=""; \
 	for corner in $(CORNERS); do \
 	  for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner 2>&1 | tee build/corners/$$bench.$$corner.log; \
+	    test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$bench/$$corner"; \
 	  done; \
-	done
+	done; \
+	test -z "$$failed" || { echo "make corners: failed:$$failed"; exit 1; }
+
+# Shortest bench of each block at the crossings of the specification's
+# ranges, which CI does not run.
+crossings: all
+	@mkdir -p build/crossings; failed=""; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(SHORT); do \
+	    signoff sim corners/crossings.toml $$bench --corner $$corner 2>&1 | tee build/crossings/$$bench.$$corner.log; \
+	    test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$bench/$$corner"; \
+	  done; \
+	done; \
+	test -z "$$failed" || { echo "make crossings: failed:$$failed"; exit 1; }
 
 mc: all
 	for corner in $(CORNERS); do \
