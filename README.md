@@ -66,20 +66,31 @@ and every part not built yet.
 Two commands set up and run the design from a clone:
 
 ```
-make sch     # leaf netlists from xschem, then the static and tone benches at tt_1v80_27
-make test    # unit tests, signoff run signoff/csdac.toml, then the pending list
+make sch     # leaf netlists, logic, stimuli and array layout, then the static and tone benches at tt_1v80_27
+make test    # unit tests, signoff run on signoff/current_array.toml and signoff/csdac.toml, then the pending list
 ```
 
-`make corners`, `make mc` and `make trim CORNER=ss_1v62_m40` run the benches
-through `signoff sim` over corners, mismatch samples and the trim search.
-`make model`, `make sta` and `make layout` stop with a message, because the
-real-number model, the logic flow and the drawn array are not built yet.
+The longer runs are make targets that call `signoff sim`, and their results
+are recorded in the README and in doc/, failures too.
+
+| Target | Runs |
+|---|---|
+| `make corners` | every bench at the three locked corners |
+| `make mc SAMPLES=30` | the static bench with SAMPLES fixed seeds at each locked corner (10 by default) |
+| `make trim CORNER=ss_1v62_m40` | the trim search at one corner |
+| `make transfer` | the full 256-code DC sweep against the twenty-state transfer at tt_1v80_27 |
+| `make layout` | the array script, `signoff run` of current_array, its picture, then tone and step on the extracted array |
+| `make crossings` | the shortest bench of each block at the corners that the ranges allow beyond the locked three (corners/crossings.toml, outside CI) |
+
+`make model` and `make sta` stop with a message, because the real-number
+model and the logic flow are not built yet.
 
 The project needs `signoff`, the project's sign-off command, together with
-ngspice 45 with d_cosim and Icarus Verilog, xschem and the sky130A PDK under
-`$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is on the pending list, `signoff/pending`, which `make test` prints.
+ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, netgen, KLayout and
+the sky130A PDK under `$PDK_ROOT`. The last line of `signoff run` is its
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list, `signoff/pending`, which
+`make test` prints.
 
 ## 4. Files
 
@@ -92,6 +103,8 @@ The sources are arranged as follows.
 | rtl/ | synthesisable logic and its Icarus wrapper |
 | benches/ | ngspice testbenches, the shared trim search and the driver of the d_cosim benches |
 | measure/ | INL, DNL and spectrum measurements run after the benches |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| layout/ | Magic script of the drawn current_array and its picture |
+| signoff/ | sign-off configurations of the macro and of current_array, locked limits and the pending list |
+| corners/ | the corner crossings beyond the locked corners, run outside CI |
 | tests/ | unit tests of the measurements and planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, static method, layout, transient settings, crossings, CI and design-failure notes |
