@@ -64,8 +64,9 @@ xdut    AVDD 0 CLK
 
 .include $ROOT/benches/trim_pins.inc
 
-* KLU speeds up every transient step of the whole macro.
-.options klu
+* Sparse, because with KLU the transient of the extracted array stops at its
+* first time point (timestep too small) while the schematic array runs.
+.options sparse
 .include $ROOT/benches/trim_search.inc
 
 * ----------------------------------------------------------------------------
