@@ -50,8 +50,9 @@ xdut    AVDD 0 DVDD 0 CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0
 
 .include $ROOT/benches/trim_pins.inc
 
-* KLU speeds up every transient step of the whole macro.
-.options klu
+* Sparse, because with KLU the transient of the extracted array stops at its
+* first time point (timestep too small).
+.options sparse
 .include $ROOT/benches/cells_off.inc
 
 * saved vectors
