@@ -19,102 +19,139 @@ cloadp  IOUTP AVDD 2p
 cloadn  IOUTN AVDD 2p
 
 * ----------------------------------------------------------------------------
-* Step and phase of the swept index
+* Blocks and phases of the swept index
 * ----------------------------------------------------------------------------
-* vsweep is the only source that a transfer sweeps. Its index runs through
-* static_points points for each step (a cell state or a code). CLK falls to
-* 0, the data lines take the new step two points later, and CLK then rises
-* in fine steps through the clock buffer's threshold. The DC predictor
-* extrapolates every node from the last two points, so each change is
-* followed by two points without one, and the clock never moves by more than
-* a small step where the flip-flops turn over.
+* vsweep is the only source that an analysis sweeps. Its index runs through
+* blocks of static_points points, and the bench sources decode the block into
+* a step (cell state, code or trim code), the data lines, the trim pins and
+* CLK. Every change of the lines or the trim code is ramped over four points
+* while CLK is 0, where a restarted point cannot disturb a held state,
+* because every master is transparent and the next clock ramp recaptures
+* every slave. The DC predictor extrapolates every node from the last two
+* points, so each ramp is followed by two points without a change, and CLK
+* then rises in fine steps through the clock buffer's threshold.
 *
-*   phase            CLK                       lines
-*   0, 1             0                         previous step
-*   2, 3, 4          0                         this step
-*   5                clk_low / 2
-*   6 .. 6+F         clk_low .. clk_high       (F = clk_fine_points)
-*   7+F              (clk_high + AVDD) / 2
-*   8+F, 9+F         AVDD                      read at 9+F
+*   phase            CLK                       lines and trim code
+*   0, 1             0                         previous block
+*   2 .. 5           0                         ramp to this block
+*   6, 7             0                         this block
+*   8                clk_low / 2
+*   9 .. 9+F         clk_low .. clk_high       (F = clk_fine_points)
+*   10+F             (clk_high + AVDD) / 2
+*   11+F, 12+F       AVDD                      read at 12+F
 *
-* The sweep starts with step -1, which sets every line high and is never
-* read. Every flip-flop then turns over before step 0, because the operating
-* point at the first point of an analysis can leave a master wrong (every
-* cell of step 0 read on at tt_1v80_27 without this step).
+* vmode selects the meaning of a block:
+*
+*   vmode   block 0            block b > 0
+*   0       every line high    cell state b-1 (0 every cell off, k+1 line k)
+*   1       every line high    code b-1, decoded as the output register does
+*   2       trim code slot 0   trim code slot b, every line high
+*   3       every line high    cell state of slot b-1
+*   4       every line high    code of slot b-1
+*
+* Block 0 of a state or code sweep is never read. Every flip-flop turns over
+* in it, because the operating point at the first point of an analysis can
+* leave a master wrong (every cell of state 0 read on at tt_1v80_27 without
+* this block). The slots vslot0 to vslot7 list the trim codes to read and
+* the states or codes to sweep again.
 .param clk_low         = {0.38*vdd}
 .param clk_high        = {0.52*vdd}
 .param clk_fine_points = 24
-.param static_points   = {clk_fine_points + 10}
+.param static_points   = {clk_fine_points + 13}
+.param static_slots    = 8
 
 vsweep  sweep 0 0
-vmode   mode 0 0
-bphase  phase 0 V = V(sweep) - {static_points}*floor(V(sweep)/{static_points} + 1e-6)
-bstep   stepnum 0 V = max(floor((V(sweep) - 2)/{static_points} + 1e-6), 0) - 1
+vmode   mode  0 0
+vslot0  slot0 0 0
+vslot1  slot1 0 0
+vslot2  slot2 0 0
+vslot3  slot3 0 0
+vslot4  slot4 0 0
+vslot5  slot5 0 0
+vslot6  slot6 0 0
+vslot7  slot7 0 0
 
-* CLK is the decoded ramp plus vclk, which the trim search sweeps while
-* vsweep rests at 0.
-bramp   clk_ramp 0 V = pwl(V(phase), 0,0, 4,0, 5,{clk_low/2}, 6,{clk_low},
-+                         {6+clk_fine_points},{clk_high},
-+                         {7+clk_fine_points},{(clk_high+vdd)/2},
-+                         {8+clk_fine_points},{vdd}, {9+clk_fine_points},{vdd})
-bclk    clk_dec 0 V = (V(mode) > 1.5) && (V(sweep) > {static_points - 0.5}) ? {vdd} : V(clk_ramp)
+bblock  block 0 V = floor(V(sweep)/{static_points} + 1e-6)
+bphase  phase 0 V = V(sweep) - {static_points}*V(block)
+bblend  blend 0 V = min(max((V(phase) - 1)/4, 0), 1)
 
-* With vmode at 2 the trim search reads every trim code: CLK rises once as
-* in step -1 and stays at AVDD while the code steps from 0 to 31, three
-* points a code.
-btsweep trim_sweep 0 V = (V(mode) > 1.5) && (V(sweep) > {static_points - 0.5}) ?
-+                         floor((V(sweep) - {static_points})/3 + 1e-6) + 1 : 0
-vclk    clk_src clk_dec 0
+* slot of this block and of the previous one
+.func slot_pick(n, k, s) = s*(abs(n - k) < 0.5)
+.func slot_at(n) = (n > -0.5)*(n < 7.5)*(1 + slot_pick(n, 0, V(slot0)) + slot_pick(n, 1, V(slot1)) + slot_pick(n, 2, V(slot2)) + slot_pick(n, 3, V(slot3)) + slot_pick(n, 4, V(slot4)) + slot_pick(n, 5, V(slot5)) + slot_pick(n, 6, V(slot6)) + slot_pick(n, 7, V(slot7))) - 1
+bslot   slot_now  0 V = slot_at(V(mode) > 1.5 && V(mode) < 2.5 ? V(block) : V(block) - 1)
+bslotp  slot_prev 0 V = slot_at(V(mode) > 1.5 && V(mode) < 2.5 ? V(block) - 1 : V(block) - 2)
+
+* step of this block and of the previous one, -1 for every line high
+bstep   stepnum  0 V = V(mode) < 1.5 ? V(block) - 1 : V(mode) < 2.5 ? -1 :
++                      (V(block) < 0.5 ? -1 : V(slot_now))
+bstepp  stepprev 0 V = V(mode) < 1.5 ? max(V(block) - 2, -1) : V(mode) < 2.5 ? -1 :
++                      (V(block) < 1.5 ? -1 : V(slot_prev))
+
+bramp   clk_ramp 0 V = pwl(V(phase), 0,0, 7,0, 8,{clk_low/2}, 9,{clk_low},
++                         {9+clk_fine_points},{clk_high},
++                         {10+clk_fine_points},{(clk_high+vdd)/2},
++                         {11+clk_fine_points},{vdd}, {12+clk_fine_points},{vdd})
+
+* CLK is the decoded ramp plus vclk, which stays at 0 here.
+vclk    clk_src clk_ramp 0
 rclk    clk_src CLK 50
+
+* ----------------------------------------------------------------------------
+* Trim code
+* ----------------------------------------------------------------------------
+* With vmode at 2 the code ramps from the previous block's slot to this
+* block's one. Otherwise trim_sweep rests at 0 and vtrim sets the code.
+btsweep trim_sweep 0 V = V(mode) > 1.5 && V(mode) < 2.5 ? V(slot_now) + 1 : 0
+btback  trim_back  0 V = V(mode) > 1.5 && V(mode) < 2.5 && V(block) > 0.5 ? V(slot_prev) + 1 : 0
+btmix   trim_mix   0 V = V(mode) > 1.5 && V(mode) < 2.5 && V(block) > 0.5 ? 1 - V(blend) : 0
 
 * ----------------------------------------------------------------------------
 * Data lines
 * ----------------------------------------------------------------------------
-* With vmode at 0 the step is a cell state: 0 has every cell off and state k
-* turns on line k-1 alone. With vmode at 1 the step is a code, decoded as
-* the logic's output register would: L0..L14 thermometer, L15..L18 binary.
-bl0  line0  0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 15.5)  : (abs(V(stepnum) - 1) < 0.5)))
-bl1  line1  0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 31.5)  : (abs(V(stepnum) - 2) < 0.5)))
-bl2  line2  0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 47.5)  : (abs(V(stepnum) - 3) < 0.5)))
-bl3  line3  0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 63.5)  : (abs(V(stepnum) - 4) < 0.5)))
-bl4  line4  0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 79.5)  : (abs(V(stepnum) - 5) < 0.5)))
-bl5  line5  0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 95.5)  : (abs(V(stepnum) - 6) < 0.5)))
-bl6  line6  0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 111.5) : (abs(V(stepnum) - 7) < 0.5)))
-bl7  line7  0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 127.5) : (abs(V(stepnum) - 8) < 0.5)))
-bl8  line8  0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 143.5) : (abs(V(stepnum) - 9) < 0.5)))
-bl9  line9  0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 159.5) : (abs(V(stepnum) - 10) < 0.5)))
-bl10 line10 0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 175.5) : (abs(V(stepnum) - 11) < 0.5)))
-bl11 line11 0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 191.5) : (abs(V(stepnum) - 12) < 0.5)))
-bl12 line12 0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 207.5) : (abs(V(stepnum) - 13) < 0.5)))
-bl13 line13 0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 223.5) : (abs(V(stepnum) - 14) < 0.5)))
-bl14 line14 0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (V(stepnum) > 239.5) : (abs(V(stepnum) - 15) < 0.5)))
-bl15 line15 0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (floor(V(stepnum)/1 + 1e-3) - 2*floor(V(stepnum)/2 + 1e-3))
-+                                         : (abs(V(stepnum) - 16) < 0.5)))
-bl16 line16 0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (floor(V(stepnum)/2 + 1e-3) - 2*floor(V(stepnum)/4 + 1e-3))
-+                                         : (abs(V(stepnum) - 17) < 0.5)))
-bl17 line17 0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (floor(V(stepnum)/4 + 1e-3) - 2*floor(V(stepnum)/8 + 1e-3))
-+                                         : (abs(V(stepnum) - 18) < 0.5)))
-bl18 line18 0 V = {vdd} * ((V(stepnum) < -0.5) || (V(mode) > 1.5) ? 1 : (V(mode) > 0.5 ? (floor(V(stepnum)/8 + 1e-3) - 2*floor(V(stepnum)/16 + 1e-3))
-+                                         : (abs(V(stepnum) - 19) < 0.5)))
-rl0  line0  L0  1k
-rl1  line1  L1  1k
-rl2  line2  L2  1k
-rl3  line3  L3  1k
-rl4  line4  L4  1k
-rl5  line5  L5  1k
-rl6  line6  L6  1k
-rl7  line7  L7  1k
-rl8  line8  L8  1k
-rl9  line9  L9  1k
-rl10 line10 L10 1k
-rl11 line11 L11 1k
-rl12 line12 L12 1k
-rl13 line13 L13 1k
-rl14 line14 L14 1k
-rl15 line15 L15 1k
-rl16 line16 L16 1k
-rl17 line17 L17 1k
-rl18 line18 L18 1k
+* A code turns on L0..L14 as a thermometer and L15..L18 as binary bits.
+.func state_level(s, k) = (s < -0.5) + (s > -0.5)*(abs(s - k - 1) < 0.5)
+.func code_level(s, k, w) = (s < -0.5) + (s > -0.5)*((k < 14.5)*(s > 16*k + 15.5) + (k > 14.5)*(floor(s/w + 1e-3) - 2*floor(s/(2*w) + 1e-3)))
+.func code_mode(m) = (m > 0.5)*(m < 1.5) + (m > 3.5)
+.func line_level(m, s, k, w) = code_mode(m)*code_level(s, k, w) + (1 - code_mode(m))*state_level(s, k)
+.func blend_level(m, a, b, f, k, w) = line_level(m, a, k, w) + f*(line_level(m, b, k, w) - line_level(m, a, k, w))
+bl0    line0  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  0, 1)
+bl1    line1  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  1, 1)
+bl2    line2  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  2, 1)
+bl3    line3  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  3, 1)
+bl4    line4  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  4, 1)
+bl5    line5  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  5, 1)
+bl6    line6  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  6, 1)
+bl7    line7  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  7, 1)
+bl8    line8  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  8, 1)
+bl9    line9  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  9, 1)
+bl10   line10 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 10, 1)
+bl11   line11 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 11, 1)
+bl12   line12 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 12, 1)
+bl13   line13 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 13, 1)
+bl14   line14 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 14, 1)
+bl15   line15 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 15, 1)
+bl16   line16 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 16, 2)
+bl17   line17 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 17, 4)
+bl18   line18 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 18, 8)
+rl0    line0  L0  1k
+rl1    line1  L1  1k
+rl2    line2  L2  1k
+rl3    line3  L3  1k
+rl4    line4  L4  1k
+rl5    line5  L5  1k
+rl6    line6  L6  1k
+rl7    line7  L7  1k
+rl8    line8  L8  1k
+rl9    line9  L9  1k
+rl10   line10 L10 1k
+rl11   line11 L11 1k
+rl12   line12 L12 1k
+rl13   line13 L13 1k
+rl14   line14 L14 1k
+rl15   line15 L15 1k
+rl16   line16 L16 1k
+rl17   line17 L17 1k
+rl18   line18 L18 1k
 
 * ----------------------------------------------------------------------------
 * Device under test
@@ -138,7 +175,7 @@ xdut    AVDD 0 CLK
 
 * saved vectors
 * The trim search saves the loads and the switch gates.
-.save v(stepnum) v(phase) v(clk) v(xdut.ck)
+.save v(stepnum) v(block) v(phase) v(clk) v(xdut.ck) v(trim_now)
 .save v(line0) v(line1) v(line2) v(line3) v(line4) v(line5) v(line6)
 .save v(line7) v(line8) v(line9) v(line10) v(line11) v(line12)
 .save v(line13) v(line14) v(line15) v(line16) v(line17) v(line18)

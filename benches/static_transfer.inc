@@ -4,17 +4,27 @@
 
 * The including deck lists the sweeps in static_sweeps by their number of
 * steps: 20 cell states (written to cells.dat) or 256 codes (codes.dat). Each
-* step is read at its last point, CLK = AVDD held. A step with any cell whose
-* switches do not follow its data line, or whose switch gates lie between
-* 10 % and 90 % of AVDD, stops the bench before anything is written.
+* step is read at the last point of its block, CLK = AVDD. A step is wrong
+* when any cell's switches do not follow its data line or any switch gate
+* lies between 10 % and 90 % of AVDD.
+*
+* A restarted point can leave a held state wrong, so the wrong steps of a
+* sweep, at most eight, are swept once more in a short second analysis
+* (every line high, then those steps). A step that is wrong twice, or more
+* than eight wrong steps, stops the bench before anything is written.
 .control
 set num_threads=1
 if $trim_ok = 0
   echo "error: full scale outside 2.00 mA +-2 % after trim, transfer not run"
   quit 1
 end
+set static_retries = 0
 
 foreach sweep $static_sweeps
+
+  * ------------------------------------------------------------------------
+  * Whole sweep
+  * ------------------------------------------------------------------------
   if $sweep = 20
     alter vmode dc = 0
   else
@@ -22,8 +32,8 @@ foreach sweep $static_sweeps
   end
   let last_index = ($sweep + 1) * sweep_points - 1
   dc vsweep 0 $&last_index 1
+  set sweep_plot = $curplot
 
-  let steps = $sweep
   let idiff = i(vloadp) - i(vloadn)
   let readout = (v(phase) gt (sweep_points - 1.5)) * (v(stepnum) gt -0.5)
   let half = sweep_supply / 2
@@ -41,13 +51,91 @@ foreach sweep $static_sweeps
   let wrong_count = mean(wrong) * length(wrong)
   let midrail_count = mean(midrail) * length(midrail)
   let read_count = mean(readout) * length(readout)
-  echo "$sweep: $&read_count steps read, $&wrong_count wrong cells, $&midrail_count midrail switch gates"
   let step_index = v(stepnum)
-  if (wrong_count > 0) or (midrail_count > 0) or (read_count ne steps)
-    echo "error: $sweep sweep does not resolve every cell, transfer not written"
+  echo "$sweep: $&read_count steps read, $&wrong_count wrong cells, $&midrail_count midrail switch gates"
+  if read_count ne $sweep
+    echo "error: $sweep sweep read $&read_count steps, transfer not written"
+    quit 1
+  end
+
+  * wrong steps into the slots
+  set failed_count = 0
+  let step = 0
+  let steps = $sweep
+  while step lt steps
+    let read_index = (step + 2) * sweep_points - 1
+    if (wrong[read_index] + midrail[read_index]) gt 0
+      if $failed_count < 8
+        set failed_step = "$&step"
+        alter vslot$failed_count dc = $failed_step
+      end
+      let count = $failed_count + 1
+      set failed_count = "$&count"
+    end
+    let step = step + 1
+  end
+  if $failed_count > 8
+    echo "error: $failed_count steps of the $sweep sweep wrong, transfer not written"
     wrdata failed_steps.dat step_index wrong midrail v(clk) v(xdut.ck) idiff
     quit 1
   end
+
+  * ------------------------------------------------------------------------
+  * Second sweep of the wrong steps
+  * ------------------------------------------------------------------------
+  if $failed_count > 0
+    echo "$sweep: $failed_count steps swept again"
+    let count = $static_retries + $failed_count
+    set static_retries = "$&count"
+    if $sweep = 20
+      alter vmode dc = 3
+    else
+      alter vmode dc = 4
+    end
+    let last_index = ($failed_count + 1) * sweep_points - 1
+    dc vsweep 0 $&last_index 1
+    set retry_plot = $curplot
+
+    let retry_current = i(vloadp) - i(vloadn)
+    let retry_half = sweep_supply / 2
+    let retry_low = 0.1 * sweep_supply
+    let retry_high = 0.9 * sweep_supply
+    let retry_bad = 0 * retry_current
+    foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+      let level_p = v(xdut.xarray.swp$cell)
+      let level_n = v(xdut.xarray.swn$cell)
+      let retry_bad = retry_bad + ((v(line$cell) gt retry_half) ne (level_p gt level_n))
+      let retry_bad = retry_bad + (level_p gt retry_low) * (level_p lt retry_high)
+      let retry_bad = retry_bad + (level_n gt retry_low) * (level_n lt retry_high)
+    end
+    let slot = 0
+    let slots = $failed_count
+    while slot lt slots
+      let read_index = (slot + 2) * sweep_points - 1
+      let retried_step = v(stepnum)[read_index]
+      let retried_bad = retry_bad[read_index]
+      let retried_current = retry_current[read_index]
+      set retried_text = "$&retried_step"
+      echo "$sweep: step $retried_text swept again, $&retried_bad wrong cells and midrail switch gates"
+      if retried_bad gt 0
+        echo "error: step $retried_text of the $sweep sweep wrong twice, transfer not written"
+        quit 1
+      end
+      set current_text = "$&retried_current"
+
+      * reading into the whole sweep
+      setplot $sweep_plot
+      let read_index = ($retried_text + 2) * sweep_points - 1
+      let idiff[read_index] = $current_text
+      let wrong[read_index] = 0
+      let midrail[read_index] = 0
+      setplot $retry_plot
+      let slot = slot + 1
+    end
+    setplot $sweep_plot
+  end
+  echo "static_retries = $static_retries"
+
   if $sweep = 20
     wrdata cells.dat step_index idiff readout
   else

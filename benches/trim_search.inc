@@ -31,16 +31,14 @@ ahold   [AVDD] [avdd_held]      dc_hold_bridge
 * its slave. A reading with any switch gate between 10 % and 90 % of AVDD has
 * a balanced cell and is never used.
 *
-* A deck whose vsweep decodes a trim sweep (static_sweep.inc, which sets
-* trim_sweep_first) reads all 32 codes in one sweep: CLK rises once, and the
-* code then steps from 0 to 31, three points a code, read at the third. Any
-* rejected reading stops the bench. Every other deck sweeps vclk from 0 to
-* AVDD for each reading. The code nearest 2.00 mA is predicted from the
-* reading at code 15, the full scale being close to proportional to
-* 60 + code, and kept when its reading lies within half a code step of
-* 2.00 mA. Otherwise its neighbours are read until two neighbouring codes
-* bracket 2.00 mA, at most six readings in all. A rejected reading is taken
-* once more with half the clock step, and a second rejection stops the bench.
+* A deck whose vsweep decodes trim blocks (static_sweep.inc, which sets
+* trim_sweep_first to the points of a block) reads codes in short analyses
+* of that sweep. Every other deck sweeps vclk from 0 to AVDD for each
+* reading. Either way, the code nearest 2.00 mA is predicted from the reading
+* at code 15, the full scale being close to proportional to 60 + code, and
+* its neighbours are read until two neighbouring codes bracket 2.00 mA. A
+* rejected reading is taken once more, and a second rejection stops the
+* bench.
 * vectors that every reading needs, whatever the including deck saves
 .save i(vloadp) i(vloadn)
 .save v(xdut.xarray.swp0)  v(xdut.xarray.swn0)  v(xdut.xarray.swp1)  v(xdut.xarray.swn1)
@@ -73,49 +71,121 @@ set fs_trimmed = -1
 if $?trim_sweep_first
 
   * ----------------------------------------------------------------------
-  * All codes in one sweep
+  * Readings in the continued sweep
   * ----------------------------------------------------------------------
+  * Each round is one analysis of one or two blocks of the including deck,
+  * whose slots 0 and 1 hold the codes. Round 1 reads code 15, round 2 the
+  * two codes around the prediction, and later rounds extend the pair by one
+  * code until it brackets 2.00 mA. A round with a rejected reading is run
+  * once more, and a second rejection stops the search.
   alter vmode dc = 2
-  let last_index = $trim_sweep_first + 3 * 32 - 1
-  dc vsweep 0 $&last_index 1
-  let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
-  let gate_low = 0.1 * trim_supply
-  let gate_high = 0.9 * trim_supply
-  let midrail = 0 * fs_sweep
-  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-    let gate_p = v(xdut.xarray.swp$cell)
-    let gate_n = v(xdut.xarray.swn$cell)
-    let midrail = midrail + (gate_p gt gate_low) * (gate_p lt gate_high)
-    let midrail = midrail + (gate_n gt gate_low) * (gate_n lt gate_high)
-  end
-  let best_error = 1e9
-  let best_code = -1
-  let fs_best = -1
-  let fs_nominal = -1
-  let rejected = 0
-  let code = 0
-  repeat 32
-    let read_index = $trim_sweep_first + 3 * code + 2
-    let fs_read = fs_sweep[read_index]
-    if midrail[read_index] gt 0
-      let rejected = rejected + 1
-    else
-      if abs(fs_read - 2.0) lt best_error
-        let best_error = abs(fs_read - 2.0)
-        let best_code = code
-        let fs_best = fs_read
+  set code_a = 15
+  set code_b = -1
+  set round_retried = 0
+  set low_code = 99
+  set low_fs = -1
+  set high_code = -1
+  set high_fs = -1
+  set best_error = 1e9
+  foreach round 1 2 3 4 5 6
+    if $code_a >= 0
+      alter vslot0 dc = $code_a
+      set block_count = 1
+      if $code_b >= 0
+        alter vslot1 dc = $code_b
+        set block_count = 2
+      end
+      let last_index = $block_count * $trim_sweep_first - 1
+      dc vsweep 0 $&last_index 1
+
+      let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
+      let gate_low = 0.1 * trim_supply
+      let gate_high = 0.9 * trim_supply
+      let bad = 0 * fs_sweep
+      foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+        let gate_p = v(xdut.xarray.swp$cell)
+        let gate_n = v(xdut.xarray.swn$cell)
+        let bad = bad + (gate_p lt gate_n)
+        let bad = bad + (gate_p gt gate_low) * (gate_p lt gate_high)
+        let bad = bad + (gate_n gt gate_low) * (gate_n lt gate_high)
+      end
+
+      * readings of this round
+      set round_bad = 0
+      let block = 0
+      let blocks = $block_count
+      while block lt blocks
+        let read_index = (block + 1) * $trim_sweep_first - 1
+        let code_read = floor(v(trim_now)[read_index] + 0.5)
+        let fs_read = fs_sweep[read_index]
+        let bad_read = bad[read_index]
+        set code_text = "$&code_read"
+        if bad_read gt 0
+          echo "trim reading at code $code_text: $&bad_read wrong cells and midrail switch gates, rejected"
+          set round_bad = 1
+        else
+          echo "trim reading at code $code_text: $&fs_read mA"
+          let count = $trim_readings + 1
+          set trim_readings = "$&count"
+          if abs(code_read - 15) lt 0.5
+            set fs_untrimmed = "$&fs_read"
+          end
+          if abs(fs_read - 2.0) lt $best_error
+            let error_now = abs(fs_read - 2.0)
+            set best_error = "$&error_now"
+            set trim_code = $code_text
+            set fs_trimmed = "$&fs_read"
+          end
+          if code_read lt $low_code
+            set low_code = $code_text
+            set low_fs = "$&fs_read"
+          end
+          if code_read gt $high_code
+            set high_code = $code_text
+            set high_fs = "$&fs_read"
+          end
+        end
+        let block = block + 1
+      end
+
+      * next round
+      if $round_bad = 1
+        if $round_retried = 0
+          set round_retried = 1
+          let count = $trim_retries + 1
+          set trim_retries = "$&count"
+        else
+          let count = $trim_rejected + 1
+          set trim_rejected = "$&count"
+          set code_a = -1
+        end
+      else
+        set round_retried = 0
+        if $code_a = 15 & $code_b < 0
+          let predicted = floor(75 * 2.0 / $fs_untrimmed - 60)
+          if predicted gt 30
+            let predicted = 30
+          end
+          if predicted lt 0
+            let predicted = 0
+          end
+          let predicted_next = predicted + 1
+          set code_a = "$&predicted"
+          set code_b = "$&predicted_next"
+        else
+          set code_b = -1
+          let next = -1
+          if ($low_fs gt 2.0) & ($low_code gt 0)
+            let next = $low_code - 1
+          end
+          if ($high_fs lt 2.0) & ($high_code lt 31)
+            let next = $high_code + 1
+          end
+          set code_a = "$&next"
+        end
       end
     end
-    if code = 15
-      let fs_nominal = fs_read
-    end
-    let code = code + 1
   end
-  set trim_readings = 32
-  set trim_rejected = "$&rejected"
-  set trim_code = "$&best_code"
-  set fs_trimmed = "$&fs_best"
-  set fs_untrimmed = "$&fs_nominal"
   alter vmode dc = 0
 
 else
