@@ -38,6 +38,8 @@ cloadn  IOUTN AVDD 2p
 *   8                clk_low / 2
 *   9 .. 9+F         clk_low .. clk_high       (F = clk_fine_points)
 *   10+F             (clk_high + AVDD) / 2
+*
+* clk_low and clk_high lie clk_half either side of clk_center.
 *   11+F, 12+F       AVDD                      read at 12+F
 *
 * vmode selects the meaning of a block:
@@ -54,8 +56,6 @@ cloadn  IOUTN AVDD 2p
 * leave a master wrong (every cell of state 0 read on at tt_1v80_27 without
 * this block). The slots vslot0 to vslot7 list the trim codes to read and
 * the states or codes to sweep again.
-.param clk_low         = {0.38*vdd}
-.param clk_high        = {0.52*vdd}
 .param clk_fine_points = 24
 .param static_points   = {clk_fine_points + 13}
 .param static_slots    = 8
@@ -87,10 +87,15 @@ bstep   stepnum  0 V = V(mode) < 1.5 ? V(block) - 1 : V(mode) < 2.5 ? -1 :
 bstepp  stepprev 0 V = V(mode) < 1.5 ? max(V(block) - 2, -1) : V(mode) < 2.5 ? -1 :
 +                      (V(block) < 1.5 ? -1 : V(slot_prev))
 
-bramp   clk_ramp 0 V = pwl(V(phase), 0,0, 7,0, 8,{clk_low/2}, 9,{clk_low},
-+                         {9+clk_fine_points},{clk_high},
-+                         {10+clk_fine_points},{(clk_high+vdd)/2},
-+                         {11+clk_fine_points},{vdd}, {12+clk_fine_points},{vdd})
+* The fine steps span clk_center +- clk_half. The trim search starts with a
+* wide span and then centres a narrow one on the clock buffer's threshold.
+vclkc   clk_center 0 {0.45*vdd}
+vclkh   clk_half   0 {0.07*vdd}
+bfine   clk_fine 0 V = V(clk_center) + V(clk_half)*(2*min(max((V(phase) - 9)/{clk_fine_points}, 0), 1) - 1)
+bramp   clk_ramp 0 V = (V(phase) > 7.5)*(V(phase) < 8.5)*(V(clk_center) - V(clk_half))/2
++                    + (V(phase) > 8.5)*(V(phase) < {9.5+clk_fine_points})*V(clk_fine)
++                    + (V(phase) > {9.5+clk_fine_points})*(V(phase) < {10.5+clk_fine_points})*(V(clk_center) + V(clk_half) + {vdd})/2
++                    + (V(phase) > {10.5+clk_fine_points})*{vdd}
 
 * CLK is the decoded ramp plus vclk, which stays at 0 here.
 vclk    clk_src clk_ramp 0

@@ -79,6 +79,7 @@ if $?trim_sweep_first
   * code until it brackets 2.00 mA. A round with a rejected reading is run
   * once more, and a second rejection stops the search.
   alter vmode dc = 2
+  set clock_centred = 0
   set code_a = 15
   set code_b = -1
   set round_retried = 0
@@ -108,6 +109,36 @@ if $?trim_sweep_first
         let bad = bad + (gate_p lt gate_n)
         let bad = bad + (gate_p gt gate_low) * (gate_p lt gate_high)
         let bad = bad + (gate_n gt gate_low) * (gate_n lt gate_high)
+      end
+
+      * clock buffer threshold
+      * CK turns over within a few mV of CLK, and a latch that sees it jump in
+      * one point can settle on its balanced solution, which DC accepts. Every
+      * later analysis therefore steps CLK by less than 1 mV across a 20 mV
+      * span centred where CK crossed AVDD / 2 in this one.
+      if $clock_centred = 0
+        let ck_half = trim_supply / 2
+        let point = 9
+        let crossing = -1
+        let scan_end = $trim_sweep_first - 4
+        while point lt scan_end
+          let ck_above = v(xdut.ck)[point]
+          if crossing < 0
+            if ck_above >= ck_half
+              let ck_below = v(xdut.ck)[point - 1]
+              let clk_below = v(clk)[point - 1]
+              let clk_above = v(clk)[point]
+              let crossing = clk_below + (clk_above - clk_below) * (ck_half - ck_below) / (ck_above - ck_below)
+            end
+          end
+          let point = point + 1
+        end
+        if crossing gt 0
+          alter vclkc dc = $&crossing
+          alter vclkh dc = 0.01
+          set clock_centred = 1
+          echo "clock_threshold_v = $&crossing"
+        end
       end
 
       * readings of this round
