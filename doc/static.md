@@ -14,50 +14,44 @@ The benches and their files are listed below.
 
 ## 2. Continued DC sweep
 
-The PDK runs ngspice in its hsa mode, which solves every point of a DC sweep from junction defaults unless the circuit holds an event-driven instance. The trim search include therefore holds an adc_bridge that reads AVDD, whose output never changes, and every point then starts from the last one. A point that fails to converge still restarts from junction defaults, and every latch that holds at that point may then take a wrong or balanced state, so every run checks every cell (section 4).
+The PDK runs ngspice in its hsa mode, which solves every point of a DC sweep from junction defaults unless the circuit holds an event-driven instance. The trim search include therefore holds an adc_bridge that reads AVDD, whose output never changes, and every point then starts from the last one. A point that fails to converge still restarts from junction defaults. A restart while CLK = 0 is harmless, because every master follows its data line and the next clock ramp recaptures every slave, but a restart while CK is high or turning over can leave any holding latch wrong or balanced, so every run checks every cell (section 4).
 
-One bench source, vsweep, is swept in steps of 1 V, and bench B-sources decode its value into the step (cell state, code or trim code), the nineteen data lines, CLK and the trim pins. Each step takes 34 points. The data lines change only while CLK is at 0, and CLK rises in 24 fine steps through the clock buffer's threshold. The DC predictor extrapolates every node from the last two points, so each change is followed by two points without one. The phases of a step are given below (F = 24).
+One bench source, vsweep, is swept in steps of 1 V, and bench B-sources decode its value into blocks of 37 points. Each block holds one step (cell state, code or trim code) and sets the nineteen data lines, CLK and the trim pins. Every change of the lines or the trim code is ramped over four points while CLK = 0, because a full-rail step of many lines, or a trim step that toggles all five pins, in one point can make Newton fail. The DC predictor extrapolates every node from the last two points, so each ramp is followed by two points without a change. The phases of a block are given below (F = 24).
 
-| Phase | CLK | Data lines |
+| Phase | CLK | Data lines and trim code |
 |---|---|---|
-| 0, 1 | 0 | previous step |
-| 2, 3, 4 | 0 | this step |
-| 5 | 0.19 AVDD | this step |
-| 6 to 6 + F | 0.38 AVDD to 0.52 AVDD | this step |
-| 7 + F | 0.76 AVDD | this step |
-| 8 + F, 9 + F | AVDD, read at 9 + F | this step |
+| 0, 1 | 0 | previous block |
+| 2 to 5 | 0 | ramp to this block |
+| 6, 7 | 0 | this block |
+| 8 | (clk_center - clk_half) / 2 | this block |
+| 9 to 9 + F | clk_center - clk_half to clk_center + clk_half | this block |
+| 10 + F | (clk_center + clk_half + AVDD) / 2 | this block |
+| 11 + F, 12 + F | AVDD, read at 12 + F | this block |
 
-The fine steps are 10.5 mV at 1.80 V. The buffer's threshold lies at about 0.44 AVDD (0.71 V at ss_1v62_m40, 0.84 V at tt_1v80_27), where CK swings from rail to rail within about 20 mV of CLK. Every sweep starts with a step that sets every line high and is never read, so that every flip-flop turns over before the first step that is read.
+The clock buffer turns CK over within a few mV of CLK (from 0.08 V to 1.62 V between CLK = 0.710 V and 0.720 V at ss_1v62_m40), and a flip-flop that sees CK jump in one point can settle on its balanced solution, which DC accepts. The first analysis of a run therefore uses a wide span (clk_center = 0.45 AVDD, clk_half = 0.07 AVDD) and finds the CLK level at which CK crosses AVDD / 2. Every later analysis centres a span of 20 mV there (clk_half = 10 mV), so CLK moves by 0.83 mV a point and CK by a fraction of the supply. Every state or code sweep starts with a block that sets every line high and is never read, so that every flip-flop turns over before the first block that is read.
 
 ## 3. Solver and limits
 
-The static, transfer and trim decks use the Sparse solver with itl2 = 400. With KLU, points of the clock ramp failed to converge at tt_1v80_27 and ss_1v62_m40 and restarted from junction defaults (at ss_1v62_m40 with seed 1, 43,158 iterations and 305 s with KLU against 14,190 iterations and 157 s with Sparse, plain ngspice runs of the static deck with the always-on slave keeper). The first point of each analysis costs most of a run. Above 1.7 V it goes straight to source stepping (options noopiter and gminsteps = 0), because Sparse's gmin stepping fails there before source stepping succeeds, and at 1.62 V dynamic gmin stepping is the faster. At tt_1v80_27 Sparse still restarts some points, mostly where the trim code steps, and this is open.
+The static, transfer and trim decks use the Sparse solver with itl2 = 400. With KLU, points of the clock ramp failed to converge at tt_1v80_27 and ss_1v62_m40 and restarted from junction defaults (at ss_1v62_m40 with seed 1, 43,158 iterations and 305 s with KLU against 14,190 iterations and 157 s with Sparse, plain ngspice runs of the static deck with the always-on slave keeper). The first point of each analysis costs 10 s to 45 s. Above 1.7 V it goes straight to source stepping (options noopiter and gminsteps = 0), because Sparse's gmin stepping fails there before source stepping succeeds, and at 1.62 V dynamic gmin stepping is the faster.
 
 ## 4. Cell check
 
-Every step is read at its last point. A step in which any cell's switches do not follow its data line (SWP above SWN for a high line), or in which any switch gate lies between 10 % and 90 % of AVDD, stops the bench with an error line and exit code 1, writes no transfer, and leaves the sweep's wrong and mid-rail counts in failed_steps.dat for the run.
+Every step is read at the last point of its block. A step is wrong when any cell's switches do not follow its data line (SWP above SWN for a high line) or any switch gate lies between 10 % and 90 % of AVDD. The wrong steps of a sweep, at most eight, are swept once more in a second analysis (the unread block with every line high, then those steps), and static_retries gives their number. A step that is wrong in both analyses, or more than eight wrong steps, stops the bench with an error line and exit code 1, and no transfer is written. A failed sweep leaves its wrong and mid-rail counts in failed_steps.dat for the run.
 
 ## 5. Trim search
 
-The trim scales the full scale by (60 + code) / 75, and the search takes the code whose full scale (IOUTP + IOUTN) lies nearest 2.00 mA. In the static, transfer and trim decks one sweep reads all 32 codes: CLK rises once through the same ramp with every line high, and the code then steps from 0 to 31 at CLK = AVDD, three points a code, read at the third. A reading with any switch gate between 10 % and 90 % of AVDD is rejected, and any rejected reading stops the bench. The crossing deck drives CLK from its own source and takes one sweep of that source from 0 to AVDD (AVDD / 240 a step) for each reading: the code is predicted from the reading at code 15 and its neighbours are read until two neighbouring codes bracket 2.00 mA, unless the predicted code already lies within half a code step. A rejected reading there is taken again with half the step, and a second rejection stops the bench. The trim deck prints trim_readings and trim_retries beside the code and full scale, and benches/trimmed.py passes the code to the tone and step benches.
+The trim scales the full scale by (60 + code) / 75, and the search takes the code whose full scale (IOUTP + IOUTN) lies nearest 2.00 mA. In the static, transfer and trim decks each reading is a block of the continued sweep, read at CLK = AVDD after its own clock ramp, with every line high. The first analysis reads code 15. The second reads the two codes on either side of the code that the linear trim predicts from that reading, and a further analysis extends the pair by one code until two neighbouring codes bracket 2.00 mA (at most six analyses). A reading with a wrong cell or a switch gate between 10 % and 90 % of AVDD is rejected, its analysis is run once more, and a second rejection stops the bench. The crossing deck drives CLK from its own source and takes one sweep of that source from 0 to AVDD (AVDD / 240 a step) for each reading, with the same prediction. The trim deck prints trim_readings and trim_retries beside the code and full scale, and benches/trimmed.py passes the code to the tone and step benches.
 
 ## 6. Results
 
-Every figure below is from the schematic with estimated wire loads. The sample rows come from `signoff sim -j 1 signoff/csdac.toml static --corner CORNER --samples 3`, and the run time is the wall time of one run while other simulations shared the machine. A run counts a restart for each point that fell back to source or gmin stepping after the first point of an analysis.
+Every figure below is from the schematic of the other blocks with the extracted current_array. Each row comes from `signoff sim -j 1 signoff/csdac.toml static --corner CORNER` with `--samples 0` for the nominal row and `--samples 2` or `--samples 3` for the sample rows, and the run time is the wall time of one run while other simulations shared the machine. A run counts a restart for each point that fell back to gmin or source stepping after the first point of an analysis. The results with the method of sections 2 to 5 are given below.
 
-| Corner | Sample | Trim code | Full scale at code 15 (mA) | Full scale (mA) | INL (LSB) | DNL (LSB) | Run time (s) | Restarts |
-|---|---|---|---|---|---|---|---|---|
-| ss_1v62_m40 | 1 | 24 | 1.7717 | 1.9961 | 0.1415 | 0.0636 | 114 | 0 |
-| ss_1v62_m40 | 2 | 22 | 1.8309 | 2.0001 | 0.0930 | 0.0656 | 149 | 1 |
-| ss_1v62_m40 | 3 | 25 | 1.7627 | 1.9979 | 0.1635 | 0.0577 | 121 | 3 |
-| ff_1v98_85 | 1 | 6 | 2.2542 | 1.9902 | 0.1076 | 0.0461 | 95 | 0 |
-| ff_1v98_85 | 2 | 4 | 2.3127 | 1.9858 | 0.0689 | 0.0490 | 409 | 4 |
+| Corner | Sample | Trim code | Full scale at code 15 (mA) | Full scale (mA) | INL (LSB) | DNL (LSB) | Run time (s) | Restarts | Retries |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_1v62_m40 | nominal | 23 | 1.8005 | 1.9900 | 0.0016 | 0.0014 | 159 | 0 | 0 |
+| tt_1v80_27 | 1 | 15 | 1.9901 | 1.9901 | none | none | stopped | 3 or more | none |
+| ff_1v98_85 | 2 | 4 | 2.3163 | 1.9887 | none | none | stopped | 6 or more | none |
 
-Every cell of every step was resolved in these runs. The nominal runs that the same commands make for the full-scale row gave code 6 and 2.0124 mA at ff_1v98_85 with every cell resolved (95 s), but at ss_1v62_m40 the state sweep restarted nine times and ended with 361 wrong cells and 199 mid-rail switch gates, so the check stopped that run and the full-scale row has no figure there. The third ff_1v98_85 sample (code 7, 2.0084 mA) restarted six times in its state sweep and was stopped after 7.5 minutes. Without mismatch, plain ngspice runs of the static deck with the sign-off header gave the figures below.
+The trim search took three readings in two analyses in each of these runs, with no restart and no rejected reading. At ss_1v62_m40 the clock buffer's threshold was found at CLK = 0.7146 V, and the state sweep then resolved every cell with no restart, where the same corner had ended with 361 wrong cells before. At tt_1v80_27 with seed 1 (threshold 0.8344 V) the state sweep still restarted at points inside the 20 mV span, where CK turns over, and a restart there cost up to 105 s because source stepping failed and ngspice fell back to a transient operating point. The run was stopped. The second ff_1v98_85 sample restarted in the same way and was stopped too. Sample 2 at tt_1v80_27 (trim code 13, 2.0476 mA at code 15, 1.9944 mA trimmed) ran before the clock span was centred, and its step 9 was wrong in both analyses, so the check stopped it.
 
-| Corner | Trim code | Full scale (mA) | INL (LSB) | DNL (LSB) | Run time (s) |
-|---|---|---|---|---|---|
-| tt_1v80_27 | 15 | 2.0093 | 0.0006 | 0.0006 | 121 |
-| ff_1v98_85 | 6 | 2.0124 | 0.0006 | 0.0007 | 177 |
-
-At tt_1v80_27 with seed 1 the run restarted so often that it was stopped after more than ten minutes, so the tt_1v80_27 samples, the transfer bench and the 0.02 LSB row have no figure yet. The method resolves every cell only where no point restarts after the clock has captured a step, and the run time of 3 minutes a run is met only where few points restart.
+The tt_1v80_27 samples, the remaining ff_1v98_85 and ss_1v62_m40 samples, the transfer bench and the 0.02 LSB row have no figure from this method yet. Before these changes, a fixed clock ramp from 0.38 AVDD to 0.52 AVDD and a trim sweep of all 32 codes at CLK = AVDD resolved seeds 1 to 3 at ss_1v62_m40 and seeds 1 and 2 at ff_1v98_85 in 95 s to 409 s (signoff sim of the static bench, same netlists).
