@@ -6,8 +6,9 @@ csdac design review
 ===========
 
 The plan was reviewed before the first schematic by working concrete cases through
-it at the worst corner, and again after a second reading of the plan against the
-specification. Each finding below held for the plan as written. The table gives the
+it at the worst corner, again after a second reading of the plan against the
+specification, and a third time after the first circuit and its clean-clone
+sign-off (R11 to R16). Each finding below held for the plan as written. The table gives the
 failing case, its severity, the fix now in the design and the bench that covers it.
 A covering run marked "not built yet" is on the pending list.
 
@@ -56,30 +57,31 @@ A covering run marked "not built yet" is on the pending list.
      - high
      - CLK pin to crossing 0.6 ns or less, 0.3 pF or less of array capacitance per
        output, falling edge delayed rather than slowed.
-     - crossing bench (clock_to_crossing_ns); step bench; extracted array (not
-       built yet)
+     - crossing bench (clock_to_crossing_ns); step bench on the extracted
+       array; output capacitance of the extracted array from the unit bench
    * - R6
      - The trim range missed the resistor's second-order temperature term, contact
        heads and width bias at the resistor-against-transistor crossings.
      - medium
      - res_high_po at least 1.41 um wide and a trim of (60 + code) / 75.
-     - trim and static benches at every corner; crossings run (not built yet)
+     - trim and static benches at every corner; trim bench at the three
+       corner crossings (make crossings)
    * - R7
      - Capacitance-only extraction cannot show the AVSS drop that the switching
        order must cancel.
      - medium
      - AVSS is drawn as a mesh with its drop computed from the geometry, and the
        model applies the gradient with the switching order.
-     - layout script and model (not built yet)
+     - AVSS drop printed by the layout script; its use in the model is not
+       built yet
    * - R8
      - XSPICE devices force trtol to 1, and 256 separate operating points make the
        static bench slow.
      - medium
      - xtrtol = 7 in the tone and step decks after one comparison against
        trtol = 1, and the static bench as one nested DC sweep.
-     - trtol comparison in the design notes; static bench, whose nested DC
-       sweep cannot carry the master-slave hand-off of the cell flip-flops, so
-       its rows stay open (see the design notes)
+     - transient settings note (SFDR and settling before and after); static
+       bench as one continued DC sweep of twenty cell states (R11)
    * - R9
      - The SFDR and settling rows hold the extracted array, but the tone and step
        benches simulate the schematic array, so both rows could pass on a circuit
@@ -88,7 +90,8 @@ A covering run marked "not built yet" is on the pending list.
      - high
      - Once the array is drawn, the tone and step benches instantiate the array
        extracted in the same run, at every corner, and fail when it is missing.
-     - extracted tone and step runs (not built yet)
+     - tone and step benches, which simulate the current_array extracted in
+       the same sign-off run at every corner
    * - R10
      - Only the static bench searched the trim code, so the dynamic benches ran at
        code 15, 10 % below 2 mA at ss_1v62_m40, where the stack is tightest.
