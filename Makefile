@@ -18,6 +18,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SAMPLES    ?= 10
 JOBS       ?= $(shell nproc)
 export TMPDIR := /tmp
+space      := $(subst ,, )
+comma      := ,
 
 LEAVES     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
@@ -132,9 +134,8 @@ crossings: all
 	test -z "$$failed" || { echo "make crossings: failed:$$failed"; exit 1; }
 
 mc: all
-	for corner in $(CORNERS); do \
-	  signoff sim -j $(JOBS) $(CONFIG) static --corner $$corner --samples $(SAMPLES) || exit 1; \
-	done
+	signoff sim -j $(JOBS) --out build/mc $(CONFIG) static \
+	  --corner $(subst $(space),$(comma),$(CORNERS)) --samples $(SAMPLES)
 
 trim: all
 	signoff sim $(CONFIG) trim --corner $(CORNER)
