@@ -29,37 +29,91 @@ nominal.
 
 ## 2. Results
 
-Every figure below is from the schematic with estimated wire loads; nothing
-is extracted yet. The locked rows come from the local `signoff run` of a clean
-clone (`.ci/run` with an empty HOME on 2026-12-20, 1,811 s on 8 cores); the crossing figures, which no locked row reads, come from
-`signoff sim signoff/csdac.toml crossing` at each corner, the trim figures
-from `signoff sim signoff/csdac.toml trim`, and the transfer figures from
-`signoff sim signoff/csdac.toml transfer --corner tt_1v80_27`.
+The drawn current_array is simulated from its capacitance-only extraction in
+every bench that holds it, and the other blocks from their schematics with
+estimated wire loads. The extracted columns below come from `signoff run
+signoff/csdac.toml` in the clean-clone CI run of 3ece896 (`.ci/run` with an
+empty HOME on 2026-12-21, 8 cores). The schematic columns come from
+`signoff sim --schematic` of the tone, step and crossing benches, where the
+array is its SPICE netlist without wire loads: tone over the three corners on
+4d24865 (KLU, the trim search before its last change), step over the three
+corners on 56f28f4, crossing at tt_1v80_27 on e1c9d3f (KLU) and at
+ss_1v62_m40 and ff_1v98_85 on c11021c with the trim search of 5ce291f. The
+circuit is the same in all of them.
+
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit | Bench |
+|---|---|---|---|---|---|---|---|---|
+| SFDR, bin 13 (dBc) | 58.32 | 57.98 | 58.09 | 57.90 | 58.30 | 56.74 | min 48 | tone |
+| ENOB, bin 13 (bit) | 8.003 | 7.958 | 7.987 | 7.951 | 8.005 | 7.876 | min 7 | tone |
+| Power (mW) | 4.989 | 4.999 | 4.326 | 4.295 | 5.779 | 5.726 | max 11 at tt | tone |
+| Full-scale settling (ns) | 1.023 | 1.150 | 1.204 | 1.341 | 0.947 | 1.068 | max 1.5 | step |
+| Trim code | 15 | 15 | 24 | 23 | 6 | 5 | 0 to 31 | tone, static |
+| Full scale after trim (mA) | 2.0093 | 2.0120 | 2.0104 | 1.9900 | 2.0124 | 1.9854 | 1.96 to 2.04 | tone, static |
+| MSB crossing above switch turn-on (mV) | 276.3 | 265.6 | 252.5 | 239.7 | 293.8 | 279.6 | min 50 | crossing |
+| Least LSB crossing above its turn-on (mV) | 266.9 | 259.7 | 259.9 | 250.7 | 261.6 | 250.5 | min 50 | crossing |
+| Common-source dip (mV) | 21.8 | 5.8 | 15.3 | 4.1 | 28.5 | 7.7 | - | crossing |
+| Least stack margin (mV) | 105.5 | 105.7 | 120.3 | 123.8 | 95.4 | 98.7 | - | crossing |
+| CLK pin to crossing (ns) | 0.346 | 0.349 | 0.504 | 0.508 | 0.276 | 0.279 | 0.6 or less (plan) | crossing |
+
+The bias loop holds no part of the array, and its figures from the same CI
+run are given below.
 
 | Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Limit | Bench |
 |---|---|---|---|---|---|
-| ENOB, bin 13 (bit) | 7.978 | 7.987 | 7.983 | min 7 | tone |
-| SFDR, bin 13 (dBc) | 58.18 | 58.16 | 58.06 | min 48 | tone |
-| Power (mW) | 4.863 | - | - | max 11 | tone |
-| Full-scale settling (ns) | 1.097 | 1.269 | 1.024 | max 1.5 | step |
-| Full scale after trim (mA) | 1.9989 | 2.0005 | 2.0013 | 1.96 to 2.04 | trim (signoff sim) |
-| Trim code | 15 | 24 | 6 | 0 to 31 | trim (signoff sim) |
-| Full scale at code 15 (mA) | 1.9989 | 1.7897 | 2.2581 | - | trim (signoff sim) |
-| Loop phase margin (deg) | 93.0 | 95.9 | 91.2 | min 60 | loop |
-| Start-up to 1 % (us) | 1.501 | 1.501 | 1.316 | max 5 | startup |
-| Crossing above switch turn-on (mV) | 276 | 253 | 295 | 50 or more (plan) | crossing |
-| Common-source dip (mV) | 16.8 | 12.7 | 21.2 | - | crossing |
-| Least stack margin (mV) | 93.9 | 111.4 | 83.3 | - | crossing |
-| CLK pin to crossing (ns) | 0.341 | 0.498 | 0.271 | 0.6 or less (plan) | crossing |
-| INL, no mismatch (LSB) | 0.0033 | - | - | max 0.5 | transfer |
-| DNL, no mismatch (LSB) | 0.0037 | - | - | max 0.3 | transfer |
+| Loop phase margin (deg) | 93.04 | 95.93 | 91.15 | min 60 | loop |
+| Start-up to 1 % (us) | 1.501 | 1.501 | 1.384 | max 5 | startup |
 
-The INL, DNL and full-scale rows are open. The static bench's nested DC sweep
-cannot carry the hand-off from master to slave in the cell flip-flops, so it
-writes no transfer, and the full scale that its trim search finds is voided
-with it. The transfer bench clocks the codes through in a transient instead,
-but one run takes about 20 minutes. `signoff/pending` lists every open row
-and every part not built yet.
+### 2.1 Static linearity
+
+The static bench sweeps the twenty cell states in one continued DC sweep and
+builds the 256 codes from them (doc/static.md). Its continued sweep still
+restarts points from junction defaults in some runs, and each such run was cut
+by its 5-minute time-out in the CI run of 3ece896 and gave no figure. The
+table gives the worst INL and DNL of every run that resolved every cell, on the
+extracted array, with "cut" for a run that was stopped.
+
+| Corner | Nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 INL / DNL (LSB) | 0.0006 / 0.0006 | cut | cut | cut | cut | cut | cut | 0.0758 / 0.0601 | cut | 0.0563 / 0.0402 | cut |
+| ss_1v62_m40 INL / DNL (LSB) | 0.0016 / 0.0014 | 0.0767 / 0.1066 | 0.1264 / 0.0742 | 0.1229 / 0.1084 | cut | cut | 0.1364 / 0.1060 | 0.0899 / 0.0703 | 0.1109 / 0.0785 | 0.0670 / 0.0492 | 0.1009 / 0.0660 |
+| ff_1v98_85 INL / DNL (LSB) | 0.0006 / 0.0006 | cut | cut | cut | cut | cut | 0.1004 / 0.0778 | cut | cut | cut | cut |
+
+Every resolved run lies well inside the 0.5 LSB INL and 0.3 LSB DNL rows, but
+19 of the 30 sample runs have no figure, so the inl and dnl rows stay open.
+The full-scale row was met at every corner in that run (2.0120, 1.9900 and
+1.9854 mA), but the tt_1v80_27 nominal run took 299 s against its 5-minute
+cut, so the row stays listed until the restarts are gone.
+
+MC_SECTION
+
+### 2.2 Drawn array
+
+The current_array figures below come from `signoff run
+signoff/current_array.toml` in the same CI run (SIGNOFF PASS), and from the
+layout script (doc/layout.md).
+
+| Figure | Value | Limit |
+|---|---|---|
+| Unit sigma/mean, 30 seeds, tt / ss / ff | 0.556 % / 0.665 % / 0.498 % | max 1 % |
+| DRC, LVS | no error, 686 devices and 43 ports match | clean |
+| Size | 130.00 um x 213.48 um | - |
+| Worst AVSS drop at 2 mA | 0.154 mV | 0.2 mV or less (plan) |
+| Output wiring, IOUTP / IOUTN at tt | 46.0 fF / 138.0 fF | 0.3 pF or less (plan) |
+
+### 2.3 Corner crossings and CI time
+
+The shortest bench of each block was run once at the three corners that the
+ranges allow beyond the locked ones (fast and hot at low supply, slow and cold
+with low resistors, fast and hot with high resistors). Every block works there
+and every row that those benches feed holds, with the least stack margin of
+58.6 mV at ff_1v62_85. doc/crossings.md gives the figures and their runs.
+
+The clean-clone CI run of 3ece896 took 2,264 s (37.7 minutes) on 8 cores and
+231 core-minutes (user and system time of `/usr/bin/time -v` around
+`.ci/run`), above the aims of 30 minutes and 200 core-minutes. The static runs
+cut at 5 minutes (19 of 33) and the three tone runs of about 13.5 minutes
+each set the time. doc/ci.md gives the breakdown. `signoff/pending` lists
+every open row and every part not built yet.
 
 ## 3. Use
 
