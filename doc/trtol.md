@@ -21,7 +21,7 @@ The same 20 ns window was run with each setting below. Bypass skips the evaluati
 | bypass, reltol 3e-4 | 2,388 | 576 | 11,094 |
 | bypass, reltol 1e-3 | 1,593 | 222 | 7,275 |
 
-The decks now set reltol = 1e-3 and keep xtrtol = 7, KLU and trapezoidal integration, and the tone deck holds its step to 39 ps, half the 78 ps grid that the spectrum reads. The project's reltol of 1e-4 stays for every other bench. Bypass is not used, because every tone run with it lost 0.18 dB of SINAD (0.03 bit of ENOB) against the same run without it, an error that the spectrum would count as noise and distortion. Gear integration took more points than the trapezoidal rule. Raising xtrtol to 70 at reltol 1e-4 gave the same points as reltol 1e-3 (1,592 accepted, 7,546 iterations) and the same loss at ss_1v62_m40 (section 3), so the loss comes from the step size and not from the Newton tolerance. It comes from linearize, which joins the simulated points with straight lines: steps of up to 78 ps across the output's settling (115 ps time constant) read as noise. The 39 ps limit removes it for about 25 % more iterations.
+The decks now set reltol = 1e-3 and keep xtrtol = 7 and trapezoidal integration, and the tone deck holds its step to 39 ps, half the 78 ps grid that the spectrum reads. The project's reltol of 1e-4 stays for every other bench. Bypass is not used, because every tone run with it lost 0.18 dB of SINAD (0.03 bit of ENOB) against the same run without it, an error that the spectrum would count as noise and distortion. Gear integration took more points than the trapezoidal rule. Raising xtrtol to 70 at reltol 1e-4 gave the same points as reltol 1e-3 (1,592 accepted, 7,546 iterations) and the same loss at ss_1v62_m40 (section 3), so the loss comes from the step size and not from the Newton tolerance. It comes from linearize, which joins the simulated points with straight lines: steps of up to 78 ps across the output's settling (115 ps time constant) read as noise. The 39 ps limit removes it for about 25 % more iterations.
 
 Two changes shorten the runs without touching the tolerances. The tone keeps 8 cycles of reset and pipeline fill instead of 16 before its 128-cycle record. The reset synchronizer admits the first code at edge 4, so the record starts two cycles after the first code of the tone reaches the cells. The step deck runs 14 cycles instead of 24 (code 0 from reset, then 4 cycles of code 255 and 4 of code 0), takes its settling instant as the last crossing of the half-LSB band, interpolated between points, and limits the step to 20 ps instead of 10 ps. With a 50 ps limit the settling moved by 13 ps against the 20 ps run, so 20 ps is kept. Each deck saves only the supply current and the node voltages that it measures.
 
@@ -71,3 +71,5 @@ The benches as committed were run at two of the locked corners, on a machine sha
 | `signoff sim signoff/csdac.toml step --corner ss_1v62_m40` | 3.0 min | 2 x 1.3 min | 5.6 min | settling 1.202 ns |
 
 At ss_1v62_m40 the trim search takes longer than the transient of either step run, because most of its DC points fall back to gmin stepping.
+
+The runs above used KLU on the schematic array. On the extracted array the tone, step and crossing decks use Sparse, because KLU stops their transients at the first time point (doc/failures/bench-klu-extracted-start.md). With the same settings the extracted tone took about 13.5 minutes a run in the clean-clone CI run of 3ece896, against its budget of 10 minutes.
