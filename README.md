@@ -19,8 +19,8 @@ The signal path from the code input to the current outputs is shown below.
                                                   | 19 data lines (d_cosim in ngspice)
   CLK ---> clock_buffer -----------------> 19 x cell_flop + switch_driver (capture on CLK rising)
                                                   | SWP/SWN, crossing held high
-  VREF --> bias (op-amp, res_high_po, TRIM[4:0]) --VBN--> cell_array --> IOUTP, IOUTN
-                   \--> cascode_bias ----------------VBC--/   (15 x 16 units, 8/4/2/1 LSB units, dummy ring)
+  VREF --> bias (op-amp, res_high_po, TRIM[4:0]) --VBN--> current_array (drawn) --> IOUTP, IOUTN
+                   \--> cascode_bias ----------------VBC--/   (15 x 16 units, 8/4/2/1 LSB units, dummy ring, 19 switch pairs)
 ```
 
 A code sampled at rising edge k reaches the output after rising edge k+2. The
