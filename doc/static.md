@@ -59,3 +59,5 @@ Every figure below is from the schematic of the other blocks with the extracted 
 The trim search took three readings in two analyses in each of these runs, with no restart and no rejected reading. The clock buffer's threshold was found at CLK = 0.7146 V (ss_1v62_m40, nominal), 0.7149 V (ss_1v62_m40, sample 2), 0.8344 V (tt_1v80_27, sample 1) and 0.9473 V (ff_1v98_85, nominal). The nominal and sample 2 state sweeps at ss_1v62_m40 and the nominal one at ff_1v98_85 then resolved every cell with no restart, where the nominal ss_1v62_m40 sweep had ended with 361 wrong cells before. Sample 1 at ss_1v62_m40 (threshold 0.7082 V) restarted once in its state sweep and left two cells of step 12 wrong, and the second analysis of that step resolved it. At tt_1v80_27, nominal (threshold 0.8374 V) and with seed 1 (threshold 0.8344 V), the state sweep still restarted at points inside the 20 mV span, where CK turns over, and a restart there cost up to 105 s because source stepping failed and ngspice fell back to a transient operating point. Both runs were stopped. The second ff_1v98_85 sample restarted in the same way and was stopped too. Sample 2 at tt_1v80_27 (trim code 13, 2.0476 mA at code 15, 1.9944 mA trimmed) ran before the clock span was centred, and its step 9 was wrong in both analyses, so the check stopped it.
 
 The tt_1v80_27 samples, the remaining ff_1v98_85 samples and ss_1v62_m40 sample 3, the transfer bench and the 0.02 LSB row have no figure from this method yet, and the runs at ss_1v62_m40 sample 1 and at the restarting corners exceed the 3 minutes a run that the 33 runs of sign-off allow. Before these changes, a fixed clock ramp from 0.38 AVDD to 0.52 AVDD and a trim sweep of all 32 codes at CLK = AVDD resolved seeds 1 to 3 at ss_1v62_m40 and seeds 1 and 2 at ff_1v98_85 in 95 s to 409 s (signoff sim of the static bench, schematic with estimated wire loads).
+
+In the clean-clone CI run of 3ece896 (`signoff run signoff/csdac.toml`, eight runs side by side, 5-minute time-out), the nominal runs resolved every cell at all three corners, tt_1v80_27 among them in 299 s (0.0006 LSB INL and DNL, 2.0120 mA at code 15), and 11 of the 30 sample runs resolved (8 of 10 at ss_1v62_m40, 2 at tt_1v80_27, 1 at ff_1v98_85). The other 19 were cut at the time-out. The README gives every figure of that run, and of the 30-seed run of `make mc`.
