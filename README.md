@@ -84,7 +84,18 @@ The full-scale row was met at every corner in that run (2.0120, 1.9900 and
 1.9854 mA), but the tt_1v80_27 nominal run took 299 s against its 5-minute
 cut, so the row stays listed until the restarts are gone.
 
-MC_SECTION
+The 30-seed run of `make mc SAMPLES=30` (one `signoff sim -j 8` of the static
+bench over the three corners, on 9210afe, extracted array) resolved 17 of its
+90 sample runs and cut the other 73 at the 5-minute time-out, among them
+every ff_1v98_85 sample and, under that load, two of the three nominal runs.
+The statistics below are over the resolved runs only, so they are not a
+yield figure.
+
+| Corner | Resolved | Cut | INL mean (LSB) | INL sigma | INL worst | DNL mean (LSB) | DNL sigma | DNL worst |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 8 | 22 | 0.0903 | 0.0277 | 0.1442 | 0.0669 | 0.0162 | 0.0864 |
+| ss_1v62_m40 | 9 | 21 | 0.1255 | 0.0456 | 0.2167 | 0.0918 | 0.0280 | 0.1372 |
+| ff_1v98_85 | 0 | 30 | - | - | - | - | - | - |
 
 ### 2.2 Drawn array
 

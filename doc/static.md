@@ -60,4 +60,4 @@ The trim search took three readings in two analyses in each of these runs, with 
 
 The tt_1v80_27 samples, the remaining ff_1v98_85 samples and ss_1v62_m40 sample 3, the transfer bench and the 0.02 LSB row have no figure from this method yet, and the runs at ss_1v62_m40 sample 1 and at the restarting corners exceed the 3 minutes a run that the 33 runs of sign-off allow. Before these changes, a fixed clock ramp from 0.38 AVDD to 0.52 AVDD and a trim sweep of all 32 codes at CLK = AVDD resolved seeds 1 to 3 at ss_1v62_m40 and seeds 1 and 2 at ff_1v98_85 in 95 s to 409 s (signoff sim of the static bench, schematic with estimated wire loads).
 
-In the clean-clone CI run of 3ece896 (`signoff run signoff/csdac.toml`, eight runs side by side, 5-minute time-out), the nominal runs resolved every cell at all three corners, tt_1v80_27 among them in 299 s (0.0006 LSB INL and DNL, 2.0120 mA at code 15), and 11 of the 30 sample runs resolved (8 of 10 at ss_1v62_m40, 2 at tt_1v80_27, 1 at ff_1v98_85). The other 19 were cut at the time-out. The README gives every figure of that run, and of the 30-seed run of `make mc`.
+In the clean-clone CI run of 3ece896 (`signoff run signoff/csdac.toml`, eight runs side by side, 5-minute time-out), the nominal runs resolved every cell at all three corners, tt_1v80_27 among them in 299 s (0.0006 LSB INL and DNL, 2.0120 mA at code 15), and 11 of the 30 sample runs resolved (8 of 10 at ss_1v62_m40, 2 at tt_1v80_27, 1 at ff_1v98_85). The other 19 were cut at the time-out. The README gives every figure of that run, and of the 30-seed run of `make mc`, which resolved 17 of its 90 sample runs (8 at tt_1v80_27, 9 at ss_1v62_m40, none at ff_1v98_85) with the worst INL 0.2167 LSB and the worst DNL 0.1372 LSB, both at ss_1v62_m40.
