@@ -67,7 +67,6 @@ xdut    AVDD 0 CLK
 * Sparse, because with KLU the transient of the extracted array stops at its
 * first time point (timestep too small) while the schematic array runs.
 .options sparse
-.include $ROOT/benches/trim_search.inc
 
 * ----------------------------------------------------------------------------
 * Flip-flop states before the transient
@@ -151,10 +150,6 @@ xpsw18  p_out  p_out  p_swp18 0 p_cs18 0     switch_pair_lsb8
 * cells 15..18 their crossing margins.
 .control
 set num_threads=1
-if $trim_ok = 0
-  echo "full scale outside 2.00 mA +-2 % after trim, crossing not run"
-  quit 1
-end
 run
 
 let half = supply/2

@@ -1,5 +1,5 @@
 * ============================================================================
-* static_sweep.inc      DC bench of the core, clock ramp and trim search
+* static_sweep.inc      DC bench of the core, slave settings and trim search
 * ============================================================================
 
 .include $ROOT/spice/cell_array.spice
@@ -23,42 +23,42 @@ cloadn  IOUTN AVDD 2p
 * ----------------------------------------------------------------------------
 * vsweep is the only source that an analysis sweeps. Its index runs through
 * blocks of static_points points, and the bench sources decode the block into
-* a step (cell state, code or trim code), the data lines, the trim pins and
-* CLK. Every change of the lines or the trim code is ramped over four points
-* while CLK is 0, where a restarted point cannot disturb a held state,
-* because every master is transparent and the next clock ramp recaptures
-* every slave. The DC predictor extrapolates every node from the last two
-* points, so each ramp is followed by two points without a change, and CLK
-* then rises in fine steps through the clock buffer's threshold.
+* a step (cell state, code or trim code), the data lines, the slave settings
+* and the trim pins. A change of all of them in one point can make Newton
+* fail, so every change is ramped over eight points, and each block ends with
+* two points without a change, the second of which is read.
 *
-*   phase            CLK                       lines and trim code
-*   0, 1             0                         previous block
-*   2 .. 5           0                         ramp to this block
-*   6, 7             0                         this block
-*   8                clk_low / 2
-*   9 .. 9+F         clk_low .. clk_high       (F = clk_fine_points)
-*   10+F             (clk_high + AVDD) / 2
+* The switch driver is a cross-coupled pair of NAND gates fed by Q and QB.
+* Where both are high together it holds its last state, and a DC sweep that
+* passes through such a point meets a fold in its solution that Newton can
+* only cross by a restart. Every node that the bench sets therefore rises
+* first (phases 0 to 3) and falls afterwards (phases 4 to 7): a slave that
+* turns over passes through both of its nodes high, so Q and QB are both low
+* and both switch gates high, a state with one solution. The trim code ramps
+* over phases 0 to 7.
 *
-* clk_low and clk_high lie clk_half either side of clk_center.
-*   11+F, 12+F       AVDD                      read at 12+F
+*   phase            lines, slave settings and trim code
+*   0 .. 3           rising lines and slave nodes ramp to this block
+*   4 .. 7           falling lines and slave nodes ramp to this block
+*   8, 9             this block, read at 9
 *
 * vmode selects the meaning of a block:
 *
 *   vmode   block 0            block b > 0
-*   0       every line high    cell state b-1 (0 every cell off, k+1 line k)
-*   1       every line high    code b-1, decoded as the output register does
+*   0       every cell off     cell state b-1 (0 every cell off, k+1 line k)
+*   1       every cell off     code b-1, decoded as the output register does
 *   2       trim code slot 0   trim code slot b, every line high
-*   3       every line high    cell state of slot b-1
-*   4       every line high    code of slot b-1
+*   3       every cell off     cell state of slot b-1
+*   4       every cell off     code of slot b-1
 *
-* Block 0 of a state or code sweep is never read. Every flip-flop turns over
-* in it, because the operating point at the first point of an analysis can
-* leave a master wrong (every cell of state 0 read on at tt_1v80_27 without
-* this block). The slots vslot0 to vslot7 list the trim codes to read and
-* the states or codes to sweep again.
-.param clk_fine_points = 24
-.param static_points   = {clk_fine_points + 13}
-.param static_slots    = 8
+* Block 0 of a state or code sweep is never read; it holds the operating
+* point from which the first read block continues. It turns every cell off,
+* so that no block turns more cells over than its step needs (turning all
+* nineteen over in one block took about 2,700 Newton iterations at
+* tt_1v80_27, against about 15 a point for a single cell). The slots vslot0 to vslot7 list the trim
+* codes to read and the states or codes to sweep again.
+.param static_points = 10
+.param static_slots  = 8
 
 vsweep  sweep 0 0
 vmode   mode  0 0
@@ -73,7 +73,9 @@ vslot7  slot7 0 0
 
 bblock  block 0 V = floor(V(sweep)/{static_points} + 1e-6)
 bphase  phase 0 V = V(sweep) - {static_points}*V(block)
-bblend  blend 0 V = min(max((V(phase) - 1)/4, 0), 1)
+bblend  blend 0 V = min(max((V(phase) + 1)/8, 0), 1)
+brise   rise  0 V = min(max((V(phase) + 1)/4, 0), 1)
+bfall   fall  0 V = min(max((V(phase) - 3)/4, 0), 1)
 
 * slot of this block and of the previous one
 .func slot_pick(n, k, s) = s*(abs(n - k) < 0.5)
@@ -82,24 +84,20 @@ bslot   slot_now  0 V = slot_at(V(mode) > 1.5 && V(mode) < 2.5 ? V(block) : V(bl
 bslotp  slot_prev 0 V = slot_at(V(mode) > 1.5 && V(mode) < 2.5 ? V(block) - 1 : V(block) - 2)
 
 * step of this block and of the previous one, -1 for every line high
-bstep   stepnum  0 V = V(mode) < 1.5 ? V(block) - 1 : V(mode) < 2.5 ? -1 :
-+                      (V(block) < 0.5 ? -1 : V(slot_now))
-bstepp  stepprev 0 V = V(mode) < 1.5 ? max(V(block) - 2, -1) : V(mode) < 2.5 ? -1 :
-+                      (V(block) < 1.5 ? -1 : V(slot_prev))
+bstep   stepnum  0 V = V(mode) < 1.5 ? max(V(block) - 1, 0) : V(mode) < 2.5 ? -1 :
++                      (V(block) < 0.5 ? 0 : V(slot_now))
+bstepp  stepprev 0 V = V(mode) < 1.5 ? max(V(block) - 2, 0) : V(mode) < 2.5 ? -1 :
++                      (V(block) < 1.5 ? 0 : V(slot_prev))
 
-* The fine steps span clk_center +- clk_half. The trim search starts with a
-* wide span and then centres a narrow one on the clock buffer's threshold.
-vclkc   clk_center 0 {0.45*vdd}
-vclkh   clk_half   0 {0.07*vdd}
-bfine   clk_fine 0 V = V(clk_center) + V(clk_half)*(2*min(max((V(phase) - 9)/{clk_fine_points}, 0), 1) - 1)
-bramp   clk_ramp 0 V = (V(phase) > 7.5)*(V(phase) < 8.5)*(V(clk_center) - V(clk_half))/2
-+                    + (V(phase) > 8.5)*(V(phase) < {9.5+clk_fine_points})*V(clk_fine)
-+                    + (V(phase) > {9.5+clk_fine_points})*(V(phase) < {10.5+clk_fine_points})*(V(clk_center) + V(clk_half) + {vdd})/2
-+                    + (V(phase) > {10.5+clk_fine_points})*{vdd}
-
-* CLK is the decoded ramp plus vclk, which stays at 0 here.
-vclk    clk_src clk_ramp 0
-rclk    clk_src CLK 50
+* ----------------------------------------------------------------------------
+* Clock
+* ----------------------------------------------------------------------------
+* CLK stays at 0, so every master follows its data line and every slave
+* holds. In DC a holding latch has no history, and a clock edge swept through
+* the clock buffer's threshold let points settle on the latch's balanced
+* solution or restart from junction defaults (the design-failure note on the
+* static sweep's restarts). The slaves are therefore set by the bench below.
+vclk    CLK 0 0
 
 * ----------------------------------------------------------------------------
 * Trim code
@@ -118,26 +116,29 @@ btmix   trim_mix   0 V = V(mode) > 1.5 && V(mode) < 2.5 && V(block) > 0.5 ? 1 - 
 .func code_level(s, k, w) = (s < -0.5) + (s > -0.5)*((k < 14.5)*(s > 16*k + 15.5) + (k > 14.5)*(floor(s/w + 1e-3) - 2*floor(s/(2*w) + 1e-3)))
 .func code_mode(m) = (m > 0.5)*(m < 1.5) + (m > 3.5)
 .func line_level(m, s, k, w) = code_mode(m)*code_level(s, k, w) + (1 - code_mode(m))*state_level(s, k)
-.func blend_level(m, a, b, f, k, w) = line_level(m, a, k, w) + f*(line_level(m, b, k, w) - line_level(m, a, k, w))
-bl0    line0  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  0, 1)
-bl1    line1  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  1, 1)
-bl2    line2  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  2, 1)
-bl3    line3  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  3, 1)
-bl4    line4  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  4, 1)
-bl5    line5  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  5, 1)
-bl6    line6  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  6, 1)
-bl7    line7  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  7, 1)
-bl8    line8  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  8, 1)
-bl9    line9  0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend),  9, 1)
-bl10   line10 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 10, 1)
-bl11   line11 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 11, 1)
-bl12   line12 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 12, 1)
-bl13   line13 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 13, 1)
-bl14   line14 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 14, 1)
-bl15   line15 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 15, 1)
-bl16   line16 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 16, 2)
-bl17   line17 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 17, 4)
-bl18   line18 0 V = {vdd} * blend_level(V(mode), V(stepprev), V(stepnum), V(blend), 18, 8)
+* A level from a (previous block) to b (this block), rising first.
+.func rise_first(a, b) = a + (b > a ? V(rise) : V(fall))*(b - a)
+.func blend_level(m, a, b, k, w) = rise_first(line_level(m, a, k, w), line_level(m, b, k, w))
+.func blend_inverse(m, a, b, k, w) = rise_first(1 - line_level(m, a, k, w), 1 - line_level(m, b, k, w))
+bl0    line0  0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum),  0, 1)
+bl1    line1  0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum),  1, 1)
+bl2    line2  0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum),  2, 1)
+bl3    line3  0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum),  3, 1)
+bl4    line4  0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum),  4, 1)
+bl5    line5  0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum),  5, 1)
+bl6    line6  0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum),  6, 1)
+bl7    line7  0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum),  7, 1)
+bl8    line8  0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum),  8, 1)
+bl9    line9  0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum),  9, 1)
+bl10   line10 0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum), 10, 1)
+bl11   line11 0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum), 11, 1)
+bl12   line12 0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum), 12, 1)
+bl13   line13 0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum), 13, 1)
+bl14   line14 0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum), 14, 1)
+bl15   line15 0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum), 15, 1)
+bl16   line16 0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum), 16, 2)
+bl17   line17 0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum), 17, 4)
+bl18   line18 0 V = V(AVDD) * blend_level(V(mode), V(stepprev), V(stepnum), 18, 8)
 rl0    line0  L0  1k
 rl1    line1  L1  1k
 rl2    line2  L2  1k
@@ -159,6 +160,78 @@ rl17   line17 L17 1k
 rl18   line18 L18 1k
 
 * ----------------------------------------------------------------------------
+* Slave settings
+* ----------------------------------------------------------------------------
+* Each cell's slave latch (nodes s and sb of cell_flop, s following the data
+* line) is set through 1 kohm to the level of its line and to the inverse,
+* each rising first as above. Every bench level is a fraction of AVDD, so
+* that source stepping at the first point of an analysis, which scales the
+* independent sources, scales them too instead of driving junctions forward
+* at a low supply.
+* These overpower the clock-gated keeper (0.42 / 0.5 um), so each state has
+* one DC solution and no point can settle on the balanced one. Where the
+* slave holds the level it is set to, both resistors carry no current, so
+* the solution is the one that a clock edge leaves; the cell check below
+* reads every switch gate at a rail.
+bsb0   lineb0  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  0, 1)
+bsb1   lineb1  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  1, 1)
+bsb2   lineb2  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  2, 1)
+bsb3   lineb3  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  3, 1)
+bsb4   lineb4  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  4, 1)
+bsb5   lineb5  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  5, 1)
+bsb6   lineb6  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  6, 1)
+bsb7   lineb7  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  7, 1)
+bsb8   lineb8  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  8, 1)
+bsb9   lineb9  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  9, 1)
+bsb10  lineb10 0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum), 10, 1)
+bsb11  lineb11 0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum), 11, 1)
+bsb12  lineb12 0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum), 12, 1)
+bsb13  lineb13 0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum), 13, 1)
+bsb14  lineb14 0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum), 14, 1)
+bsb15  lineb15 0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum), 15, 1)
+bsb16  lineb16 0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum), 16, 2)
+bsb17  lineb17 0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum), 17, 4)
+bsb18  lineb18 0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum), 18, 8)
+rss0   line0   xdut.xarray.xflop0.s  1k
+rssb0  lineb0  xdut.xarray.xflop0.sb 1k
+rss1   line1   xdut.xarray.xflop1.s  1k
+rssb1  lineb1  xdut.xarray.xflop1.sb 1k
+rss2   line2   xdut.xarray.xflop2.s  1k
+rssb2  lineb2  xdut.xarray.xflop2.sb 1k
+rss3   line3   xdut.xarray.xflop3.s  1k
+rssb3  lineb3  xdut.xarray.xflop3.sb 1k
+rss4   line4   xdut.xarray.xflop4.s  1k
+rssb4  lineb4  xdut.xarray.xflop4.sb 1k
+rss5   line5   xdut.xarray.xflop5.s  1k
+rssb5  lineb5  xdut.xarray.xflop5.sb 1k
+rss6   line6   xdut.xarray.xflop6.s  1k
+rssb6  lineb6  xdut.xarray.xflop6.sb 1k
+rss7   line7   xdut.xarray.xflop7.s  1k
+rssb7  lineb7  xdut.xarray.xflop7.sb 1k
+rss8   line8   xdut.xarray.xflop8.s  1k
+rssb8  lineb8  xdut.xarray.xflop8.sb 1k
+rss9   line9   xdut.xarray.xflop9.s  1k
+rssb9  lineb9  xdut.xarray.xflop9.sb 1k
+rss10  line10  xdut.xarray.xflop10.s  1k
+rssb10 lineb10 xdut.xarray.xflop10.sb 1k
+rss11  line11  xdut.xarray.xflop11.s  1k
+rssb11 lineb11 xdut.xarray.xflop11.sb 1k
+rss12  line12  xdut.xarray.xflop12.s  1k
+rssb12 lineb12 xdut.xarray.xflop12.sb 1k
+rss13  line13  xdut.xarray.xflop13.s  1k
+rssb13 lineb13 xdut.xarray.xflop13.sb 1k
+rss14  line14  xdut.xarray.xflop14.s  1k
+rssb14 lineb14 xdut.xarray.xflop14.sb 1k
+rss15  line15  xdut.xarray.xflop15.s  1k
+rssb15 lineb15 xdut.xarray.xflop15.sb 1k
+rss16  line16  xdut.xarray.xflop16.s  1k
+rssb16 lineb16 xdut.xarray.xflop16.sb 1k
+rss17  line17  xdut.xarray.xflop17.s  1k
+rssb17 lineb17 xdut.xarray.xflop17.sb 1k
+rss18  line18  xdut.xarray.xflop18.s  1k
+rssb18 lineb18 xdut.xarray.xflop18.sb 1k
+
+* ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
 xdut    AVDD 0 CLK
@@ -170,17 +243,16 @@ xdut    AVDD 0 CLK
 * ----------------------------------------------------------------------------
 * Solver
 * ----------------------------------------------------------------------------
-* Sparse, because KLU failed to continue points of the clock ramp at every
-* corner, and each such point restarts from junction defaults. itl2 is raised
-* from 50 so that a point that moves the flip-flops converges without a
-* restart. The first point of an analysis costs most of a run: above 1.7 V it
+* Sparse, because with KLU every point of the state sweep restarted from
+* junction defaults at tt_1v80_27. itl2 is raised from 50 so that a point
+* that turns a cell over converges without a restart. The first point of an analysis costs most of a run: above 1.7 V it
 * goes straight to source stepping, because gmin stepping fails there first,
 * and at 1.62 V dynamic gmin stepping is the faster.
 .options sparse itl2=400
 
 * saved vectors
 * The trim search saves the loads and the switch gates.
-.save v(stepnum) v(block) v(phase) v(clk) v(xdut.ck) v(trim_now)
+.save v(stepnum) v(block) v(phase) v(trim_now)
 .save v(line0) v(line1) v(line2) v(line3) v(line4) v(line5) v(line6)
 .save v(line7) v(line8) v(line9) v(line10) v(line11) v(line12)
 .save v(line13) v(line14) v(line15) v(line16) v(line17) v(line18)
@@ -188,11 +260,17 @@ xdut    AVDD 0 CLK
 .csparam sweep_supply = {vdd}
 .csparam sweep_points = {static_points}
 
+* Each analysis starts from a reset circuit (the trim search and
+* static_transfer.inc reset before every dc command), because source stepping
+* at the first point of a second analysis failed where the same analysis run
+* first converged (tt_1v80_27, 433 iterations after a reset, a transient
+* operating point without). A reset drops the options and alter commands, so
+* the decks give them again after it.
 .control
 set trim_sweep_first = "$&sweep_points"
+set static_fast_op = 0
 if sweep_supply > 1.7
-  option noopiter
-  option gminsteps=0
+  set static_fast_op = 1
 end
 .endc
 

@@ -4,13 +4,13 @@
 
 * The including deck lists the sweeps in static_sweeps by their number of
 * steps: 20 cell states (written to cells.dat) or 256 codes (codes.dat). Each
-* step is read at the last point of its block, CLK = AVDD. A step is wrong
+* step is read at the last point of its block. A step is wrong
 * when any cell's switches do not follow its data line or any switch gate
 * lies between 10 % and 90 % of AVDD.
 *
 * A restarted point can leave a held state wrong, so the wrong steps of a
 * sweep, at most eight, are swept once more in a short second analysis
-* (every line high, then those steps). A step that is wrong twice, or more
+* (every cell off, then those steps). A step that is wrong twice, or more
 * than eight wrong steps, stops the bench before anything is written.
 .control
 set num_threads=1
@@ -25,6 +25,12 @@ foreach sweep $static_sweeps
   * ------------------------------------------------------------------------
   * Whole sweep
   * ------------------------------------------------------------------------
+  reset
+  if $static_fast_op = 1
+    option noopiter
+    option gminsteps=0
+  end
+  alter vtrim dc = $trim_code
   if $sweep = 20
     alter vmode dc = 0
   else
@@ -35,7 +41,7 @@ foreach sweep $static_sweeps
   set sweep_plot = $curplot
 
   let idiff = i(vloadp) - i(vloadn)
-  let readout = (v(phase) gt (sweep_points - 1.5)) * (v(stepnum) gt -0.5)
+  let readout = (v(phase) gt (sweep_points - 1.5)) * (v(block) gt 0.5)
   let half = sweep_supply / 2
   let level_low = 0.1 * sweep_supply
   let level_high = 0.9 * sweep_supply
@@ -58,7 +64,13 @@ foreach sweep $static_sweeps
     quit 1
   end
 
-  * wrong steps into the slots
+  * wrong steps into the slots, after the reset for the second sweep
+  reset
+  if $static_fast_op = 1
+    option noopiter
+    option gminsteps=0
+  end
+  alter vtrim dc = $trim_code
   set failed_count = 0
   let step = 0
   let steps = $sweep
@@ -76,7 +88,7 @@ foreach sweep $static_sweeps
   end
   if $failed_count > 8
     echo "error: $failed_count steps of the $sweep sweep wrong, transfer not written"
-    wrdata failed_steps.dat step_index wrong midrail v(clk) v(xdut.ck) idiff
+    wrdata failed_steps.dat step_index wrong midrail idiff
     quit 1
   end
 

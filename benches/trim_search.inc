@@ -2,8 +2,8 @@
 * trim_search.inc       full-scale trim search shared by the benches
 * ============================================================================
 
-* The including deck holds the trim pins of trim_pins.inc, drives CLK from
-* vclk and feeds the output loads through vloadp and vloadn. The code is left
+* The including deck is static_sweep.inc, which holds the trim pins of
+* trim_pins.inc and feeds the output loads through vloadp and vloadn. The code is left
 * on the trim sources, and trim_ok tells the deck whether its full scale lies
 * inside 2.00 mA +-2 %.
 
@@ -26,17 +26,13 @@ ahold   [AVDD] [avdd_held]      dc_hold_bridge
 * ----------------------------------------------------------------------------
 * Search
 * ----------------------------------------------------------------------------
-* Every reading is taken at CLK = AVDD in a continued DC sweep in which CLK
-* has risen from 0 in fine steps, so that each master's state has passed to
-* its slave. A reading with any switch gate between 10 % and 90 % of AVDD has
-* a balanced cell and is never used.
-*
-* A deck whose vsweep decodes trim blocks (static_sweep.inc, which sets
-* trim_sweep_first to the points of a block) reads codes in short analyses
-* of that sweep. Every other deck sweeps vclk from 0 to AVDD for each
-* reading. Either way, the code nearest 2.00 mA is predicted from the reading
-* at code 15, the full scale being close to proportional to 60 + code, and
-* its neighbours are read until two neighbouring codes bracket 2.00 mA. A
+* Every reading is a block of the continued sweep of static_sweep.inc, which
+* sets trim_sweep_first to the points of a block, with every line high and
+* every slave set to it, read at the block's last point. A reading with any
+* switch gate between 10 % and 90 % of AVDD has a balanced cell and is never
+* used. Round 1 reads code 15; the code nearest 2.00 mA is predicted from it,
+* the full scale being close to proportional to 60 + code, and its
+* neighbours are read until two neighbouring codes bracket 2.00 mA. A
 * rejected reading is taken once more, and a second rejection stops the
 * bench.
 * vectors that every reading needs, whatever the including deck saves
@@ -53,7 +49,6 @@ ahold   [AVDD] [avdd_held]      dc_hold_bridge
 .save v(xdut.xarray.swp18) v(xdut.xarray.swn18)
 
 .csparam trim_supply = {vdd}
-.csparam trim_clock_step = {vdd/240}
 
 .control
 set num_threads=1
@@ -78,8 +73,6 @@ if $?trim_sweep_first
   * two codes around the prediction, and later rounds extend the pair by one
   * code until it brackets 2.00 mA. A round with a rejected reading is run
   * once more, and a second rejection stops the search.
-  alter vmode dc = 2
-  set clock_centred = 0
   set code_a = 15
   set code_b = -1
   set round_retried = 0
@@ -90,6 +83,12 @@ if $?trim_sweep_first
   set best_error = 1e9
   foreach round 1 2 3 4 5 6
     if $code_a >= 0
+      reset
+      if $static_fast_op = 1
+        option noopiter
+        option gminsteps=0
+      end
+      alter vmode dc = 2
       alter vslot0 dc = $code_a
       set block_count = 1
       if $code_b >= 0
@@ -109,36 +108,6 @@ if $?trim_sweep_first
         let bad = bad + (gate_p lt gate_n)
         let bad = bad + (gate_p gt gate_low) * (gate_p lt gate_high)
         let bad = bad + (gate_n gt gate_low) * (gate_n lt gate_high)
-      end
-
-      * clock buffer threshold
-      * CK turns over within a few mV of CLK, and a latch that sees it jump in
-      * one point can settle on its balanced solution, which DC accepts. Every
-      * later analysis therefore steps CLK by less than 1 mV across a 20 mV
-      * span centred where CK crossed AVDD / 2 in this one.
-      if $clock_centred = 0
-        let ck_half = trim_supply / 2
-        let point = 9
-        let crossing = -1
-        let scan_end = $trim_sweep_first - 4
-        while point lt scan_end
-          let ck_above = v(xdut.ck)[point]
-          if crossing < 0
-            if ck_above >= ck_half
-              let ck_below = v(xdut.ck)[point - 1]
-              let clk_below = v(clk)[point - 1]
-              let clk_above = v(clk)[point]
-              let crossing = clk_below + (clk_above - clk_below) * (ck_half - ck_below) / (ck_above - ck_below)
-            end
-          end
-          let point = point + 1
-        end
-        if crossing gt 0
-          alter vclkc dc = $&crossing
-          alter vclkh dc = 0.01
-          set clock_centred = 1
-          echo "clock_threshold_v = $&crossing"
-        end
       end
 
       * readings of this round
@@ -220,120 +189,8 @@ if $?trim_sweep_first
   alter vmode dc = 0
 
 else
-
-  * ----------------------------------------------------------------------
-  * One sweep a reading
-  * ----------------------------------------------------------------------
-  set best_error = 1e9
-  set code_below = -1
-  set code_above = 99
-  set next_code = 15
-  foreach pass 1 2 3 4 5 6
-    if $next_code ge 0
-      let trial = $next_code
-      set trial_text = "$&trial"
-      alter vtrim dc = $trial_text
-
-      * reading, retried once with half the step
-      set reading_ok = 0
-      let step_now = trim_clock_step
-      set step_text = "$&step_now"
-      foreach attempt 1 2
-        if $reading_ok = 0
-          dc vclk 0 $&trim_supply $step_text
-          let count = $trim_readings + 1
-          set trim_readings = "$&count"
-          let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
-          let last = length(fs_sweep) - 1
-          let fs_now = fs_sweep[last]
-          let gate_low = 0.1 * trim_supply
-          let gate_high = 0.9 * trim_supply
-          let midrail = 0
-          foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-            let gate_p = v(xdut.xarray.swp$cell)
-            let gate_n = v(xdut.xarray.swn$cell)
-            let midrail = midrail + (gate_p[last] gt gate_low) * (gate_p[last] lt gate_high)
-            let midrail = midrail + (gate_n[last] gt gate_low) * (gate_n[last] lt gate_high)
-          end
-          if midrail = 0
-            set reading_ok = 1
-            set fs_text = "$&fs_now"
-          else
-            echo "trim reading at code $trial_text: $&midrail switch gates between 10 % and 90 % of AVDD, rejected"
-            let step_now = $step_text / 2
-            set step_text = "$&step_now"
-            let count = $trim_retries + 1
-            set trim_retries = "$&count"
-          end
-        end
-      end
-
-      if $reading_ok = 0
-        let count = $trim_rejected + 1
-        set trim_rejected = "$&count"
-        set next_code = -1
-      else
-        echo "trim reading at code $trial_text: $fs_text mA"
-        let fs_now = $fs_text
-        let trial = $trial_text
-        if $pass = 1
-          set fs_untrimmed = $fs_text
-        end
-        if abs(fs_now - 2.0) lt $best_error
-          let error_now = abs(fs_now - 2.0)
-          set best_error = "$&error_now"
-          set trim_code = $trial_text
-          set fs_trimmed = $fs_text
-        end
-        if fs_now le 2.0
-          if trial gt $code_below
-            set code_below = $trial_text
-          end
-        else
-          if trial lt $code_above
-            set code_above = $trial_text
-          end
-        end
-
-        * next code
-        if $pass = 1
-          let next = floor(75 * 2.0 / fs_now - 60 + 0.5)
-          if next gt 31
-            let next = 31
-          end
-          if next lt 0
-            let next = 0
-          end
-        else
-          if fs_now le 2.0
-            let next = trial + 1
-          else
-            let next = trial - 1
-          end
-        end
-        if next = trial
-          if fs_now le 2.0
-            let next = trial + 1
-          else
-            let next = trial - 1
-          end
-        end
-        if (next gt 31) or (next lt 0) or (next = $code_below) or (next = $code_above)
-          let next = -1
-        end
-        if ($code_above - $code_below) le 1
-          let next = -1
-        end
-        if ($pass > 1) and (trial ne 15)
-          let code_step = abs(fs_now - $fs_untrimmed) / abs(trial - 15)
-          if abs(fs_now - 2.0) le (code_step / 2)
-            let next = -1
-          end
-        end
-        set next_code = "$&next"
-      end
-    end
-  end
+  echo "error: the trim search needs the continued sweep of static_sweep.inc"
+  quit 1
 end
 
 * ----------------------------------------------------------------------------

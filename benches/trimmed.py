@@ -2,14 +2,16 @@
 # ============================================================================
 # trimmed.py            trim search, then a d_cosim bench at that code
 # ============================================================================
-"""Runs the tone or step bench at the trim code found at the same corner.
+"""Runs the tone, step or crossing bench at the trim code found at the same corner.
 
-Icarus runs once in an ngspice process, so the trim search (benches/trim.sp)
-and every transient with the logic get a process of their own. The decks are
-assembled from the header and cell netlist that signoff gives in
-SIGNOFF_HEADER and SIGNOFF_NETLIST, and run in SIGNOFF_DIR.
+The trim search (benches/trim.sp) is a DC deck that sets each cell's slave
+latch through bench resistors, which must not stay in a transient, and
+Icarus runs once in an ngspice process, so the trim search and every
+transient get a process of their own. The decks are assembled from the
+header and cell netlist that signoff gives in SIGNOFF_HEADER and
+SIGNOFF_NETLIST, and run in SIGNOFF_DIR.
 
-Usage: python3 benches/trimmed.py tone|step
+Usage: python3 benches/trimmed.py tone|step|crossing
 """
 
 import os
@@ -132,14 +134,24 @@ def step(code):
     print(f"settle_ns = {worst:.4g}")
 
 
+def crossing(code):
+    figures = simulate("crossing", "crossing", {"trim_code": code})
+    for name in ("crossing_margin_mv", "source_node_dip_mv", "stack_margin_mv",
+                 "clock_to_crossing_ns", "switch_fall_ns", "clock_buffer_ns",
+                 "lsb1_crossing_margin_mv", "lsb2_crossing_margin_mv",
+                 "lsb4_crossing_margin_mv", "lsb8_crossing_margin_mv",
+                 "lsb_crossing_margin_mv"):
+        print(f"{name} = {need(figures, name, 'crossing'):.6g}")
+
+
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("tone", "step"):
-        fail("usage: trimmed.py tone|step")
+    if len(arguments) != 1 or arguments[0] not in ("tone", "step", "crossing"):
+        fail("usage: trimmed.py tone|step|crossing")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             fail(f"{name} is not set")
     code = trim()
-    {"tone": tone, "step": step}[arguments[0]](code)
+    {"tone": tone, "step": step, "crossing": crossing}[arguments[0]](code)
     return 0
 
 

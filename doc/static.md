@@ -2,7 +2,7 @@
 
 ## 1. Method
 
-The static transfer of the core is measured in DC, through the cell flip-flops, on the schematic with estimated wire loads. Each code's differential current is the sum of the currents of the cells that the code turns on, so the static bench sweeps only the twenty cell states that fix every code: every cell off (state 0), then line k alone on (state k + 1, k = 0 to 18). measure/linearity.py builds the 256 codes from these states, as the logic's output register decodes them (L0 to L14 thermometer, L15 to L18 binary), and reports the endpoint INL and DNL of the differential current. The transfer bench sweeps the twenty states and then all 256 codes in one run, on the same netlist and trim code, and its row cells_transfer_error holds the largest difference in output current between the two transfers to 0.02 LSB.
+The static transfer of the core is measured in DC on the extracted current_array and the schematic of the other blocks, with each cell flip-flop's slave set by the bench (section 2). Each code's differential current is the sum of the currents of the cells that the code turns on, so the static bench sweeps only the twenty cell states that fix every code: every cell off (state 0), then line k alone on (state k + 1, k = 0 to 18). measure/linearity.py builds the 256 codes from these states, as the logic's output register decodes them (L0 to L14 thermometer, L15 to L18 binary), and reports the endpoint INL and DNL of the differential current. The transfer bench sweeps the twenty states and then all 256 codes in one run, on the same netlist and trim code, and its row cells_transfer_error holds the largest difference in output current between the two transfers to 0.02 LSB.
 
 The benches and their files are listed below.
 
@@ -14,25 +14,23 @@ The benches and their files are listed below.
 
 ## 2. Continued DC sweep
 
-The PDK runs ngspice in its hsa mode, which solves every point of a DC sweep from junction defaults unless the circuit holds an event-driven instance. The trim search include therefore holds an adc_bridge that reads AVDD, whose output never changes, and every point then starts from the last one. A point that fails to converge still restarts from junction defaults. A restart while CLK = 0 is harmless, because every master follows its data line and the next clock ramp recaptures every slave, but a restart while CK is high or turning over can leave any holding latch wrong or balanced, so every run checks every cell (section 4).
+The PDK runs ngspice in its hsa mode, which solves every point of a DC sweep from junction defaults unless the circuit holds an event-driven instance. The static sweep include therefore holds an adc_bridge that reads AVDD, whose output never changes, and every point then starts from the last one. A point that fails to converge still restarts from junction defaults, which costs time but, with the slaves set as below, not the state.
 
-One bench source, vsweep, is swept in steps of 1 V, and bench B-sources decode its value into blocks of 37 points. Each block holds one step (cell state, code or trim code) and sets the nineteen data lines, CLK and the trim pins. Every change of the lines or the trim code is ramped over four points while CLK = 0, because a full-rail step of many lines, or a trim step that toggles all five pins, in one point can make Newton fail. The DC predictor extrapolates every node from the last two points, so each ramp is followed by two points without a change. The phases of a block are given below (F = 24).
+One bench source, vsweep, is swept in steps of 1 V, and bench B-sources decode its value into blocks of 10 points. Each block holds one step (cell state, code or trim code) and sets the nineteen data lines, the nineteen slave latches and the trim pins. CLK stays at 0, so every master follows its data line and every slave holds. In DC a holding latch has no history, and a clock edge swept through the clock buffer's threshold let points settle on the balanced solution or restart (the design-failure note on the static sweep's restarts, attempts 1 to 4). Each slave (nodes s and sb of cell_flop) is therefore set through 1 kohm to the level of its data line and to the inverse. The resistors overpower the clock-gated keeper, so every point has one solution, and where the slave holds the level it is set to they carry no current: the solution is the one that a clock edge would leave, and the cell check (section 4) reads every switch gate at a rail.
 
-| Phase | CLK | Data lines and trim code |
-|---|---|---|
-| 0, 1 | 0 | previous block |
-| 2 to 5 | 0 | ramp to this block |
-| 6, 7 | 0 | this block |
-| 8 | (clk_center - clk_half) / 2 | this block |
-| 9 to 9 + F | clk_center - clk_half to clk_center + clk_half | this block |
-| 10 + F | (clk_center + clk_half + AVDD) / 2 | this block |
-| 11 + F, 12 + F | AVDD, read at 12 + F | this block |
+The switch driver is a cross-coupled pair of NAND gates fed by Q and QB, which holds its state where both are high. Every node that the bench sets therefore rises first and falls afterwards, so that a slave that turns over passes through both of its nodes high, Q and QB low and both switch gates high, a state with one solution. The phases of a block are given below.
 
-The clock buffer turns CK over within a few mV of CLK (from 0.08 V to 1.62 V between CLK = 0.710 V and 0.720 V at ss_1v62_m40), and a flip-flop that sees CK jump in one point can settle on its balanced solution, which DC accepts. The first analysis of a run therefore uses a wide span (clk_center = 0.45 AVDD, clk_half = 0.07 AVDD) and finds the CLK level at which CK crosses AVDD / 2. Every later analysis centres a span of 20 mV there (clk_half = 10 mV), so CLK moves by 0.83 mV a point and CK by a fraction of the supply. Every state or code sweep starts with a block that sets every line high and is never read, so that every flip-flop turns over before the first block that is read.
+| Phase | Data lines, slave settings and trim code |
+|---|---|
+| 0 to 3 | rising levels ramp to this block (a quarter of the swing a point) |
+| 4 to 7 | falling levels ramp to this block; the trim code ramps over 0 to 7 |
+| 8, 9 | this block, read at 9 |
+
+Every state or code sweep starts with a block that turns every cell off and is never read; it holds the operating point from which the first read block continues. Every bench level is a fraction of V(AVDD), so that source stepping at the first point of an analysis scales it with the supply.
 
 ## 3. Solver and limits
 
-The static, transfer and trim decks use the Sparse solver with itl2 = 400. With KLU, points of the clock ramp failed to converge at tt_1v80_27 and ss_1v62_m40 and restarted from junction defaults (at ss_1v62_m40 with seed 1, 43,158 iterations and 305 s with KLU against 14,190 iterations and 157 s with Sparse, plain ngspice runs of the static deck with the always-on slave keeper). The first point of each analysis costs 10 s to 45 s. Above 1.7 V it goes straight to source stepping (options noopiter and gminsteps = 0), because Sparse's gmin stepping fails there before source stepping succeeds, and at 1.62 V dynamic gmin stepping is the faster.
+The static, transfer and trim decks use the Sparse solver with itl2 = 400. With KLU every point of the state sweep restarted from junction defaults at tt_1v80_27 (plain ngspice run of the static deck, extracted array). The circuit is reset before every analysis, because source stepping at the first point of a second analysis failed where the same analysis converged in 433 iterations after a reset (tt_1v80_27). The first point of each analysis costs 4 s to 6 s. Above 1.7 V it goes straight to source stepping (options noopiter and gminsteps = 0, given again after each reset), and at 1.62 V dynamic gmin stepping is the faster. A continued point costs about 0.2 s. At tt_1v80_27 two points of the state sweep, where the slaves of the LSB cells 16 and 17 turn off, still fail Newton and restart, each costing 25 s to 130 s (the design-failure note, section 5).
 
 ## 4. Cell check
 
@@ -40,7 +38,7 @@ Every step is read at the last point of its block. A step is wrong when any cell
 
 ## 5. Trim search
 
-The trim scales the full scale by (60 + code) / 75, and the search takes the code whose full scale (IOUTP + IOUTN) lies nearest 2.00 mA. In the static, transfer and trim decks each reading is a block of the continued sweep, read at CLK = AVDD after its own clock ramp, with every line high. The first analysis reads code 15. The second reads the two codes on either side of the code that the linear trim predicts from that reading, and a further analysis extends the pair by one code until two neighbouring codes bracket 2.00 mA (at most six analyses). A reading with a wrong cell or a switch gate between 10 % and 90 % of AVDD is rejected, its analysis is run once more, and a second rejection stops the bench. The crossing deck drives CLK from its own source and takes one sweep of that source from 0 to AVDD (AVDD / 240 a step) for each reading, with the same prediction. The trim deck prints trim_readings and trim_retries beside the code and full scale, and benches/trimmed.py passes the code to the tone and step benches.
+The trim scales the full scale by (60 + code) / 75, and the search takes the code whose full scale (IOUTP + IOUTN) lies nearest 2.00 mA. Each reading is a block of the continued sweep with every line high and every slave set on, read at its last point. The first analysis reads code 15. The second reads the two codes on either side of the code that the linear trim predicts from that reading, and a further analysis extends the pair by one code until two neighbouring codes bracket 2.00 mA (at most six analyses). A reading with a wrong cell or a switch gate between 10 % and 90 % of AVDD is rejected, its analysis is run once more, and a second rejection stops the bench. The trim deck prints trim_readings and trim_retries beside the code and full scale, and benches/trimmed.py passes the code to the tone, step and crossing benches, each of which runs the trim deck in a process of its own before its transient, because the slave settings must not stay in a transient.
 
 ## 6. Results
 

@@ -73,3 +73,16 @@ The benches as committed were run at two of the locked corners, on a machine sha
 At ss_1v62_m40 the trim search takes longer than the transient of either step run, because most of its DC points fall back to gmin stepping.
 
 The runs above used KLU on the schematic array. On the extracted array the tone, step and crossing decks use Sparse, because KLU stops their transients at the first time point (doc/failures/bench-klu-extracted-start.md). With the same settings the extracted tone took about 13.5 minutes a run in the clean-clone CI run of 3ece896, against its budget of 10 minutes.
+
+## 4. The tone on the extracted array
+
+On the extracted current_array the tone takes the same 52,100 Newton iterations as on the schematic, but each costs about 14 ms with the Sparse solver, so its transient takes about 12 minutes of one core (725 s in the clean-clone CI run of 3ece896) against the plan's 10 minutes a run, and a clean-clone CI run on a slower machine passed the bench's 20-minute time-out. The runs below are scratch runs of the tone deck of that CI run (tt_1v80_27, trim code 15, ngspice with the hsa mode that signoff sets), four of them side by side with other simulations, so their wall times compare with each other only.
+
+| Run | Iterations | Transient (s) | Power (mW) | SFDR (dBc) | SINAD (dB) | Kept |
+|---|---|---|---|---|---|---|
+| as committed (step 39 ps, Sparse) | 52,106 | 1,401 | 4.999 | 57.98 | 49.67 | yes |
+| no 39 ps limit (78 ps grid step) | 44,438 | 1,068 | 5.002 | 58.74 | 49.14 | no |
+| bypass, step 39 ps | 52,317 | 1,100 | 11.22 | - | - | no |
+| bypass, no 39 ps limit | 44,485 | 980 | 11.18 | - | - | no |
+
+Without the 39 ps limit the run saves 15 % of its iterations but moves SFDR by 0.76 dB and SINAD by 0.53 dB. The raw points of that run, resampled with a natural cubic spline or a cubic Hermite curve instead of straight lines, gave the same 49.18 dB, so the error lies in the integration step, not in linearize. Bypass reads a supply current more than twice the true one, so it is not used. With KLU a 12 ns window of the same deck took 18,442 iterations against 1,688 with Sparse and read no supply current; a scratch run of the crossing deck of the same CI run with KLU took 283 s against 339 s with Sparse, with the same figures, but the Sparse setting of the transient decks is kept because of the tone. A profile of the Sparse run (perf, stripped binary, so by address only) puts about 38 % of the time in one cluster of addresses and 44 % in another, which would fit the sparse solver and the device evaluation but is not confirmed. The tone therefore stays at about 12 minutes, its time-out is 40 minutes, and the plan's 10-minute budget is missed.

@@ -23,6 +23,20 @@ The restarts of the state sweep were located by running the nominal ss_1v62_m40 
 
 A latch that sees its clock jump from rail to rail in one point can settle on its balanced solution, which DC accepts as readily as either stable one, and from such a point Newton often fails at the next jump. With CLK stepped by 0.67 mV through the threshold (0.707 V to 0.723 V), CK moved by at most 0.18 V a point and the same sweep resolved blocks 0 to 5 with no restart and no mid-rail gate. Attempt 3 makes this span follow the clock buffer's threshold at every corner and sample.
 
-## 4. Still open
+## 4. Attempt 5: slaves set by the bench, no clock edge in DC
 
-At tt_1v80_27 with seed 1 the restarts lie inside the fine span (the first at the point 1.7 mV below the measured threshold, in a run of the state sweep through the ngspice shared library), and finer steps did not remove them. So at that corner Newton fails where CK turns over even when CK moves by a small fraction of the supply a point, and the cause is not yet known. Where source stepping fails, ngspice falls back to a transient operating point, and one such restart cost 105 s, so these runs cannot fail early. The fix is open after four recorded attempts.
+At tt_1v80_27 the restarts of attempts 3 and 4 lay inside the fine span, where CK turns over, and finer steps did not remove them. Where source stepping failed, ngspice fell back to a transient operating point, and one such restart cost 105 s. Attempt 5 takes the clock edge out of the DC sweep.
+
+| Change | Cause it removes |
+|---|---|
+| CLK stays at 0. Each cell's slave latch (nodes s and sb of cell_flop) is set through 1 kohm to the level of its data line and to the inverse; these overpower the clock-gated keeper, so each point has one solution, and where the slave holds the level it is set to they carry no current. | A latch in DC has no history; the balanced solution at the CK edge. |
+| Every set node rises first (four points) and falls afterwards (four points), so a slave that turns over passes through both nodes high, Q and QB both low and both switch gates high. | The switch driver's cross-coupled NAND pair holds its state where Q and QB are both high, a fold in the DC solution that Newton crosses only by a restart (2,700 iterations for one block that turned all nineteen cells over). |
+| Block 0 of a state or code sweep turns every cell off instead of on. | Nineteen cells turning over in one block. |
+| Every bench level is a fraction of V(AVDD) instead of a fixed voltage. | Source stepping, which scales the independent sources, drove junctions forward through the bench B-sources at a low supply. |
+| The circuit is reset before every analysis. | Source stepping at the first point of the second analysis failed after the first analysis (tt_1v80_27, transient operating point), and converged in 433 iterations after a reset. |
+
+Results (`signoff sim -j 1 signoff/csdac.toml static --corner CORNER --samples 0`, extracted array, several runs sharing the machine): ff_1v98_85 nominal resolved every cell in 87 s with no restart, ss_1v62_m40 nominal in 157 s with no restart, tt_1v80_27 nominal in 298 s. Ten samples at each corner follow in the static method note.
+
+## 5. Still open
+
+At tt_1v80_27 the state sweep still restarts at two points, located by running the deck through the ngspice shared library, which reports each converged point and interleaves the solver's notes with them: the first falling point past the trip of the QB inverter in blocks 19 and 20, where the slaves of the LSB cells 16 (two units) and 17 (four units) turn off. Between the last converged point and the failed one, QB, SWP and the driver's delayed SWP flip from rail to rail together (s from 1.02 V to 0.67 V). Cells 0 to 15 pass the same trip without a restart, and the ss_1v62_m40 and ff_1v98_85 nominal runs had none at all. Finer ramps (eight points a half, 0.225 V a point) and five points a half, which never put s at mid-rail, restarted at the same two points, and so did lines that change only in the rising half. Each restart costs 25 s to 130 s of source stepping, so a run at tt_1v80_27 takes 4 to 5 minutes against about 2 at the other corners, and the 256-code transfer sweep, whose LSB cells turn off at every fourth code, cannot finish. The cause inside the LSB cells is not found after five recorded attempts.
