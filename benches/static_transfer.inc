@@ -25,11 +25,13 @@ foreach sweep $static_sweeps
   * ------------------------------------------------------------------------
   * Whole sweep
   * ------------------------------------------------------------------------
+  * The state and code sweeps start with dynamic gmin stepping at every
+  * supply: where a point restarts (section 5 of the design-failure note on
+  * the static sweep's restarts) it costs about 20 s that way against 25 s
+  * to 130 s of source stepping (tt_1v80_27 nominal, 136 s for the whole
+  * run against 315 s).
   reset
-  if $static_fast_op = 1
-    option noopiter
-    option gminsteps=0
-  end
+  option gminsteps=1
   alter vtrim dc = $trim_code
   if $sweep = 20
     alter vmode dc = 0
@@ -66,10 +68,7 @@ foreach sweep $static_sweeps
 
   * wrong steps into the slots, after the reset for the second sweep
   reset
-  if $static_fast_op = 1
-    option noopiter
-    option gminsteps=0
-  end
+  option gminsteps=1
   alter vtrim dc = $trim_code
   set failed_count = 0
   let step = 0
