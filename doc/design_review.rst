@@ -108,10 +108,14 @@ A covering run marked "not built yet" is on the pending list.
        states), and at ss_1v62_m40 the masters fell to 0 when CLK crossed the
        clock buffer's threshold in one step.
      - high
-     - One swept source decoded into the 19 lines and CLK, the lines changing only
-       while CLK is low and CLK stepped finely through the buffer threshold, an
-       XSPICE instance whose outputs never change, and a cell flip-flop whose
-       slave is fed through inverters so that it cannot pull the master.
+     - One swept source decoded into the 19 lines, the trim pins and the
+       slave settings, an XSPICE instance whose outputs never change, and a
+       cell flip-flop whose slave is fed through inverters so that it cannot
+       pull the master. A CLK ramp stepped finely through the buffer threshold
+       still restarted points at tt_1v80_27, so CLK now stays low and the bench
+       sets each slave through 1 kohm to its line's level, rising levels first
+       so that the switch driver's NAND pair never holds; the circuit is reset
+       before each analysis.
      - static bench cell-state check at every corner and sample; inl, dnl and
        full_scale rows
    * - R12
@@ -127,8 +131,9 @@ A covering run marked "not built yet" is on the pending list.
        legal corners it read 0.77 and 1.61 mA at code 15 where a continued
        sweep reads 1.70 and 2.23 mA.
      - high
-     - The full scale is read at CLK = AVDD in the continued sweep, and a reading
-       with any switch gate between 10 % and 90 % of AVDD is rejected.
+     - The full scale is read with every cell set on in the continued sweep, and
+       a reading with any switch gate between 10 % and 90 % of AVDD is
+       rejected.
      - trim and static benches; full_scale row
    * - R14
      - A 10 um2 unit gives about 0.95 % current sigma, so a 30-seed estimate of

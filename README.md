@@ -32,19 +32,22 @@ nominal.
 The drawn current_array is simulated from its capacitance-only extraction in
 every bench that holds it, and the other blocks from their schematics with
 estimated wire loads. The extracted columns below come from `signoff run
-signoff/csdac.toml` in the clean-clone CI run of 3ece896 (`.ci/run` with an
+signoff/csdac.toml` in the clean-clone CI run of b7a97e6 (`.ci/run` with an
 empty HOME on 2026-12-21, 8 cores). The schematic columns come from
 `signoff sim --schematic` of the tone, step and crossing benches, where the
 array is its SPICE netlist without wire loads: tone over the three corners on
 4d24865 (KLU, the trim search before its last change), step over the three
 corners on 56f28f4, crossing at tt_1v80_27 on e1c9d3f (KLU) and at
 ss_1v62_m40 and ff_1v98_85 on c11021c with the trim search of 5ce291f. The
-circuit is the same in all of them.
+circuit is the same in all of them. Against the CI run of 3ece896 the
+extracted figures moved only in the ss_1v62_m40 tone (57.90 to 58.06 dBc,
+7.951 to 7.960 bit), whose deck changed only in the trim pins' sources,
+which now follow V(AVDD).
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| SFDR, bin 13 (dBc) | 58.32 | 57.98 | 58.09 | 57.90 | 58.30 | 56.74 | min 48 | tone |
-| ENOB, bin 13 (bit) | 8.003 | 7.958 | 7.987 | 7.951 | 8.005 | 7.876 | min 7 | tone |
+| SFDR, bin 13 (dBc) | 58.32 | 57.98 | 58.09 | 58.06 | 58.30 | 56.74 | min 48 | tone |
+| ENOB, bin 13 (bit) | 8.003 | 7.958 | 7.987 | 7.960 | 8.005 | 7.876 | min 7 | tone |
 | Power (mW) | 4.989 | 4.999 | 4.326 | 4.295 | 5.779 | 5.726 | max 11 at tt | tone |
 | Full-scale settling (ns) | 1.023 | 1.150 | 1.204 | 1.341 | 0.947 | 1.068 | max 1.5 | step |
 | Trim code | 15 | 15 | 24 | 23 | 6 | 5 | 0 to 31 | tone, static |
@@ -65,31 +68,34 @@ run are given below.
 
 ### 2.1 Static linearity
 
-The static bench sweeps the twenty cell states in one continued DC sweep and
-builds the 256 codes from them (doc/static.md). Its continued sweep still
-restarts points from junction defaults in some runs, and each such run was cut
-by its 5-minute time-out in the CI run of 3ece896 and gave no figure. The
-table gives the worst INL and DNL of every run that resolved every cell, on the
-extracted array, with "cut" for a run that was stopped.
+The static bench sets each cell's slave latch in DC and sweeps the twenty cell
+states in one continued DC sweep, then builds the 256 codes from them
+(doc/static.md). The table gives the worst INL and DNL of every static run of
+the clean-clone CI run of b7a97e6, on the extracted array, with "cut" for a
+run stopped at the 10-minute time-out. Every cell of every finished run was
+read at a rail.
 
 | Corner | Nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 INL / DNL (LSB) | 0.0006 / 0.0006 | cut | cut | cut | cut | cut | cut | 0.0758 / 0.0601 | cut | 0.0563 / 0.0402 | cut |
-| ss_1v62_m40 INL / DNL (LSB) | 0.0016 / 0.0014 | 0.0767 / 0.1066 | 0.1264 / 0.0742 | 0.1229 / 0.1084 | cut | cut | 0.1364 / 0.1060 | 0.0899 / 0.0703 | 0.1109 / 0.0785 | 0.0670 / 0.0492 | 0.1009 / 0.0660 |
-| ff_1v98_85 INL / DNL (LSB) | 0.0006 / 0.0006 | cut | cut | cut | cut | cut | 0.1004 / 0.0778 | cut | cut | cut | cut |
+| tt_1v80_27 INL / DNL (LSB) | 0.0006 / 0.0006 | cut | 0.1061 / 0.0624 | 0.1011 / 0.0898 | 0.0945 / 0.0823 | 0.1490 / 0.0858 | 0.1132 / 0.0877 | 0.0758 / 0.0601 | 0.0924 / 0.0645 | 0.0563 / 0.0402 | 0.0841 / 0.0568 |
+| ss_1v62_m40 INL / DNL (LSB) | 0.0016 / 0.0014 | 0.0765 / 0.1066 | 0.1264 / 0.0742 | 0.1229 / 0.1084 | cut | 0.1787 / 0.1014 | 0.1364 / 0.1060 | 0.0899 / 0.0703 | cut | 0.0670 / 0.0492 | 0.1009 / 0.0660 |
+| ff_1v98_85 INL / DNL (LSB) | 0.0006 / 0.0006 | 0.0588 / 0.0785 | 0.0944 / 0.0556 | 0.0879 / 0.0784 | 0.0849 / 0.0734 | 0.1334 / 0.0772 | 0.1004 / 0.0778 | 0.0671 / 0.0533 | 0.0817 / 0.0565 | 0.0500 / 0.0357 | 0.0754 / 0.0512 |
 
-Every resolved run lies well inside the 0.5 LSB INL and 0.3 LSB DNL rows, but
-19 of the 30 sample runs have no figure, so the inl and dnl rows stay open.
-The full-scale row was met at every corner in that run (2.0120, 1.9900 and
-1.9854 mA), but the tt_1v80_27 nominal run took 299 s against its 5-minute
-cut, so the row stays listed until the restarts are gone.
+30 of the 33 runs finished, and each lies well inside the 0.5 LSB INL and
+0.3 LSB DNL rows (worst 0.1787 LSB INL and 0.1084 LSB DNL, both at
+ss_1v62_m40). The three cut runs restarted about 14 to 18 points of their sweep
+from junction defaults (doc/failures/bench-static-restarts.md), so the inl
+and dnl rows stay open. The full-scale row is met at every corner (2.0120,
+1.9900 and 1.9854 mA nominal, codes 15, 23 and 5), and every sample that
+finished trimmed to between 1.9843 and 2.0110 mA.
 
-The 30-seed run of `make mc SAMPLES=30` (one `signoff sim -j 8` of the static
-bench over the three corners, on 9210afe, extracted array) resolved 17 of its
-90 sample runs and cut the other 73 at the 5-minute time-out, among them
-every ff_1v98_85 sample and, under that load, two of the three nominal runs.
-The statistics below are over the resolved runs only, so they are not a
-yield figure.
+The 30-seed run of `make mc SAMPLES=30` below is from the earlier static
+method, which clocked the slaves in DC (one `signoff sim -j 8` of the static
+bench over the three corners, on 9210afe, extracted array). It resolved 17 of
+its 90 sample runs and cut the other 73 at the 5-minute time-out of that
+time, among them every ff_1v98_85 sample and, under that load, two of the
+three nominal runs. The statistics are over the resolved runs only, so they
+are not a yield figure.
 
 | Corner | Resolved | Cut | INL mean (LSB) | INL sigma | INL worst | DNL mean (LSB) | DNL sigma | DNL worst |
 |---|---|---|---|---|---|---|---|---|
@@ -119,11 +125,13 @@ with low resistors, fast and hot with high resistors). Every block works there
 and every row that those benches feed holds, with the least stack margin of
 58.6 mV at ff_1v62_85. doc/crossings.md gives the figures and their runs.
 
-The clean-clone CI run of 3ece896 took 2,264 s (37.7 minutes) on 8 cores and
-231 core-minutes (user and system time of `/usr/bin/time -v` around
-`.ci/run`), above the aims of 30 minutes and 200 core-minutes. The static runs
-cut at 5 minutes (19 of 33) and the three tone runs of about 13.5 minutes
-each set the time. doc/ci.md gives the breakdown. `signoff/pending` lists
+The clean-clone CI run of b7a97e6 took 2,128 s (35.5 minutes) on 8 cores and
+257 core-minutes (user and system time of `/usr/bin/time -v` around
+`.ci/run`), above the aims of 30 minutes and 200 core-minutes; it ended in
+SIGNOFF PASS for current_array and SIGNOFF OPEN for csdac, exit 0. The 33
+static runs (1.3 to 10 minutes each, about 160 minutes of run time in all) and the three
+tone runs of about 15 minutes each set the time. doc/ci.md gives the
+breakdown. `signoff/pending` lists
 every open row and every part not built yet.
 
 ## 3. Use

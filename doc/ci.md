@@ -4,12 +4,12 @@
 
 ## 1. Last clean-clone run
 
-`.ci/run` was run once in a clean clone of 3ece896 with an empty HOME, on 8 cores, under `/usr/bin/time -v`, on 2026-12-21. current_array ended in SIGNOFF PASS and csdac in SIGNOFF OPEN, with every failing row on the pending list. The run took the time below.
+`.ci/run` was run once in a clean clone of b7a97e6 with an empty HOME, on 8 cores, under `/usr/bin/time -v`, on 2026-12-21. current_array ended in SIGNOFF PASS and csdac in SIGNOFF OPEN, with every failing row on the pending list, and the run exited 0. The run took the time below.
 
 | Measure | Value | Aim |
 |---|---|---|
-| Wall time | 2,264 s (37.7 minutes) | 30 minutes or less |
-| User and system time | 13,875 s (231 core-minutes) | 200 core-minutes or less |
+| Wall time | 2,128 s (35.5 minutes) | 30 minutes or less |
+| User and system time | 15,397 s (257 core-minutes) | 200 core-minutes or less |
 | Largest resident set | 1.3 GB | - |
 
 ## 2. Where the time goes
@@ -18,12 +18,13 @@ The run folders of that run give the wall time of each run below (from the first
 
 | Bench | Runs | Time a run | Budget a run (plan) |
 |---|---|---|---|
-| static, resolved | 14 | 130 to 299 s | 3 minutes |
-| static, cut at its time-out | 19 | 5 minutes | 3 minutes |
-| transfer, cut at its time-out | 1 | 15 minutes | none |
-| tone | 3 | 810 to 820 s | 10 minutes |
-| step (trim search and both logic delays) | 3 | 231 to 301 s | 3 minutes |
-| crossing (with trim search) | 3 | 261 to 291 s | 1.3 minutes |
+| static, finished | 30 | 78 to 551 s | 3 minutes |
+| static, cut at its time-out | 3 | 10 minutes | 3 minutes |
+| transfer, cut at its time-out | 1 | 10 minutes | none |
+| tone (trim search and transient) | 3 | 854 to 902 s | 10 minutes |
+| step (trim search and both logic delays) | 3 | 262 to 419 s | 3 minutes |
+| crossing (trim search and transient) | 3 | 200 to 308 s | 1.3 minutes |
+| startup | 3 | 111 to 147 s | 1.3 minutes |
 | current_array, whole run | 1 | about 100 s | 5 minutes for the layout, 9 core-minutes for unit |
 
-Both aims are missed. The static runs whose continued DC sweep restarts points (doc/static.md) cost 95 core-minutes without giving a figure, and the transfer run 15 more. The tone runs on the extracted array take about 13.5 minutes, because the transient of the extracted array needs the Sparse solver (doc/failures/bench-klu-extracted-start.md). If the cut static runs took 3 minutes like the resolved ones, the run would save about 38 core-minutes and come near 193 core-minutes (an estimate from these times, not a run).
+Both aims are missed. The static runs add up to about 160 minutes of run time: the state sweep restarts points from junction defaults (doc/failures/bench-static-restarts.md), none to about 18 a run with mismatch (counted from the gmin and source stepping notes of each log, less the first point of each analysis), each costing about 20 s or more with eight runs side by side, and a run without restarts takes 1.3 to 3 minutes. The transfer run gives no figure for its 10 minutes. The tone runs on the extracted array take about 15 minutes with eight runs side by side (doc/trtol.md, section 4). The previous clean-clone run, of 3ece896 with the clocked static method and a 5-minute static time-out, took 2,264 s and 231 core-minutes and resolved 14 of its 33 static runs.

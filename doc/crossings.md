@@ -55,7 +55,7 @@ Every block works at the three crossings, and every row that these benches feed 
 
 The trim bench read 1.4979 mA at code 15 at ff_1v62_85, so its search ran to code 31 and stopped at 1.6377 mA, outside the 1.96 to 2.04 mA row. The circuit itself delivers the current. The crossing deck, which runs the same trim search on the same netlist with its data lines high instead of low, read 1.9329 mA at code 15 and trimmed to 2.0058 mA at code 18, and the start-up transient settled at 1.9329 mA at code 15. A scratch DC sweep of the trim deck at this corner showed all nineteen cells balanced at CLK = AVDD, with SWP and SWN both at 0.834 V, where the search reads the full scale. The fault therefore lies in the trim bench's DC reading, not in the bias or the array: its DC points restart from junction defaults and can land on the balanced state, and the search does not yet reject a reading with a switch gate between 10 % and 90 % of AVDD. The case is kept as the trim bench at ff_1v62_85 in `make crossings`.
 
-The trim search now reads its full scale at CLK = AVDD in a continued DC sweep, after a clock ramp centred on the clock buffer's threshold, and stops on any reading with a switch gate between 10 % and 90 % of AVDD (section 5 of the static method note). With that search the trim bench at ff_1v62_85 reads 1.9353 mA at code 15 and trims to 2.0084 mA at code 18 in three readings, inside the row (`signoff sim corners/crossings.toml trim --corner ff_1v62_85`, schematic blocks with the extracted current_array).
+The trim search of that time read its full scale at CLK = AVDD in a continued DC sweep, after a clock ramp centred on the clock buffer's threshold, and stopped on any reading with a switch gate between 10 % and 90 % of AVDD. The present search sets the slaves instead of clocking them and keeps the rejection (section 5 of the static method note); the crossings were not rerun with it. With that search the trim bench at ff_1v62_85 reads 1.9353 mA at code 15 and trims to 2.0084 mA at code 18 in three readings, inside the row (`signoff sim corners/crossings.toml trim --corner ff_1v62_85`, schematic blocks with the extracted current_array).
 
 ### 3.2 Stack margin when fast and hot at low supply
 

@@ -42,20 +42,14 @@ The trim scales the full scale by (60 + code) / 75, and the search takes the cod
 
 ## 6. Results
 
-Every figure below is from the schematic of the other blocks with the extracted current_array. Each row comes from `signoff sim -j 1 signoff/csdac.toml static --corner CORNER` with `--samples 0` for the nominal row and `--samples 2` or `--samples 3` for the sample rows, and the run time is the wall time of one run while other simulations shared the machine. A run counts a restart for each point that fell back to gmin or source stepping after the first point of an analysis. The results with the method of sections 2 to 5 are given below.
+Every figure below is from the schematic of the other blocks with the extracted current_array, in the clean-clone CI run of b7a97e6 (`signoff run signoff/csdac.toml`, eight runs side by side, 10-minute time-out). The run time is from the first to the last file of each run folder. A run counts a restart for each gmin or source stepping note of its log beyond the first point of each of its three analyses.
 
-| Corner | Sample | Trim code | Full scale at code 15 (mA) | Full scale (mA) | INL (LSB) | DNL (LSB) | Run time (s) | Restarts | Retries |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_1v62_m40 | nominal | 23 | 1.8005 | 1.9900 | 0.0016 | 0.0014 | 159 | 0 | 0 |
-| ss_1v62_m40 | 1 | 24 | 1.7751 | 2.0001 | 0.0767 | 0.1066 | 211 | 1 | 1 |
-| ss_1v62_m40 | 2 | 22 | 1.8343 | 2.0039 | 0.1264 | 0.0742 | 171 | 0 | 0 |
-| ff_1v98_85 | nominal | 5 | 2.2765 | 1.9854 | 0.0006 | 0.0006 | 152 | 0 | 0 |
-| tt_1v80_27 | nominal | 15 | 2.0120 | 2.0120 | none | none | stopped after 360 | 2 or more | none |
-| tt_1v80_27 | 1 | 15 | 1.9901 | 1.9901 | none | none | stopped | 3 or more | none |
-| ff_1v98_85 | 2 | 4 | 2.3163 | 1.9887 | none | none | stopped | 6 or more | none |
+| Corner | Runs finished | Trim codes | Full scale after trim (mA) | Worst INL (LSB) | Worst DNL (LSB) | Run time (s) | Restarts |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 10 of 11 | 13 to 17 | 1.9843 to 2.0120 | 0.1490 | 0.0898 | 160 to 551 | 2 to 10 |
+| ss_1v62_m40 | 9 of 11 | 22 to 26 | 1.9878 to 2.0093 | 0.1787 | 0.1084 | 192 to 498 | 2 to 15 |
+| ff_1v98_85 | 11 of 11 | 4 to 7 | 1.9854 to 2.0100 | 0.1334 | 0.0785 | 78 to 198 | 0 to 5 |
 
-The trim search took three readings in two analyses in each of these runs, with no restart and no rejected reading. The clock buffer's threshold was found at CLK = 0.7146 V (ss_1v62_m40, nominal), 0.7149 V (ss_1v62_m40, sample 2), 0.8344 V (tt_1v80_27, sample 1) and 0.9473 V (ff_1v98_85, nominal). The nominal and sample 2 state sweeps at ss_1v62_m40 and the nominal one at ff_1v98_85 then resolved every cell with no restart, where the nominal ss_1v62_m40 sweep had ended with 361 wrong cells before. Sample 1 at ss_1v62_m40 (threshold 0.7082 V) restarted once in its state sweep and left two cells of step 12 wrong, and the second analysis of that step resolved it. At tt_1v80_27, nominal (threshold 0.8374 V) and with seed 1 (threshold 0.8344 V), the state sweep still restarted at points inside the 20 mV span, where CK turns over, and a restart there cost up to 105 s because source stepping failed and ngspice fell back to a transient operating point. Both runs were stopped. The second ff_1v98_85 sample restarted in the same way and was stopped too. Sample 2 at tt_1v80_27 (trim code 13, 2.0476 mA at code 15, 1.9944 mA trimmed) ran before the clock span was centred, and its step 9 was wrong in both analyses, so the check stopped it.
+The nominal runs read 0.0006, 0.0016 and 0.0006 LSB INL at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and full scales of 2.0120, 1.9900 and 1.9854 mA at codes 15, 23 and 5, the same codes and full scales as the clocked method gave. The three cut runs (tt_1v80_27 sample 1, ss_1v62_m40 samples 4 and 8) had trimmed (1.9901, 2.0055 and 1.9988 mA) and were in their state sweeps with 14 to 18 restarts. The README gives every run's figures. The transfer bench was cut at its time-out in the same run.
 
-The tt_1v80_27 samples, the remaining ff_1v98_85 samples and ss_1v62_m40 sample 3, the transfer bench and the 0.02 LSB row have no figure from this method yet, and the runs at ss_1v62_m40 sample 1 and at the restarting corners exceed the 3 minutes a run that the 33 runs of sign-off allow. Before these changes, a fixed clock ramp from 0.38 AVDD to 0.52 AVDD and a trim sweep of all 32 codes at CLK = AVDD resolved seeds 1 to 3 at ss_1v62_m40 and seeds 1 and 2 at ff_1v98_85 in 95 s to 409 s (signoff sim of the static bench, schematic with estimated wire loads).
-
-In the clean-clone CI run of 3ece896 (`signoff run signoff/csdac.toml`, eight runs side by side, 5-minute time-out), the nominal runs resolved every cell at all three corners, tt_1v80_27 among them in 299 s (0.0006 LSB INL and DNL, 2.0120 mA at code 15), and 11 of the 30 sample runs resolved (8 of 10 at ss_1v62_m40, 2 at tt_1v80_27, 1 at ff_1v98_85). The other 19 were cut at the time-out. The README gives every figure of that run, and of the 30-seed run of `make mc`, which resolved 17 of its 90 sample runs (8 at tt_1v80_27, 9 at ss_1v62_m40, none at ff_1v98_85) with the worst INL 0.2167 LSB and the worst DNL 0.1372 LSB, both at ss_1v62_m40.
+The clocked method of attempts 3 and 4 (design-failure note) resolved 14 of 33 runs in the clean-clone CI run of 3ece896 at a 5-minute time-out, with the same nominal figures and a worst INL of 0.1364 LSB and DNL of 0.1084 LSB over the runs that resolved.
