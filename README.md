@@ -40,9 +40,11 @@ array is its SPICE netlist without wire loads: tone over the three corners on
 corners on 56f28f4, crossing at tt_1v80_27 on e1c9d3f (KLU) and at
 ss_1v62_m40 and ff_1v98_85 on c11021c with the trim search of 5ce291f. The
 circuit is the same in all of them. Against the CI run of 3ece896 the
-extracted figures moved only in the ss_1v62_m40 tone (57.90 to 58.06 dBc,
-7.951 to 7.960 bit), whose deck changed only in the trim pins' sources,
-which now follow V(AVDD).
+extracted figures moved only at ss_1v62_m40, in the tone (57.90 to 58.06 dBc,
+7.951 to 7.960 bit) and the least LSB crossing (250.7 to 250.8 mV). Those
+decks changed only in the trim pins' sources, which now follow V(AVDD), and
+each CI run draws and extracts the array anew; the cause of the difference
+was not traced.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -53,7 +55,7 @@ which now follow V(AVDD).
 | Trim code | 15 | 15 | 24 | 23 | 6 | 5 | 0 to 31 | tone, static |
 | Full scale after trim (mA) | 2.0093 | 2.0120 | 2.0104 | 1.9900 | 2.0124 | 1.9854 | 1.96 to 2.04 | tone, static |
 | MSB crossing above switch turn-on (mV) | 276.3 | 265.6 | 252.5 | 239.7 | 293.8 | 279.6 | min 50 | crossing |
-| Least LSB crossing above its turn-on (mV) | 266.9 | 259.7 | 259.9 | 250.7 | 261.6 | 250.5 | min 50 | crossing |
+| Least LSB crossing above its turn-on (mV) | 266.9 | 259.7 | 259.9 | 250.8 | 261.6 | 250.5 | min 50 | crossing |
 | Common-source dip (mV) | 21.8 | 5.8 | 15.3 | 4.1 | 28.5 | 7.7 | - | crossing |
 | Least stack margin (mV) | 105.5 | 105.7 | 120.3 | 123.8 | 95.4 | 98.7 | - | crossing |
 | CLK pin to crossing (ns) | 0.346 | 0.349 | 0.504 | 0.508 | 0.276 | 0.279 | 0.6 or less (plan) | crossing |
