@@ -29,9 +29,9 @@ cloadn  IOUTN AVDD 2p
 * two points without a change, the second of which is read.
 *
 * The switch driver is a cross-coupled pair of NAND gates fed by Q and QB.
-* Where both are high together it holds its last state, and a DC sweep that
-* passes through such a point meets a fold in its solution that Newton can
-* only cross by a restart. Every node that the bench sets therefore rises
+* Where both are high together it holds its last state, so a DC sweep that
+* passes through such a point can meet a fold in its solution, which Newton
+* crosses only by a restart. Every node that the bench sets therefore rises
 * first (phases 0 to 3) and falls afterwards (phases 4 to 7): a slave that
 * turns over passes through both of its nodes high, so Q and QB are both low
 * and both switch gates high, a state with one solution. The trim code ramps
@@ -55,8 +55,9 @@ cloadn  IOUTN AVDD 2p
 * point from which the first read block continues. It turns every cell off,
 * so that no block turns more cells over than its step needs (turning all
 * nineteen over in one block took about 2,700 Newton iterations at
-* tt_1v80_27, against about 15 a point for a single cell). The slots vslot0 to vslot7 list the trim
-* codes to read and the states or codes to sweep again.
+* tt_1v80_27, against about 15 a point for a single cell). The slots vslot0
+* to vslot7 list the trim codes to read and the states or codes to sweep
+* again.
 .param static_points = 10
 .param static_slots  = 8
 
@@ -164,15 +165,14 @@ rl18   line18 L18 1k
 * ----------------------------------------------------------------------------
 * Each cell's slave latch (nodes s and sb of cell_flop, s following the data
 * line) is set through 1 kohm to the level of its line and to the inverse,
-* each rising first as above. Every bench level is a fraction of AVDD, so
-* that source stepping at the first point of an analysis, which scales the
-* independent sources, scales them too instead of driving junctions forward
-* at a low supply.
-* These overpower the clock-gated keeper (0.42 / 0.5 um), so each state has
-* one DC solution and no point can settle on the balanced one. Where the
-* slave holds the level it is set to, both resistors carry no current, so
-* the solution is the one that a clock edge leaves; the cell check below
-* reads every switch gate at a rail.
+* each rising first as above. The resistors overpower the clock-gated keeper
+* (0.42 / 0.5 um), so each state has one DC solution and no point can settle
+* on the balanced one. Where the slave holds the level it is set to, both
+* resistors carry no current, so the solution is the one that a clock edge
+* leaves; the cell check reads every switch gate at a rail. Every bench
+* level is a fraction of V(AVDD), so that source stepping at the first point
+* of an analysis, which scales the independent sources, scales the levels
+* too instead of driving junctions forward at a low supply.
 bsb0   lineb0  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  0, 1)
 bsb1   lineb1  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  1, 1)
 bsb2   lineb2  0 V = V(AVDD) * blend_inverse(V(mode), V(stepprev), V(stepnum),  2, 1)
