@@ -91,19 +91,22 @@ and dnl rows stay open. The full-scale row is met at every corner (2.0120,
 1.9900 and 1.9854 mA nominal, codes 15, 23 and 5), and every sample that
 finished trimmed to between 1.9843 and 2.0110 mA.
 
-The 30-seed run of `make mc SAMPLES=30` below is from the earlier static
-method, which clocked the slaves in DC (one `signoff sim -j 8` of the static
-bench over the three corners, on 9210afe, extracted array). It resolved 17 of
-its 90 sample runs and cut the other 73 at the 5-minute time-out of that
-time, among them every ff_1v98_85 sample and, under that load, two of the
-three nominal runs. The statistics are over the resolved runs only, so they
-are not a yield figure.
+The 30-seed run of `make mc SAMPLES=30` (one `signoff sim -j 8` of the static
+bench over the three corners, started on 404ba22, whose benches are those of
+b7a97e6, extracted array, 62 minutes on 8 cores) finished 86 of its 90
+sample runs and all three nominal runs; four were cut at the 10-minute
+time-out (tt_1v80_27 samples 1 and 26, ss_1v62_m40 samples 8 and 18). The
+statistics are over the finished runs, and every one of them lies inside the
+INL and DNL rows.
 
-| Corner | Resolved | Cut | INL mean (LSB) | INL sigma | INL worst | DNL mean (LSB) | DNL sigma | DNL worst |
+| Corner | Finished | Cut | INL mean (LSB) | INL sigma | INL worst | DNL mean (LSB) | DNL sigma | DNL worst |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 8 | 22 | 0.0903 | 0.0277 | 0.1442 | 0.0669 | 0.0162 | 0.0864 |
-| ss_1v62_m40 | 9 | 21 | 0.1255 | 0.0456 | 0.2167 | 0.0918 | 0.0280 | 0.1372 |
-| ff_1v98_85 | 0 | 30 | - | - | - | - | - | - |
+| tt_1v80_27 | 28 | 2 | 0.1049 | 0.0307 | 0.1834 | 0.0726 | 0.0177 | 0.1159 |
+| ss_1v62_m40 | 28 | 2 | 0.1226 | 0.0363 | 0.2167 | 0.0867 | 0.0215 | 0.1372 |
+| ff_1v98_85 | 30 | 0 | 0.0919 | 0.0272 | 0.1630 | 0.0645 | 0.0156 | 0.1032 |
+
+The earlier static method, which clocked the slaves in DC, resolved only 17
+of the 90 sample runs of the same command on 9210afe (5-minute time-out).
 
 ### 2.2 Drawn array
 
