@@ -4,10 +4,11 @@
 
 * vtrim carries the code as a voltage (1 V a code) and the B-sources decode
 * it into the pins, as fractions of AVDD. The code defaults to the nominal
-* 15. A later .param trim_code line, or alter on vtrim, sets another. A deck that sweeps the
-* code drives trim_sweep with the code plus 1, which overrides vtrim, and may
-* blend each pin from the previous code (trim_back, the code plus 1) by the
-* weight on trim_mix, so that a code step is ramped over several points.
+* 15. A later .param trim_code line, or alter on vtrim, sets another. A deck
+* that sweeps the code drives trim_sweep with the code plus 1, which
+* overrides vtrim, and may blend each pin from the previous code (trim_back,
+* the code plus 1) by the weight on trim_mix, so that a code step is ramped
+* over several points.
 .param trim_code = 15
 vtrim   trim_select 0 {trim_code}
 rtsweep trim_sweep 0 1

@@ -3,9 +3,9 @@
 * ============================================================================
 
 * The including deck is static_sweep.inc, which holds the trim pins of
-* trim_pins.inc and feeds the output loads through vloadp and vloadn. The code is left
-* on the trim sources, and trim_ok tells the deck whether its full scale lies
-* inside 2.00 mA +-2 %.
+* trim_pins.inc and feeds the output loads through vloadp and vloadn. The
+* code is left on the trim sources, and trim_ok tells the deck whether its
+* full scale lies inside 2.00 mA +-2 %.
 
 * ----------------------------------------------------------------------------
 * Continuation of DC points

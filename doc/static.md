@@ -30,7 +30,7 @@ Every state or code sweep starts with a block that turns every cell off and is n
 
 ## 3. Solver and limits
 
-The static, transfer and trim decks use the Sparse solver with itl2 = 400. With KLU every point of the state sweep restarted from junction defaults at tt_1v80_27 (plain ngspice run of the static deck, extracted array). The circuit is reset before every analysis, because source stepping at the first point of a second analysis failed where the same analysis converged in 433 iterations after a reset (tt_1v80_27). The first point of each trim analysis costs 4 s to 6 s: above 1.7 V it goes straight to source stepping (options noopiter and gminsteps = 0, given again after each reset), and at 1.62 V dynamic gmin stepping is the faster. A continued point costs about 0.2 s. At tt_1v80_27 two points of the state sweep, where the slaves of the LSB cells 16 and 17 turn off, still fail Newton and restart (the design-failure note, section 5). Source stepping took 25 s to 130 s for each such restart, and dynamic gmin stepping, which falls back to true gmin stepping there, about 20 s, so the state and code sweeps use gmin stepping at every supply (`option gminsteps=1` after their reset): the tt_1v80_27 nominal run took 136 s that way against 315 s (runs of the static deck through the ngspice shared library, one at a time).
+The static, transfer and trim decks use the Sparse solver with itl2 = 400. With KLU every point of the state sweep restarted from junction defaults at tt_1v80_27 (plain ngspice run of the static deck, extracted array). The circuit is reset before every analysis, because source stepping at the first point of a second analysis failed where the same analysis converged in 433 iterations after a reset (tt_1v80_27). The first point of each trim analysis costs 4 s to 6 s: above 1.7 V it goes straight to source stepping (options noopiter and gminsteps = 0, given again after each reset), and at 1.62 V dynamic gmin stepping is the faster. A continued point costs about 0.2 s. At tt_1v80_27 two points of the state sweep, where the slaves of the LSB cells 16 and 17 turn off, still fail Newton and restart (the design-failure note, section 5). Source stepping took 25 s to 130 s for each such restart, and dynamic gmin stepping, which falls back to true gmin stepping there, about 20 s, so the state and code sweeps use gmin stepping at every supply (`option gminsteps=1` after their reset): the tt_1v80_27 nominal run took 136 s that way against 315 s (runs of the static deck through the ngspice shared library, with other simulations sharing the machine).
 
 ## 4. Cell check
 

@@ -39,4 +39,4 @@ Results (`signoff sim -j 1 signoff/csdac.toml static --corner CORNER --samples 0
 
 ## 5. Still open
 
-At tt_1v80_27 the state sweep still restarts at two points, located by running the deck through the ngspice shared library, which reports each converged point and interleaves the solver's notes with them: the first falling point past the trip of the QB inverter in blocks 19 and 20, where the slaves of the LSB cells 16 (two units) and 17 (four units) turn off. Between the last converged point and the failed one, QB, SWP and the driver's delayed SWP flip from rail to rail together (s from 1.02 V to 0.67 V). Cells 0 to 15 pass the same trip without a restart, and the ss_1v62_m40 and ff_1v98_85 nominal runs had none at all. Finer ramps (eight points a half, 0.225 V a point) and five points a half, which never put s at mid-rail, restarted at the same two points, and so did lines that change only in the rising half. A 1 Gohm shunt on every node (rshunt), gmin = 1e-9 and itl2 = 2000 each left the restart at the first of the two points. Each restart cost 25 s to 130 s of source stepping; with dynamic gmin stepping, which falls back to true gmin stepping there, it costs about 20 s, so the state and code sweeps now start their analysis that way, and the tt_1v80_27 nominal run takes 136 s instead of 315 s (runs through the shared library, one at a time). The 256-code transfer sweep, whose LSB cells turn off at every second or fourth code, still meets about a hundred restarts and cannot finish. With mismatch the restarts are not confined to the LSB cells. In tt_1v80_27 sample 1 (the deck of the clean-clone CI run of b7a97e6, run alone through the shared library) the state sweep restarted after points 24, 34, 40, 44, 64, 74, 85, 94 and 114 in its first twelve blocks: all but one at the point where the falling levels reach mid-rail (phase 5), in blocks where a cell turns on (its sb falls) as well as off. Setting every level in one point instead of a ramp (rising levels at phase 0, falling at phase 4) still restarted after points 23, 33, 53, 73, 83 and 113, at the falling step. The cause is not found after five recorded attempts.
+At tt_1v80_27 the state sweep still restarts at two points, located by running the deck through the ngspice shared library, which reports each converged point and interleaves the solver's notes with them: the first falling point past the trip of the QB inverter in blocks 19 and 20, where the slaves of the LSB cells 16 (two units) and 17 (four units) turn off. Between the last converged point and the failed one, QB, SWP and the driver's delayed SWP flip from rail to rail together (s from 1.02 V to 0.67 V). Cells 0 to 15 pass the same trip without a restart, and the ss_1v62_m40 and ff_1v98_85 nominal runs had none at all. Finer ramps (eight points a half, 0.225 V a point) and five points a half, which never put s at mid-rail, restarted at the same two points, and so did lines that change only in the rising half. A 1 Gohm shunt on every node (rshunt), gmin = 1e-9 and itl2 = 2000 each left the restart at the first of the two points. Each restart cost 25 s to 130 s of source stepping; with dynamic gmin stepping, which falls back to true gmin stepping there, it costs about 20 s, so the state and code sweeps now start their analysis that way, and the tt_1v80_27 nominal run takes 136 s instead of 315 s (runs through the shared library, with other simulations sharing the machine). The 256-code transfer sweep, whose LSB cells turn off at every second or fourth code, still meets about a hundred restarts and cannot finish. With mismatch the restarts are not confined to the LSB cells. In tt_1v80_27 sample 1 (the deck of the clean-clone CI run of b7a97e6, run alone through the shared library) the state sweep restarted after points 24, 34, 40, 44, 64, 74, 85, 94 and 114 in its first twelve blocks: all but one at the point where the falling levels reach mid-rail (phase 5), in blocks where a cell turns on (its sb falls) as well as off. Setting every level in one point instead of a ramp (rising levels at phase 0, falling at phase 4) still restarted after points 23, 33, 53, 73, 83 and 113, at the falling step. The cause is not found after five recorded attempts.
