@@ -75,6 +75,9 @@ rusage traniter accept rejected trantime
 let vdiff = v(IOUTP) - v(IOUTN)
 let half = v(AVDD)[0] / 2
 
+* waveform for the datasheet; trimmed.py renames it after each run
+wrdata step.dat vdiff v(CLK) v(AVDD)
+
 * clock edges at the pin that load 255 and 0 into the cells
 let edge_up = -1
 let edge_down = -1

@@ -118,11 +118,21 @@ def tone(code):
     sys.stdout.write(result.stdout)
 
 
+def keep_waveform(run):
+    """Rename the step deck's step.dat after RUN, so the second run keeps the first's."""
+    folder = os.environ["SIGNOFF_DIR"]
+    written = os.path.join(folder, "step.dat")
+    if not os.path.isfile(written):
+        fail(f"{run}: no step.dat written")
+    os.replace(written, os.path.join(folder, f"{run}.dat"))
+
+
 def step(code):
     worst = None
     for end in ("min", "max"):
         run = f"step_delay_{end}"
         figures = simulate("step", run, {"trim_code": code, "logic_delay": f"{{logic_delay_{end}}}"})
+        keep_waveform(run)
         up = need(figures, "settle_up_ns", run)
         down = need(figures, "settle_down_ns", run)
         early = need(figures, "early_move_lsb", run)
