@@ -144,7 +144,7 @@ A code sampled at rising edge k of CLK reaches the output after rising edge k + 
 | CLK pin to switch crossing (ns) | 0.346 | 0.349 | 0.504 | 0.508 | 0.276 | 0.279 | budget 0.6 | crossing |
 | Clock buffer delay (ns) | - | 0.099 | - | 0.130 | - | 0.086 | - | crossing |
 | Switch gate fall time (ns) | - | 0.058 | - | 0.066 | - | 0.052 | budget 0.1 at ss | crossing |
-| Output move before the capturing edge (LSB) | - | 0.024 | - | 0.022 | - | 0.026 | 0.5 | step |
+| Output move before the capturing edge (LSB) | - | 0.024 | - | 0.022 | - | 0.026 | 0.5 (bench check) | step |
 
 The schematic columns come from the schematic step and crossing runs, and the extracted columns from the CI run. The step bench runs each step at the least and at the greatest clock-to-output delay of the logic (0.511 ns and 1.746 ns from CLK, estimated from the sky130_fd_sc_hd Liberty tables), and the settling at the two delays differs by 1 ps or less at every corner. The last row is the largest move of the output between the edge before the capturing edge and the capturing edge, which shows that no code races through the cell flip-flops.
 
@@ -154,7 +154,7 @@ The full-scale steps of the step waveform run at tt_1v80_27 are plotted below at
 
 ## 5. Full-scale trim
 
-TRIM[4:0] scales the mirror ratio of the bias loop, and with it the full scale, by (60 + code) / 75. The trim is static and is set once for the part. Its range is given below.
+TRIM[4:0] scales the mirror ratio of the bias loop, and with it the full scale, by (60 + code) / 75. The trim pins are static. The range of the trim is given below.
 
 | Figure | Value |
 |---|---|
@@ -172,7 +172,7 @@ The range covers the res_high_po corners (-14.8 % and +13.8 %), the resistor's t
 | ss_1v62_m40 | 1.8005 | 23 | 1.9900 | 22 to 26 | 1.9878 to 2.0093 |
 | ff_1v98_85 | 2.2765 | 5 | 1.9854 | 4 to 7 | 1.9854 to 2.0100 |
 
-The schematic tone run found codes 15, 24 and 6. The search reads only three codes at each corner, so the plot below gives the readings of the CI run's tone bench (dots, the chosen code circled) with a line of (60 + code) / 75 through the reading at code 15. The lines are the trim law, not readings.
+The schematic tone run found codes 15, 24 and 6. The search reads only two or three codes at each corner, so the plot below gives the readings of the CI run's tone bench (dots, the chosen code circled) with a line of (60 + code) / 75 through the reading at code 15. The lines are the trim law, not readings.
 
 ![Full scale against trim code, CI run of b7a97e6, extracted array](trim.png)
 
