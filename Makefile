@@ -144,9 +144,23 @@ transfer: all
 	signoff sim -j 1 $(CONFIG) transfer --corner tt_1v80_27 --samples 0
 
 # ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# The model bench at tt_1v80_27, then from its parameter file the SFDR at
+# every odd bin and the INL and DNL of mismatch draws. STATIC_RUNS holds
+# static bench runs with mismatch (tt_1v80_27_sample_N) for the unit sigma.
+STATIC_RUNS ?= build/signoff/csdac/spec/static
+MODEL_PARAMS := build/model/spec/model/tt_1v80_27/model_params.txt
+
+model: all
+	signoff sim $(CONFIG) model --corner tt_1v80_27 --samples 0 --out build/model
+	$(PYTHON) benches/model.py bins $(MODEL_PARAMS) build/model
+	$(PYTHON) benches/model.py mismatch $(MODEL_PARAMS) $(STATIC_RUNS) build/model
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
-model sta:
+sta:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -3,7 +3,8 @@
 * ============================================================================
 
 * The including deck lists the sweeps in static_sweeps by their number of
-* steps: 20 cell states (written to cells.dat) or 256 codes (codes.dat). Each
+* steps: 20 cell states (written to cells.dat, and each output's current to
+* cells_p.dat and cells_n.dat) or 256 codes (codes.dat). Each
 * step is read at the last point of its block. A step is wrong
 * when any cell's switches do not follow its data line or any switch gate
 * lies between 10 % and 90 % of AVDD.
@@ -43,6 +44,8 @@ foreach sweep $static_sweeps
   set sweep_plot = $curplot
 
   let idiff = i(vloadp) - i(vloadn)
+  let ioutp = i(vloadp)
+  let ioutn = i(vloadn)
   let readout = (v(phase) gt (sweep_points - 1.5)) * (v(block) gt 0.5)
   let half = sweep_supply / 2
   let level_low = 0.1 * sweep_supply
@@ -108,6 +111,8 @@ foreach sweep $static_sweeps
     set retry_plot = $curplot
 
     let retry_current = i(vloadp) - i(vloadn)
+    let retry_p = i(vloadp)
+    let retry_n = i(vloadn)
     let retry_half = sweep_supply / 2
     let retry_low = 0.1 * sweep_supply
     let retry_high = 0.9 * sweep_supply
@@ -126,6 +131,8 @@ foreach sweep $static_sweeps
       let retried_step = v(stepnum)[read_index]
       let retried_bad = retry_bad[read_index]
       let retried_current = retry_current[read_index]
+      let retried_p = retry_p[read_index]
+      let retried_n = retry_n[read_index]
       set retried_text = "$&retried_step"
       echo "$sweep: step $retried_text swept again, $&retried_bad wrong cells and midrail switch gates"
       if retried_bad gt 0
@@ -133,11 +140,15 @@ foreach sweep $static_sweeps
         quit 1
       end
       set current_text = "$&retried_current"
+      set current_p_text = "$&retried_p"
+      set current_n_text = "$&retried_n"
 
       * reading into the whole sweep
       setplot $sweep_plot
       let read_index = ($retried_text + 2) * sweep_points - 1
       let idiff[read_index] = $current_text
+      let ioutp[read_index] = $current_p_text
+      let ioutn[read_index] = $current_n_text
       let wrong[read_index] = 0
       let midrail[read_index] = 0
       setplot $retry_plot
@@ -149,6 +160,8 @@ foreach sweep $static_sweeps
 
   if $sweep = 20
     wrdata cells.dat step_index idiff readout
+    wrdata cells_p.dat step_index ioutp readout
+    wrdata cells_n.dat step_index ioutn readout
   else
     wrdata codes.dat step_index idiff readout
   end

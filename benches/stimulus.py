@@ -22,10 +22,10 @@ TONE_WARMUP = 8
 TONE_CYCLES = TONE_WARMUP + TONE_SAMPLES
 
 
-def tone_codes():
+def tone_codes(tone_bin=TONE_BIN):
     codes = []
     for cycle in range(TONE_CYCLES):
-        phase = 2 * math.pi * TONE_BIN * (cycle % TONE_SAMPLES) / TONE_SAMPLES
+        phase = 2 * math.pi * tone_bin * (cycle % TONE_SAMPLES) / TONE_SAMPLES
         codes.append(min(255, max(0, math.floor(127.5 + 127.5 * math.sin(phase) + 0.5))))
     return codes
 

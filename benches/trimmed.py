@@ -46,8 +46,11 @@ def inline(path, root):
     return "\n".join(lines)
 
 
-def assemble(bench, name, settings):
-    """Write run folder deck NAME.sp from benches/BENCH.sp with .param settings."""
+def assemble(bench, name, settings, tail=""):
+    """Write run folder deck NAME.sp from benches/BENCH.sp with .param settings.
+
+    TAIL, a further control block for example, goes in just before .end.
+    """
     root = os.getcwd()
     title, body = inline(os.path.join(root, "benches", f"{bench}.sp"), root).split("\n", 1)
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M)
@@ -56,6 +59,8 @@ def assemble(bench, name, settings):
              f".include {os.environ['SIGNOFF_NETLIST']}",
              body.rstrip()]
     lines += [f".param {key} = {value}" for key, value in settings.items()]
+    if tail:
+        lines.append(tail.rstrip())
     lines.append(".end")
     path = os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.sp")
     with open(path, "w") as handle:
@@ -63,9 +68,9 @@ def assemble(bench, name, settings):
     return path
 
 
-def simulate(bench, name, settings=None):
+def simulate(bench, name, settings=None, tail=""):
     """Run one deck and return its figures; any ngspice error ends the bench."""
-    deck = assemble(bench, name, settings or {})
+    deck = assemble(bench, name, settings or {}, tail)
     folder = os.environ["SIGNOFF_DIR"]
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr

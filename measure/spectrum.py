@@ -8,9 +8,9 @@ The input is ngspice wrdata output of one vector after linearize, so every
 row holds time and the differential output, and further x/y pairs are
 ignored. The last 4096 points (128 clock periods at 32 points a period) are
 transformed without a window, and bins 1 to 64 are read with the tone in
-bin 13.
+bin 13, or in the bin given with --bin.
 
-Usage: python3 measure/spectrum.py [FILE]   (default $SIGNOFF_DIR/tone.dat)
+Usage: python3 measure/spectrum.py [--bin N] [FILE]   (default $SIGNOFF_DIR/tone.dat)
 """
 
 import os
@@ -71,11 +71,13 @@ def read_record(path):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def figures(samples):
+def figures(samples, signal_bin=SIGNAL_BIN):
+    if not 1 <= signal_bin < LAST_BIN:
+        fail(f"tone bin {signal_bin} outside 1 to {LAST_BIN - 1}")
     power = np.abs(np.fft.rfft(samples)) ** 2
     zone = power[1:LAST_BIN + 1]
-    signal = power[SIGNAL_BIN]
-    others = np.delete(zone, SIGNAL_BIN - 1)
+    signal = power[signal_bin]
+    others = np.delete(zone, signal_bin - 1)
     if signal == 0 or np.sum(others) == 0:
         fail("no tone, or nothing beside it, in bins 1 to 64")
     sfdr = 10 * np.log10(signal / np.max(others))
@@ -84,8 +86,14 @@ def figures(samples):
 
 
 def main(arguments):
+    signal_bin = SIGNAL_BIN
+    if arguments[:1] == ["--bin"]:
+        if len(arguments) < 2 or not arguments[1].isdigit():
+            fail("--bin needs a whole number")
+        signal_bin = int(arguments[1])
+        arguments = arguments[2:]
     if len(arguments) > 1:
-        fail("usage: spectrum.py [FILE]")
+        fail("usage: spectrum.py [--bin N] [FILE]")
     if arguments:
         path = arguments[0]
     elif os.environ.get("SIGNOFF_DIR"):
@@ -93,7 +101,7 @@ def main(arguments):
     else:
         fail("no file given and SIGNOFF_DIR is not set")
 
-    sfdr, sinad, enob = figures(read_record(path))
+    sfdr, sinad, enob = figures(read_record(path), signal_bin)
     print(f"sfdr_dbc = {sfdr:.2f}")
     print(f"sinad_db = {sinad:.2f}")
     print(f"enob_bits = {enob:.3f}")

@@ -26,14 +26,14 @@ def figures(result):
     return {name: float(value) for name, value in pairs}
 
 
-def tone(spurs=(), offset=0.3, amplitude=0.05):
-    """Bin-13 tone over the last POINTS samples, spurs given as (bin, dBc).
+def tone(spurs=(), offset=0.3, amplitude=0.05, tone_bin=13):
+    """Tone over the last POINTS samples, spurs given as (bin, dBc).
 
     The lead-in before them holds a large start-up step that would spoil
     every figure if it were read.
     """
     n = np.arange(LEAD + POINTS) - LEAD
-    signal = offset + amplitude * np.sin(2 * np.pi * 13 * n / POINTS + 0.3)
+    signal = offset + amplitude * np.sin(2 * np.pi * tone_bin * n / POINTS + 0.3)
     for index, (bin_number, level) in enumerate(spurs):
         spur = amplitude * 10 ** (level / 20)
         signal += spur * np.cos(2 * np.pi * bin_number * n / POINTS + index)
@@ -107,9 +107,33 @@ def test_default_file_in_run_folder(tmp_path):
     assert result["sfdr_dbc"] == pytest.approx(50.0, abs=0.1)
 
 
+@pytest.mark.parametrize("spurs", [[(5, -50.0), (13, -57.0)], [(13, -50.0), (5, -57.0)]])
+def test_tone_in_another_bin(tmp_path, spurs):
+    path = write(tmp_path / "tone.dat", *tone(spurs, tone_bin=61))
+    result = figures(run("--bin", 61, path))
+    assert result["sfdr_dbc"] == pytest.approx(50.0, abs=0.1)
+    assert result["sinad_db"] == pytest.approx(expected_sinad([-50, -57]), abs=0.1)
+
+
+def test_default_bin_is_13(tmp_path):
+    path = write(tmp_path / "tone.dat", *tone([(13, -20.0)], tone_bin=61))
+    result = figures(run(path))
+    assert result["sfdr_dbc"] == pytest.approx(-20.0, abs=0.1)
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
+@pytest.mark.parametrize("tone_bin", ["64", "0", "x", "-3"])
+def test_bad_bin(tmp_path, tone_bin):
+    path = write(tmp_path / "tone.dat", *tone([(5, -50.0)]))
+    assert_fails(run("--bin", tone_bin, path))
+
+
+def test_bin_without_number(tmp_path):
+    assert_fails(run("--bin"))
+
+
 def assert_fails(result):
     assert result.returncode != 0
     assert result.stdout == ""
