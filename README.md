@@ -122,7 +122,14 @@ layout script (doc/layout.md).
 | Worst AVSS drop at 2 mA | 0.154 mV | 0.2 mV or less (plan) |
 | Output wiring, IOUTP / IOUTN at tt | 46.0 fF / 138.0 fF | 0.3 pF or less (plan) |
 
-### 2.3 Corner crossings and CI time
+### 2.3 Real-number model
+
+The real-number model (doc/model.md) takes every cell parameter from block
+runs at its corner. From `make model` on 67914a8 (extracted array, tt_1v80_27)
+it gives 58.31 dBc and 8.010 bit at bin 13, 0.33 dB above the transistor tone
+of the CI run of b7a97e6, and 54.17 dBc at bin 61, the worst odd bin.
+
+### 2.4 Corner crossings and CI time
 
 The shortest bench of each block was run once at the three corners that the
 ranges allow beyond the locked ones (fast and hot at low supply, slow and cold
@@ -157,11 +164,11 @@ are recorded in the README and in doc/, failures too.
 | `make mc SAMPLES=30` | the static bench with SAMPLES fixed seeds at each locked corner (10 by default) |
 | `make trim CORNER=ss_1v62_m40` | the trim search at one corner |
 | `make transfer` | the full 256-code DC sweep against the twenty-state transfer at tt_1v80_27 |
+| `make model` | the model bench at tt_1v80_27, then the model's SFDR at every odd bin and the INL and DNL of 1,000 mismatch draws (STATIC_RUNS names the static sample runs for the unit sigma) |
 | `make layout` | the array script, `signoff run` of current_array, its picture, then tone and step on the extracted array |
 | `make crossings` | the shortest bench of each block at the corners that the ranges allow beyond the locked three (corners/crossings.toml, outside CI) |
 
-`make model` and `make sta` stop with a message, because the real-number
-model and the logic flow are not built yet.
+`make sta` stops with a message, because the logic flow is not built yet.
 
 The project needs `signoff`, the project's sign-off command, together with
 ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, netgen, KLayout and
@@ -178,8 +185,8 @@ The sources are arranged as follows.
 |---|---|
 | xschem/ | leaf cells: bias, cascode_bias, unit_source, unit_cascode, switch_pair and its four LSB sizes, cell_flop, switch_driver, clock_buffer |
 | spice/ | levels above the leaves: current_array (the drawn array, written by its floor-plan script), cell_array (flip-flops and drivers), csdac (core and top), the logic's d_cosim view |
-| rtl/ | synthesisable logic and its Icarus wrapper |
-| benches/ | ngspice testbenches, the shared trim search and the driver of the d_cosim benches |
+| rtl/ | synthesisable logic, its Icarus wrapper and the real-number model |
+| benches/ | ngspice testbenches, the shared trim search, the driver of the d_cosim benches and the model bench |
 | measure/ | INL, DNL and spectrum measurements run after the benches |
 | layout/ | Magic script of the drawn current_array and its picture |
 | signoff/ | sign-off configurations of the macro and of current_array, locked limits and the pending list |
