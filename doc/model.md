@@ -80,6 +80,16 @@ An ideal zero-order-hold DAC fed the same codes gives 58.23 dBc and 8.01 bit at 
 
 The glitch charges are mostly a lag of the cell current behind its gate crossing, 40 ps to 50 ps of the 7.84 uA unit current, with opposite signs on the two pins.
 
+The bench at the other locked corners gave the figures below (`signoff sim` of the model bench with `--samples 0` on f22a5c9, whose bench code is that of 67914a8), and the tt_1v80_27 row repeats the run above. The lane times are the trim search with the crossing bench, and the DC cell runs with the step bench.
+
+| Corner | Trim code | SFDR bin 13 (dBc) | ENOB bin 13 (bit) | SFDR bin 61 (dBc) | Time constant IOUTP (ps) | CLK to crossing (ps) | Lanes (s) |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 15 | 58.31 | 8.010 | 54.17 | 117.86 | 348.4 | 171 / 220 |
+| ss_1v62_m40 | 23 | 58.36 | 8.004 | 52.36 | 120.13 | 507.8 | 217 / 278 |
+| ff_1v98_85 | 5 | 58.31 | 8.001 | 52.50 | 116.87 | 278.2 | 134 / 133 |
+
+The bin-13 figure barely moves over the corners, while the transistor tone of the CI run of b7a97e6 gave 58.06 dBc at ss_1v62_m40 and 56.74 dBc at ff_1v98_85. The 1.6 dB at ff_1v98_85 is not in the model, whose rows hold at tt_1v80_27 only, and its cause was not traced.
+
 ### 4.1 SFDR over frequency
 
 The same run swept every odd bin from 1 to 63 (build/model/sfdr_bins.csv). SFDR stays between 56.9 dBc and 59.9 dBc up to bin 31 and falls to 54.2 dBc at bin 61, the worst bin, as the hold's sinc response lowers the tone near the Nyquist frequency. ENOB falls from 8.07 bit to 7.31 bit at bin 63.
