@@ -30,7 +30,7 @@ ARRAY_LEAVES := unit_source unit_cascode switch_pair switch_pair_lsb1 \
                 switch_pair_lsb2 switch_pair_lsb4 switch_pair_lsb8
 
 .PHONY: all netlists rtl stimulus sch test unit signoff pending corners mc \
-        crossings trim transfer model sta gds layout clean
+        crossings trim transfer model logic sta flop_timing gds layout clean
 
 all: netlists rtl stimulus gds
 
@@ -144,9 +144,24 @@ transfer: all
 	signoff sim -j 1 $(CONFIG) transfer --corner tt_1v80_27 --samples 0
 
 # ----------------------------------------------------------------------------
+# Logic bench, flow and cell flip-flop timing
+# ----------------------------------------------------------------------------
+logic: rtl
+	signoff sim $(CONFIG) logic --out build/logic
+
+sta:
+	signoff sim $(CONFIG) flow --out build/sta
+
+# Setup and hold of the cell flip-flop for the flow's output constraints.
+flop_timing: netlists
+	for corner in ss_1v62_m40 ff_1v98_85; do \
+	  signoff sim corners/flop_timing.toml flop_timing --corner $$corner --out build/flop_timing || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
 # Parts not built yet
 # ----------------------------------------------------------------------------
-model sta:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
