@@ -71,9 +71,13 @@ def read_timing(text):
 
 
 def read_power(text):
-    """Total power in W by corner from the flow's report_power sections."""
+    """Total power in W by corner from the flow's report_power section."""
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines) if line.endswith("report_power")), None)
+    if start is None:
+        raise ReportError("no report_power section")
     power, corner = {}, None
-    for line in text.splitlines():
+    for line in lines[start:]:
         match = CORNER.match(line)
         if match:
             corner = match.group(1)

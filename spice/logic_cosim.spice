@@ -5,12 +5,12 @@
 * ----------------------------------------------------------------------------
 * Clock-to-output window
 * ----------------------------------------------------------------------------
-* Printed by rtl/logic_window.py from the sky130_fd_sc_hd Liberty tables: two
-* clkbuf_4 levels, a dfxtp_1 and a buf_4 into 20 fF, widened by the flow's 5%
-* derate. Least from ff_n40C_1v95 and ff_100C_1v95, greatest from
+* From the CLK pin to the output ports, clock tree and 5% derate included, as
+* the OpenROAD flow of the logic reports them (signoff sim of the flow bench,
+* commit aeb8b00): least at ff_n40C_1v95 and ff_100C_1v95, greatest at
 * ss_n40C_1v60 and ss_100C_1v60.
-.param logic_delay_min = 0.511n
-.param logic_delay_max = 1.746n
+.param logic_delay_min = 0.453n
+.param logic_delay_max = 1.603n
 .param logic_delay     = {logic_delay_max}
 
 * Bridge timing

@@ -119,3 +119,13 @@ def test_missing_report_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_power_outside_its_section_ignored(tmp_path):
+    run(tmp_path, timing())
+    text = (tmp_path / "6_finish.rpt").read_text()
+    path = "Corner: fast_cold\nTotal                  9.00e-02   9.00e-02   9.00e-02   9.00e-02 100.0%\n"
+    (tmp_path / "6_finish.rpt").write_text(path + text)
+    values = figures(subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), str(tmp_path)],
+                                    capture_output=True, text=True))
+    assert values["logic_power_mw"] == pytest.approx(2.5)

@@ -160,12 +160,18 @@ are recorded in the README and in doc/, failures too.
 | `make layout` | the array script, `signoff run` of current_array, its picture, then tone and step on the extracted array |
 | `make crossings` | the shortest bench of each block at the corners that the ranges allow beyond the locked three (corners/crossings.toml, outside CI) |
 
-`make model` and `make sta` stop with a message, because the real-number
-model and the logic flow are not built yet.
+`make logic` runs the logic bench and reset test in Icarus around the
+real-number model, and `make sta` runs the OpenROAD flow of the logic and
+prints its slack, routing violations, power and clock-to-output window
+(doc/logic.md). `make flop_timing` measures the cell flip-flop's setup and
+hold at the slow and fast corners, which the flow's output constraints use.
+`make model` stops with a message, because the real-number model's bench is
+not built yet.
 
 The project needs `signoff`, the project's sign-off command, together with
-ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, netgen, KLayout and
-the sky130A PDK under `$PDK_ROOT`. The last line of `signoff run` is its
+ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, netgen, KLayout,
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default
+/opt/orfs/flow) and the sky130A PDK under `$PDK_ROOT`. The last line of `signoff run` is its
 verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list, `signoff/pending`, which
 `make test` prints.
@@ -178,11 +184,12 @@ The sources are arranged as follows.
 |---|---|
 | xschem/ | leaf cells: bias, cascode_bias, unit_source, unit_cascode, switch_pair and its four LSB sizes, cell_flop, switch_driver, clock_buffer |
 | spice/ | levels above the leaves: current_array (the drawn array, written by its floor-plan script), cell_array (flip-flops and drivers), csdac (core and top), the logic's d_cosim view |
-| rtl/ | synthesisable logic and its Icarus wrapper |
+| rtl/ | synthesisable logic, its Icarus wrapper and the real-number model |
+| flow/ | OpenROAD flow of the logic on sky130hd: configuration, constraints, report scripts |
 | benches/ | ngspice testbenches, the shared trim search and the driver of the d_cosim benches |
 | measure/ | INL, DNL and spectrum measurements run after the benches |
 | layout/ | Magic script of the drawn current_array and its picture |
 | signoff/ | sign-off configurations of the macro and of current_array, locked limits and the pending list |
 | corners/ | the corner crossings beyond the locked corners, run outside CI |
 | tests/ | unit tests of the measurements and planted faults |
-| doc/ | design review, static method, layout, transient settings, crossings, CI and design-failure notes |
+| doc/ | design review, static method, layout, logic, transient settings, crossings, CI and design-failure notes |
