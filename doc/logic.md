@@ -101,7 +101,7 @@ The clock-to-output delay runs from the CLK pin to each output port, with the cl
 | logic_delay_min_ns | 0.453 | ff_n40C_1v95 |
 | logic_delay_max_ns | 1.603 | ss_n40C_1v60 |
 
-spice/logic_cosim.spice sets logic_delay_min and logic_delay_max to these values, and the step bench runs at both. The window estimated from the Liberty tables before the flow was built was 0.511 ns to 1.746 ns.
+spice/logic_cosim.spice sets logic_delay_min and logic_delay_max to these values, and the step bench runs at both. The window estimated from the Liberty tables before the flow was built was 0.511 ns to 1.746 ns. With the new window, `signoff sim signoff/csdac.toml step --corner tt_1v80_27 --samples 0` on 9109856 gave a settling time of 1.150 ns at both ends and an output move of 0.024 LSB before the capturing edge at both, the same settling time as the clean-clone CI run of b7a97e6 with the estimated window.
 
 ## 6. Power
 
