@@ -30,7 +30,7 @@ ARRAY_LEAVES := unit_source unit_cascode switch_pair switch_pair_lsb1 \
                 switch_pair_lsb2 switch_pair_lsb4 switch_pair_lsb8
 
 .PHONY: all netlists rtl stimulus sch test unit signoff pending corners mc \
-        crossings trim transfer model sta gds layout clean
+        crossings trim transfer model logic sta flop_timing gds layout clean
 
 all: netlists rtl stimulus gds
 
@@ -158,10 +158,19 @@ model: all
 	$(PYTHON) benches/model.py mismatch $(MODEL_PARAMS) $(STATIC_RUNS) build/model
 
 # ----------------------------------------------------------------------------
-# Parts not built yet
+# Logic bench, flow and cell flip-flop timing
 # ----------------------------------------------------------------------------
+logic: rtl
+	signoff sim $(CONFIG) logic --out build/logic
+
 sta:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	signoff sim $(CONFIG) flow --out build/sta
+
+# Setup and hold of the cell flip-flop for the flow's output constraints.
+flop_timing: netlists
+	for corner in ss_1v62_m40 ff_1v98_85; do \
+	  signoff sim corners/flop_timing.toml flop_timing --corner $$corner --out build/flop_timing || exit 1; \
+	done
 
 clean:
 	rm -rf build
