@@ -61,16 +61,30 @@ cloadn  IOUTN AVDD 2p
 .param static_points = 10
 .param static_slots  = 8
 
-vsweep  sweep 0 0
-vmode   mode  0 0
-vslot0  slot0 0 0
-vslot1  slot1 0 0
-vslot2  slot2 0 0
-vslot3  slot3 0 0
-vslot4  slot4 0 0
-vslot5  slot5 0 0
-vslot6  slot6 0 0
-vslot7  slot7 0 0
+* Source stepping scales every independent source, so a swept index held
+* as a plain voltage would pass through the decodes of earlier blocks while
+* a restarted point steps up. Each index source is therefore read as a
+* fraction of AVDD, which holds its value at every step.
+vsweep  sweep_index 0 0
+vmode   mode_index  0 0
+vslot0  slot0_index 0 0
+vslot1  slot1_index 0 0
+vslot2  slot2_index 0 0
+vslot3  slot3_index 0 0
+vslot4  slot4_index 0 0
+vslot5  slot5_index 0 0
+vslot6  slot6_index 0 0
+vslot7  slot7_index 0 0
+bsweep  sweep 0 V = V(sweep_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
+bmode   mode  0 V = V(mode_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
+bslot0  slot0 0 V = V(slot0_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
+bslot1  slot1 0 V = V(slot1_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
+bslot2  slot2 0 V = V(slot2_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
+bslot3  slot3 0 V = V(slot3_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
+bslot4  slot4 0 V = V(slot4_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
+bslot5  slot5 0 V = V(slot5_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
+bslot6  slot6 0 V = V(slot6_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
+bslot7  slot7 0 V = V(slot7_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
 
 bblock  block 0 V = floor(V(sweep)/{static_points} + 1e-6)
 bphase  phase 0 V = V(sweep) - {static_points}*V(block)

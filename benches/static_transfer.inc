@@ -26,13 +26,12 @@ foreach sweep $static_sweeps
   * ------------------------------------------------------------------------
   * Whole sweep
   * ------------------------------------------------------------------------
-  * The state and code sweeps start with dynamic gmin stepping at every
-  * supply: where a point restarts (section 5 of the design-failure note on
-  * the static sweep's restarts) it costs about 20 s that way against 25 s
-  * to 130 s of source stepping (tt_1v80_27 nominal, 136 s for the whole
-  * run against 315 s).
+  * A point that restarts (section 6 of the design-failure note on the
+  * static sweep's restarts) goes straight to source stepping, which holds
+  * the block because the index sources are read as fractions of AVDD. It
+  * costs about 8 s there against about 20 s of gmin stepping.
   reset
-  option gminsteps=1
+  option gminsteps=0
   alter vtrim dc = $trim_code
   if $sweep = 20
     alter vmode dc = 0
@@ -71,7 +70,7 @@ foreach sweep $static_sweeps
 
   * wrong steps into the slots, after the reset for the second sweep
   reset
-  option gminsteps=1
+  option gminsteps=0
   alter vtrim dc = $trim_code
   set failed_count = 0
   let step = 0

@@ -10,7 +10,8 @@
 * the code plus 1) by the weight on trim_mix, so that a code step is ramped
 * over several points.
 .param trim_code = 15
-vtrim   trim_select 0 {trim_code}
+vtrim   trim_index  0 {trim_code}
+btrim   trim_select 0 V = V(trim_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
 rtsweep trim_sweep 0 1
 rtback  trim_back  0 1
 rtmix   trim_mix   0 1

@@ -26,11 +26,11 @@ The switch driver is a cross-coupled pair of NAND gates fed by Q and QB, which h
 | 4 to 7 | falling levels ramp to this block; the trim code ramps over 0 to 7 |
 | 8, 9 | this block, read at 9 |
 
-Every state or code sweep starts with a block that turns every cell off and is never read; it holds the operating point from which the first read block continues. Every bench level is a fraction of V(AVDD), so that source stepping at the first point of an analysis scales it with the supply.
+Every state or code sweep starts with a block that turns every cell off and is never read; it holds the operating point from which the first read block continues. Every bench level is a fraction of V(AVDD), so that source stepping scales it with the supply, and every index that the B-sources decode is read as a fraction of AVDD, so that source stepping leaves it unchanged.
 
 ## 3. Solver and limits
 
-The static, transfer and trim decks use the Sparse solver with itl2 = 400. With KLU every point of the state sweep restarted from junction defaults at tt_1v80_27 (plain ngspice run of the static deck, extracted array). The circuit is reset before every analysis, because source stepping at the first point of a second analysis failed where the same analysis converged in 433 iterations after a reset (tt_1v80_27). The first point of each trim analysis costs 4 s to 6 s: above 1.7 V it goes straight to source stepping (options noopiter and gminsteps = 0, given again after each reset), and at 1.62 V dynamic gmin stepping is the faster. A continued point costs about 0.2 s. At tt_1v80_27 two points of the state sweep, where the slaves of the LSB cells 16 and 17 turn off, still fail Newton and restart (the design-failure note, section 5). Source stepping took 25 s to 130 s for each such restart, and dynamic gmin stepping, which falls back to true gmin stepping there, about 20 s, so the state and code sweeps use gmin stepping at every supply (`option gminsteps=1` after their reset): the tt_1v80_27 nominal run took 136 s that way against 315 s (runs of the static deck through the ngspice shared library, with other simulations sharing the machine).
+The static, transfer and trim decks use the Sparse solver with itl2 = 400. With KLU every point of the state sweep restarted from junction defaults at tt_1v80_27 (plain ngspice run of the static deck, extracted array). The circuit is reset before every analysis, because source stepping at the first point of a second analysis failed where the same analysis converged in 433 iterations after a reset (tt_1v80_27). The first point of each trim analysis costs 4 s to 6 s: above 1.7 V it goes straight to source stepping (options noopiter and gminsteps = 0, given again after each reset), and at 1.62 V dynamic gmin stepping is the faster. A continued point costs about 0.2 s. With mismatch some points of the state sweep, where a slave's falling level passes the trip of its QB inverter, still fail Newton and restart from junction defaults (the design-failure note, sections 5 and 6). Source stepping scales every independent source, so the index sources that the bench B-sources decode (vsweep, vmode, the slots and the trim code) are each read as a fraction of AVDD, and a restarted point holds its block while the factor steps up. The state and code sweeps then go straight to source stepping at a restart (`option gminsteps=0` after their reset), which costs about 8 s a restart against 20 s to 130 s before. The 33 static runs of the three corners, 10 samples and the nominal run at each, took 62 s to 400 s and 88 core-minutes in all (signoff sim of the static bench, three to four runs side by side).
 
 ## 4. Cell check
 

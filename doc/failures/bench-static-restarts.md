@@ -37,6 +37,21 @@ At tt_1v80_27 the restarts of attempts 3 and 4 lay inside the fine span, where C
 
 Results (`signoff sim -j 1 signoff/csdac.toml static --corner CORNER --samples 0`, extracted array, several runs sharing the machine): ff_1v98_85 nominal resolved every cell in 87 s with no restart, ss_1v62_m40 nominal in 157 s with no restart, tt_1v80_27 nominal in 298 s. Ten samples at each corner follow in the static method note.
 
-## 5. Still open
+## 5. Restarts left by attempt 5
 
 At tt_1v80_27 the state sweep still restarts at two points, located by running the deck through the ngspice shared library, which reports each converged point and interleaves the solver's notes with them: the first falling point past the trip of the QB inverter in blocks 19 and 20, where the slaves of the LSB cells 16 (two units) and 17 (four units) turn off. Between the last converged point and the failed one, QB, SWP and the driver's delayed SWP flip from rail to rail together (s from 1.02 V to 0.67 V). Cells 0 to 15 pass the same trip without a restart, and the ss_1v62_m40 and ff_1v98_85 nominal runs had none at all. Finer ramps (eight points a half, 0.225 V a point) and five points a half, which never put s at mid-rail, restarted at the same two points, and so did lines that change only in the rising half. A 1 Gohm shunt on every node (rshunt), gmin = 1e-9 and itl2 = 2000 each left the restart at the first of the two points. Each restart cost 25 s to 130 s of source stepping; with dynamic gmin stepping, which falls back to true gmin stepping there, it costs about 20 s, so the state and code sweeps now start their analysis that way, and the tt_1v80_27 nominal run takes 136 s instead of 315 s (runs through the shared library, with other simulations sharing the machine). The 256-code transfer sweep, whose LSB cells turn off at every second or fourth code, still meets about a hundred restarts and cannot finish. With mismatch the restarts are not confined to the LSB cells. In tt_1v80_27 sample 1 (the deck of the clean-clone CI run of b7a97e6, run alone through the shared library) the state sweep restarted after points 24, 34, 40, 44, 64, 74, 85, 94 and 114 in its first twelve blocks: all but one at the point where the falling levels reach mid-rail (phase 5), in blocks where a cell turns on (its sb falls) as well as off. Setting every level in one point instead of a ramp (rising levels at phase 0, falling at phase 4) still restarted after points 23, 33, 53, 73, 83 and 113, at the falling step. The cause is not found after five recorded attempts.
+
+## 6. Cause of the cost, and fix
+
+A restart costs what its source stepping costs, and source stepping scales every independent source by the same factor, the swept vsweep and the mode, slot and trim-code sources too. While a restarted point of block 19 stepped up, its index therefore passed through the decodes of blocks 0 to 18 (and the trim code through lower codes), so each step of the factor met other data lines and slave settings and converged slowly or failed. The first point of an analysis, at index 0, showed none of this (3 s to 5 s of source stepping in the trim search).
+
+Each index source now feeds a B-source that reads it as a fraction of AVDD (V(sweep) = V(sweep_index) x vdd / V(AVDD)), so the decoded index holds its value at every step of the factor, and the state and code sweeps go straight to source stepping at a restart (`option gminsteps=0`). The restarts themselves remain, but each costs about 8 s instead of 20 s to 130 s.
+
+| Run | Before | After |
+|---|---|---|
+| tt_1v80_27 nominal, static deck of the clean-clone CI run of b7a97e6, plain ngspice | 136 s with two restarts (shared library) | 91 s, no restart, INL and DNL 0.0006 LSB, cells within 1e-4 LSB of the earlier run |
+| tt_1v80_27 sample 1, same deck | cut at 10 minutes in CI and in make mc | 207 s with 15 restarts, INL 0.0655 LSB, DNL 0.0884 LSB |
+| ss_1v62_m40, nominal and 10 samples, `signoff sim -j 4` of the static bench | 9 of 11 finished in CI, samples 4 and 8 cut | 11 of 11 in 116 s to 400 s, worst INL 0.1787 LSB (sample 5, as in CI), samples 4 and 8 at 0.1111 and 0.1109 LSB |
+| tt_1v80_27 and ff_1v98_85, 10 samples each and the ff_1v98_85 nominal run, `signoff sim -j 3` of the static bench | 20 of 21 finished in CI, tt_1v80_27 sample 1 cut | 21 of 21 in 62 s to 253 s, worst INL 0.1490 LSB and DNL 0.0898 LSB (tt_1v80_27) |
+
+The 33 runs of the three corners took 88 core-minutes in all against about 160 in the clean-clone CI run of b7a97e6, with other simulations sharing the machine.
