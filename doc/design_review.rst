@@ -8,7 +8,8 @@ csdac design review
 The plan was reviewed before the first schematic by working concrete cases through
 it at the worst corner, again after a second reading of the plan against the
 specification, and a third time after the first circuit and its clean-clone
-sign-off (R11 to R16). Each finding below held for the plan as written. The table gives the
+sign-off (R11 to R16), and cases met while the model, the logic flow and the
+static bench's run time were closed are added (R17, R18). Each finding below held for the plan as written. The table gives the
 failing case, its severity, the fix now in the design and the bench that covers it.
 A covering run marked "not built yet" is on the pending list.
 
@@ -42,13 +43,15 @@ A covering run marked "not built yet" is on the pending list.
      - high
      - Each cell has a rising-edge master-slave flip-flop, so the logic has a whole
        period and the latency is two cycles.
-     - flow setup and hold slack (not built yet)
+     - flow bench (setup_slack and hold_slack rows, four Liberty corners
+       with the 5 % derate)
    * - R4
      - Zero-delay logic in d_cosim races through the cell flip-flops, and default
        1 ns bridges fail the other way.
      - high
-     - The d_cosim outputs carry a clock-to-output delay from the Liberty window,
-       and every bridge delay and edge is set.
+     - The d_cosim outputs carry a clock-to-output delay inside the window that
+       the flow reports at the output ports (0.453 ns to 1.603 ns), and every
+       bridge delay and edge is set.
      - step bench at the least and the greatest logic delay, with a check that the
        output holds until the capturing edge
    * - R5
@@ -72,8 +75,8 @@ A covering run marked "not built yet" is on the pending list.
      - medium
      - AVSS is drawn as a mesh with its drop computed from the geometry, and the
        model applies the gradient with the switching order.
-     - AVSS drop printed by the layout script; its use in the model is not
-       built yet
+     - AVSS drop printed by the layout script, applied by the model bench to
+       each cell from its units' positions
    * - R8
      - XSPICE devices force trtol to 1, and 256 separate operating points make the
        static bench slow.
@@ -160,3 +163,23 @@ A covering run marked "not built yet" is on the pending list.
      - Each LSB cell's switches are scaled to its own current.
      - crossing bench on an MSB cell and the one-unit cell at every corner,
        project row for a margin of 50 mV or more
+   * - R17
+     - With mismatch a point of the static state sweep that failed Newton
+       restarted by source stepping, which also scaled the swept index and the
+       mode, slot and trim-code sources, so the restarted point passed through
+       the decodes of earlier blocks. Each restart took 20 s to 130 s and 3 of
+       the 33 static runs of the clean-clone CI run of b7a97e6 passed their
+       10-minute time-out.
+     - high
+     - Every index source is read through a B-source as a fraction of AVDD,
+       so it holds its value while source stepping scales the supply, and the
+       sweeps restart by source stepping alone (about 8 s a restart).
+     - static bench at every corner and sample (inl and dnl rows); 33 runs in
+       62 s to 400 s by signoff sim of the static bench on f86f20e
+   * - R18
+     - The flow buffered every output port with its smallest buffer, a
+       clkdlybuf4s15_1 delay cell, which added 0.65 ns to each line at the
+       slow corner.
+     - medium
+     - The port buffer is named as sky130_fd_sc_hd__buf_4.
+     - flow bench (setup_slack row and the clock-to-output window)
