@@ -56,13 +56,13 @@ A limit is the specification's, and a budget is the architecture's (Architecture
 
 | Run | Command | Commit | Current array |
 |---|---|---|---|
-| CI | clean-clone CI run (`signoff run` on both configurations, empty HOME, 8 cores) | b7a97e6 | extracted |
+| CI | clean-clone CI run (`signoff run` on both configurations, empty HOME, 8 cores) | 455a8a4 | extracted |
 | MC | `make mc SAMPLES=30`, static bench, 30 fixed seeds at each corner | 404ba22, benches of b7a97e6 | extracted |
 | Schematic tone | `signoff sim --schematic`, tone bench, three corners (KLU, trim search before its last change) | 4d24865 | schematic |
 | Schematic step | `signoff sim --schematic`, step bench, three corners | 56f28f4 | schematic |
 | Schematic crossing | `signoff sim --schematic`, crossing bench, tt_1v80_27 (KLU) and ss_1v62_m40, ff_1v98_85 | e1c9d3f, c11021c | schematic |
-| Step waveform | `signoff sim signoff/csdac.toml step --corner tt_1v80_27 --samples 0` | 9918b47 | extracted |
 | Ideal | measure/spectrum.py on the tone bench's 128 codes, each held for one clock period (tests/test_ideal_tone.py) | this revision | none |
+| MODEL | `make model`: the model bench at tt_1v80_27, every odd bin from 1 to 63, 1,000 mismatch draws with the unit sigma of the CI run's static samples at tt_1v80_27 | 455a8a4 | extracted |
 
 ### 3.2 Dynamic and DC figures
 
@@ -70,19 +70,19 @@ The table gives the figures of the whole macro at each corner. The ideal column 
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Ideal | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|---|
-| SFDR, bin 13 of 128 (dBc) | 58.32 | 57.98 | 58.09 | 58.06 | 58.30 | 56.74 | 58.23 | min 48 | tone |
-| ENOB, bin 13 (bit) | 8.003 | 7.958 | 7.987 | 7.960 | 8.005 | 7.876 | 8.011 | min 7 | tone |
+| SFDR, bin 13 of 128 (dBc) | 58.32 | 58.05 | 58.09 | 58.39 | 58.30 | 58.01 | 58.23 | min 48 | tone |
+| ENOB, bin 13 (bit) | 8.003 | 7.957 | 7.987 | 7.978 | 8.005 | 7.940 | 8.011 | min 7 | tone |
 | Full scale after trim (mA) | 2.0093 | 2.0120 | 2.0104 | 1.9900 | 2.0124 | 1.9854 | - | 1.96 to 2.04 | static, tone |
 | MSB crossing above switch turn-on (mV) | 276.3 | 265.6 | 252.5 | 239.7 | 293.8 | 279.6 | - | min 50 | crossing |
 | Least LSB crossing above its turn-on (mV) | 266.9 | 259.7 | 259.9 | 250.7 | 261.6 | 250.5 | - | min 50 | crossing |
 | Common-source dip (mV) | 21.8 | 5.8 | 15.3 | 4.1 | 28.5 | 7.7 | - | - | crossing |
 | Least stack margin (mV) | 105.5 | 105.7 | 120.3 | 123.8 | 95.4 | 98.7 | - | - | crossing |
 
-The schematic columns come from the schematic tone and crossing runs, and the extracted columns from the CI run. Settling is given in section 4 and power in section 6.
+The schematic columns come from the schematic tone and crossing runs, and the extracted columns from the CI run. The schematic tone ran the logic at a clock-to-output delay of 1.746 ns, the Liberty estimate that the flow's window replaced, and the CI run at the flow's 1.603 ns. Settling is given in section 4 and power in section 6.
 
 The output spectrum of the CI run at tt_1v80_27 is plotted below, with the ideal zero-order hold of the same codes marked on each bin. Every spur of the transistor circuit above -70 dBc lies within 2.2 dB of the ideal hold's spur in the same bin, and the largest (bin 33) is the ideal hold's largest too.
 
-![Bin-13 output spectrum, CI run of b7a97e6, extracted array, tt_1v80_27](spectrum.png)
+![Bin-13 output spectrum, CI run of 455a8a4, extracted array, tt_1v80_27](spectrum.png)
 
 The bias loop holds no part of the array, and its figures from the CI run are given below.
 
@@ -100,15 +100,15 @@ INL and DNL are endpoint figures of the differential output current after offset
 | INL, no mismatch (LSB) | 0.0006 | 0.0016 | 0.0006 | max 0.5 |
 | DNL, no mismatch (LSB) | 0.0006 | 0.0014 | 0.0006 | max 0.3 |
 
-With mismatch the CI run draws 10 fixed seeds at each corner. A run that did not finish within its 10-minute time-out gives no figure, and the INL and DNL rows stay open while any run is cut. The table gives the runs that finished and their worst figures.
+With mismatch the CI run draws 10 fixed seeds at each corner. Every run finished, and the table gives the worst figures of each corner.
 
 | Corner | Samples finished | Cut | Worst INL (LSB) | Worst DNL (LSB) |
 |---|---|---|---|---|
-| tt_1v80_27 | 9 of 10 | sample 1 | 0.1490 | 0.0898 |
-| ss_1v62_m40 | 8 of 10 | samples 4, 8 | 0.1787 | 0.1084 |
+| tt_1v80_27 | 10 of 10 | none | 0.1490 | 0.0898 |
+| ss_1v62_m40 | 10 of 10 | none | 0.1787 | 0.1084 |
 | ff_1v98_85 | 10 of 10 | none | 0.1334 | 0.0785 |
 
-The MC run finished 86 of its 90 sample runs. Its statistics over the finished runs are given below, and every finished run lies inside the 0.5 LSB INL and 0.3 LSB DNL limits. The 0.25 LSB INL stretch row is met by every finished run of both runs.
+The MC run, made before the restart fix of the static bench with a 10-minute time-out, finished 86 of its 90 sample runs. Its statistics over the finished runs are given below, and every finished run lies inside the 0.5 LSB INL and 0.3 LSB DNL limits. The 0.25 LSB INL stretch row is met by every run of the CI run and every finished run of the MC run.
 
 | Corner | Finished | Cut | INL mean (LSB) | INL sigma | INL worst | DNL mean (LSB) | DNL sigma | DNL worst |
 |---|---|---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The transfer bench, which compares a full 256-code sweep with the transfer built
 
 The plot below gives INL and DNL against code for the nominal run at tt_1v80_27 and for the sample with the largest INL of the CI run (ss_1v62_m40, sample 5). The steps of the INL at every sixteenth code are the MSB cells' errors.
 
-![INL and DNL against code, CI run of b7a97e6, extracted array](linearity.png)
+![INL and DNL against code, CI run of 455a8a4, extracted array](linearity.png)
 
 ### 3.4 Drawn current array
 
@@ -140,17 +140,42 @@ A code sampled at rising edge k of CLK reaches the output after rising edge k + 
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit or budget | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Full-scale step settled to 0.5 LSB (ns) | 1.023 | 1.150 | 1.204 | 1.341 | 0.947 | 1.068 | max 1.5 | step |
+| Full-scale step settled to 0.5 LSB (ns) | 1.023 | 1.150 | 1.204 | 1.341 | 0.947 | 1.071 | max 1.5 | step |
 | CLK pin to switch crossing (ns) | 0.346 | 0.349 | 0.504 | 0.508 | 0.276 | 0.279 | budget 0.6 | crossing |
 | Clock buffer delay (ns) | - | 0.099 | - | 0.130 | - | 0.086 | - | crossing |
 | Switch gate fall time (ns) | - | 0.058 | - | 0.066 | - | 0.052 | budget 0.1 at ss | crossing |
 | Output move before the capturing edge (LSB) | - | 0.024 | - | 0.022 | - | 0.026 | 0.5 (bench check) | step |
 
-The schematic columns come from the schematic step and crossing runs, and the extracted columns from the CI run. The step bench runs each step at the least and at the greatest clock-to-output delay of the logic (0.511 ns and 1.746 ns from CLK, estimated from the sky130_fd_sc_hd Liberty tables), and the settling at the two delays differs by 1 ps or less at every corner. The last row is the largest move of the output between the edge before the capturing edge and the capturing edge, which shows that no code races through the cell flip-flops.
+The schematic columns come from the schematic step and crossing runs, and the extracted columns from the CI run. The step bench runs each step at the least and at the greatest clock-to-output delay of the logic (0.453 ns and 1.603 ns from CLK, the window that the flow reports, section 4.1), and the settling at the two delays differs by 3 ps or less at every corner. The last row is the largest move of the output between the edge before the capturing edge and the capturing edge, which shows that no code races through the cell flip-flops.
 
-The full-scale steps of the step waveform run at tt_1v80_27 are plotted below at both logic delays, as the differential output and as its error in LSB. The grey band is 0.5 LSB and the dashed line the 1.5 ns limit. The two logic delays give curves that lie on top of each other. Before the transition the output moves about 20 mV against the step while the switch gates swing.
+The full-scale steps of the CI run at tt_1v80_27 are plotted below at both logic delays, as the differential output and as its error in LSB. The grey band is 0.5 LSB and the dashed line the 1.5 ns limit. The two logic delays give curves that lie on top of each other. Before the transition the output moves about 20 mV against the step while the switch gates swing.
 
-![Full-scale step from the CLK edge, step waveform run of 9918b47, extracted array, tt_1v80_27](step.png)
+![Full-scale step from the CLK edge, CI run of 455a8a4, extracted array, tt_1v80_27](step.png)
+
+### 4.1 Logic timing at the pins
+
+The logic is synthesised, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (flow/, doc/logic.md) and timed at four Liberty corners (ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95) with a 5 % derate. Its nineteen output lines are constrained against the cell flip-flops, whose clock the analog clock buffer delays from the CLK pin, and its inputs against a stated external delay. The constraints are given below.
+
+| Constraint | Value | Source |
+|---|---|---|
+| CLK period | 2.5 ns | 400 MS/s |
+| Cell flip-flop clock latency from the CLK pin | 0.086 ns early, 0.130 ns late | clock buffer delay of the crossing bench, ff_1v98_85 and ss_1v62_m40 |
+| Cell flip-flop setup | 0.231 ns (ss_1v62_m40), 0.110 ns (ff_1v98_85) | benches/flop_timing.sp, `make flop_timing` |
+| Cell flip-flop hold | -0.083 ns (ss_1v62_m40), -0.054 ns (ff_1v98_85) | benches/flop_timing.sp, `make flop_timing` |
+| Output load of each line | 20 fF | route and cell flip-flop input |
+| Input delay of D[7:0] and RST_N | 1.0 ns max, 0.2 ns min | stated external source |
+
+The flow's results are given below. The clock-to-output window is the least arrival at the nineteen output ports over the fast corners and the greatest over the slow ones, from the CLK pin, with the clock tree and the derate. The d_cosim view of the logic (spice/logic_cosim.spice) uses its two ends, and the step bench runs at both.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Worst setup slack, four corners (ns) | 0.195 (slow, cold, D to the input register) | 0 or more | CI |
+| Worst hold slack, four corners (ns) | 0.062 (slow, cold, RST_N removal) | 0 or more | CI |
+| Routing violations | 0 | 0 | CI |
+| Least clock-to-output at the lines (ns) | 0.453 (ff_n40C_1v95) | - | CI |
+| Greatest clock-to-output at the lines (ns) | 1.603 (ss_n40C_1v60) | - | CI |
+| Logic bench mismatches, 1,036 codes | 0 | 0 | CI |
+| Unknown line bits after reset | 0 | 0 | CI |
 
 ## 5. Full-scale trim
 
@@ -166,7 +191,7 @@ TRIM[4:0] scales the mirror ratio of the bias loop, and with it the full scale, 
 
 The range covers the res_high_po corners (-14.8 % and +13.8 %), the resistor's temperature coefficients, its unscaled contact heads and the poly width that follows the transistor corner. The trim search reads the full scale at code 15, predicts the code nearest 2.00 mA from the linear trim, and reads neighbouring codes until two of them bracket 2.00 mA. It picks the code whose full scale lies nearest 2.00 mA. The CI run found the codes below, with the same figures in the static, tone, step and crossing benches.
 
-| Corner | Full scale at code 15 (mA) | Code found | Full scale after trim (mA) | Codes over the finished samples | Full scale over the finished runs (mA) |
+| Corner | Full scale at code 15 (mA) | Code found | Full scale after trim (mA) | Codes over the samples | Full scale over all runs (mA) |
 |---|---|---|---|---|---|
 | tt_1v80_27 | 2.0120 | 15 | 2.0120 | 13 to 17 | 1.9843 to 2.0120 |
 | ss_1v62_m40 | 1.8005 | 23 | 1.9900 | 22 to 26 | 1.9878 to 2.0093 |
@@ -174,7 +199,7 @@ The range covers the res_high_po corners (-14.8 % and +13.8 %), the resistor's t
 
 The schematic tone run found codes 15, 24 and 6. The search reads only two or three codes at each corner, so the plot below gives the readings of the CI run's tone bench (dots, the chosen code circled) with a line of (60 + code) / 75 through the reading at code 15. The lines are the trim law, not readings.
 
-![Full scale against trim code, CI run of b7a97e6, extracted array](trim.png)
+![Full scale against trim code, CI run of 455a8a4, extracted array](trim.png)
 
 ## 6. Power
 
@@ -182,13 +207,44 @@ The power row counts the transistor circuit alone, because the logic in d_cosim 
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Transistor power with the bin-13 tone (mW) | 4.989 | 4.999 | 4.326 | 4.295 | 5.779 | 5.726 | max 11 at tt | tone |
+| Transistor power with the bin-13 tone (mW) | 4.989 | 5.001 | 4.326 | 4.296 | 5.779 | 5.726 | max 11 at tt | tone |
 
 The schematic columns come from the schematic tone run and the extracted columns from the CI run. The budget at tt_1v80_27 is 5.2 mW, made of 3.6 mW for the full-scale current, 0.54 mW for the bias loop and cascode bias, and 1.0 mW for the clock buffer, flip-flops and drivers.
 
+The logic's power is the flow's own report on the routed netlist with extracted parasitics, at 400 MHz, with every data input toggling on half of the clock periods (activity 0.5, duty 0.5) and RST_N held high. It is drawn from DVDD and is not part of the power row.
+
+| Figure | slow, cold | slow, hot | fast, cold | fast, hot | Budget | Run |
+|---|---|---|---|---|---|---|
+| Logic power at 400 MHz (mW) | 1.17 | 1.20 | 1.74 | 1.84 | 2.0 (plan) | CI |
+
+The transistor power at tt_1v80_27 and the logic's greatest figure add up to about 6.8 mW for the macro.
+
 ## 7. Real-number model
 
-The real-number SystemVerilog model is for the chip's own simulations and for records too long for transistors. It carries the per-cell current errors, the output impedance, the settling and the crossing glitch, each taken from block runs at the same corner, and it applies the AVSS drop of the drawn array with the switching order. It is held to SFDR of at least 48 dBc at bin 13 at tt_1v80_27 and must agree with the transistor SFDR there (57.98 dBc, CI run, extracted array) within 3 dB. Its stretch row is SFDR of at least 50 dBc at bin 61 of 128.
+The real-number SystemVerilog model (rtl/csdac_model.sv, doc/model.md) is for the chip's own simulations and for records too long for transistors. It holds the macro's own logic and nineteen cells, each with its own current into each output, its output conductance, its switching delay from the clock edge, its glitch charge at each transition and the AVSS drop under its units, and it integrates each output's load. The model bench takes every parameter from block runs at the same corner on the extracted array (the static bench's DC method, the crossing bench and the step bench), then runs the tone bench's 128 codes at bins 13 and 61 and reads them with the tone bench's spectrum code. The table gives its figures beside those of the transistor tone.
+
+| Figure | tt model | tt extracted | ss model | ss extracted | ff model | ff extracted | Ideal | Limit |
+|---|---|---|---|---|---|---|---|---|
+| SFDR, bin 13 (dBc) | 58.31 | 58.05 | 58.36 | 58.39 | 58.31 | 58.01 | 58.23 | min 48 (model, tt) |
+| ENOB, bin 13 (bit) | 8.010 | 7.957 | 8.004 | 7.978 | 8.001 | 7.940 | 8.011 | - |
+| SFDR, bin 61 (dBc) | 54.17 | - | 52.36 | - | 52.50 | - | - | min 50 (stretch) |
+| Output time constant, IOUTP (ps) | 117.9 | - | 120.1 | - | 116.9 | - | - | - |
+| CLK pin to crossing, MSB cell (ps) | 348.4 | 349 | 507.8 | 508 | 278.2 | 279 | - | - |
+
+The model's bin-13 SFDR lies 0.26 dB above the transistor tone at tt_1v80_27 (model_agreement_db, against the 3 dB goal), 0.03 dB below it at ss_1v62_m40 and 0.30 dB above it at ff_1v98_85. The model and transistor columns come from the same CI run.
+
+The model's SFDR over every odd bin from 1 to 63 and the INL and DNL of 1,000 mismatch draws of its cell currents come from `make model` (run MODEL). SFDR stays between 56.9 dBc and 59.9 dBc up to bin 31 and falls to 54.2 dBc at bin 61, the worst bin, where the hold's sinc response lowers the tone.
+
+![Model SFDR against output frequency, make model, tt_1v80_27](model_sfdr.png)
+
+The mismatch draws vary each unit current by the unit sigma of the CI run's ten static samples at tt_1v80_27 (0.646 %). Their peak INL and DNL are given below.
+
+| Figure | Mean | Sigma | Worst of 1,000 | Limit |
+|---|---|---|---|---|
+| INL (LSB) | 0.0897 | 0.0268 | 0.2323 | max 0.5 |
+| DNL (LSB) | 0.0665 | 0.0186 | 0.1313 | max 0.3 |
+
+![Peak INL and DNL of 1,000 mismatch draws of the model, tt_1v80_27](model_mismatch.png)
 
 ## 8. Changes from the 40 nm design
 

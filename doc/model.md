@@ -53,13 +53,13 @@ The bench runs the trim search and then the crossing bench in one lane, and the 
 
 ## 4. Results
 
-The figures below come from `make model` on commit 67914a8, with STATIC_RUNS set to the static runs of the clean-clone CI run of b7a97e6. Its first step is `signoff sim signoff/csdac.toml model --corner tt_1v80_27 --samples 0` (extracted current_array, no mismatch). The transistor SFDR is that of the tone bench in the clean-clone CI run of b7a97e6, on the same circuit.
+The figures below come from `make model` on commit 455a8a4, with STATIC_RUNS set to the static runs of the clean-clone CI run of 455a8a4. Its first step is `signoff sim signoff/csdac.toml model --corner tt_1v80_27 --samples 0` (extracted current_array, no mismatch), which gave the same figures as the model bench of that CI run. The transistor SFDR is that of the tone bench in the same CI run.
 
 | Figure | Model | Transistors | Limit |
 |---|---|---|---|
-| SFDR, bin 13 (dBc) | 58.31 | 57.98 | min 48 |
-| ENOB, bin 13 (bit) | 8.010 | 7.958 | - |
-| Model against transistors, bin 13 (dB) | 0.33 | - | max 3 |
+| SFDR, bin 13 (dBc) | 58.31 | 58.05 | min 48 |
+| ENOB, bin 13 (bit) | 8.010 | 7.957 | - |
+| Model against transistors, bin 13 (dB) | 0.26 | - | max 3 |
 | SFDR, bin 61 (dBc) | 54.17 | - | min 50 (stretch) |
 | ENOB, bin 61 (bit) | 7.353 | - | - |
 
@@ -80,15 +80,15 @@ An ideal zero-order-hold DAC fed the same codes gives 58.23 dBc and 8.01 bit at 
 
 The glitch charges are mostly a lag of the cell current behind its gate crossing, 40 ps to 50 ps of the 7.84 uA unit current, with opposite signs on the two pins.
 
-The bench at the other locked corners gave the figures below (`signoff sim` of the model bench with `--samples 0` on f22a5c9, whose bench code is that of 67914a8), and the tt_1v80_27 row repeats the run above. The lane times are the trim search with the crossing bench, and the DC cell runs with the step bench.
+The model bench of the same CI run gave the figures below at the three locked corners, beside the transistor tone of that run. The lane times are the trim search with the crossing bench, and the DC cell runs with the step bench, with eight runs sharing the machine.
 
-| Corner | Trim code | SFDR bin 13 (dBc) | ENOB bin 13 (bit) | SFDR bin 61 (dBc) | Time constant IOUTP (ps) | CLK to crossing (ps) | Lanes (s) |
-|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 15 | 58.31 | 8.010 | 54.17 | 117.86 | 348.4 | 171 / 220 |
-| ss_1v62_m40 | 23 | 58.36 | 8.004 | 52.36 | 120.13 | 507.8 | 217 / 278 |
-| ff_1v98_85 | 5 | 58.31 | 8.001 | 52.50 | 116.87 | 278.2 | 134 / 133 |
+| Corner | Trim code | SFDR bin 13 (dBc) | Transistor SFDR bin 13 (dBc) | ENOB bin 13 (bit) | SFDR bin 61 (dBc) | Time constant IOUTP (ps) | CLK to crossing (ps) | Lanes (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 15 | 58.31 | 58.05 | 8.010 | 54.17 | 117.86 | 348.4 | 234 / 299 |
+| ss_1v62_m40 | 23 | 58.36 | 58.39 | 8.004 | 52.36 | 120.13 | 507.8 | 331 / 379 |
+| ff_1v98_85 | 5 | 58.31 | 58.01 | 8.001 | 52.50 | 116.87 | 278.2 | 227 / 233 |
 
-The bin-13 figure barely moves over the corners, while the transistor tone of the CI run of b7a97e6 gave 58.06 dBc at ss_1v62_m40 and 56.74 dBc at ff_1v98_85. The 1.6 dB at ff_1v98_85 is not in the model, whose rows hold at tt_1v80_27 only, and its cause was not traced.
+The model's bin-13 figure lies within 0.3 dB of the transistors at every corner. In the earlier CI run of b7a97e6, whose logic delay in the tone bench was the Liberty estimate of 1.746 ns instead of the flow's 1.603 ns, the transistor tone gave 56.74 dBc at ff_1v98_85, 1.6 dB below the model; that difference was not traced.
 
 ### 4.1 SFDR over frequency
 
@@ -96,12 +96,12 @@ The same run swept every odd bin from 1 to 63 (build/model/sfdr_bins.csv). SFDR 
 
 ### 4.2 Mismatch
 
-The same run drew 1,000 arrays (seed 1) with each unit current varied by the unit sigma of 0.648 %, estimated from the nine finished tt_1v80_27 sample runs of the static bench in the CI run of b7a97e6 (each cell's current over its units against the run's mean unit current). The peak INL and DNL of the draws are given below (build/model/mismatch.csv).
+The same run drew 1,000 arrays (seed 1) with each unit current varied by the unit sigma of 0.646 %, estimated from the ten tt_1v80_27 sample runs of the static bench in the CI run of 455a8a4 (each cell's current over its units against the run's mean unit current). The peak INL and DNL of the draws are given below (build/model/mismatch.csv).
 
 | Figure | Mean | Sigma | 99 % | Worst | Limit |
 |---|---|---|---|---|---|
-| INL (LSB) | 0.0899 | 0.0269 | 0.1649 | 0.2328 | max 0.5 |
-| DNL (LSB) | 0.0667 | 0.0187 | 0.1185 | 0.1316 | max 0.3 |
+| INL (LSB) | 0.0897 | 0.0268 | 0.1645 | 0.2323 | max 0.5 |
+| DNL (LSB) | 0.0665 | 0.0186 | 0.1182 | 0.1313 | max 0.3 |
 
 The 30-seed transistor run of the static bench at tt_1v80_27 gave a mean INL of 0.1049 LSB and a mean DNL of 0.0726 LSB.
 
@@ -111,7 +111,7 @@ tests/faults/msb_swapped.patch swaps the switch gates of MSB cell 7 where spice/
 
 ## 6. Run time
 
-At tt_1v80_27 the first lane (trim search and crossing) took 171 s and the second (DC cell runs and step) 220 s, and the model's two tones 2.2 s, with other simulations sharing the machine. The whole bench took about 3.8 minutes, and the odd-bin sweep and the mismatch draws about 25 s more.
+In `make model` on 455a8a4 at tt_1v80_27 the first lane (trim search and crossing) took 177 s and the second (DC cell runs and step) 211 s, and the model's two tones 2.2 s, with other simulations sharing the machine. In the CI run of 455a8a4 the model bench took 237 s to 382 s a corner. The odd-bin sweep and the mismatch draws take about 25 s more.
 
 ## 7. Limits of the model
 

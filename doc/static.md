@@ -42,14 +42,14 @@ The trim scales the full scale by (60 + code) / 75, and the search takes the cod
 
 ## 6. Results
 
-Every figure below is from the schematic of the other blocks with the extracted current_array, in the clean-clone CI run of b7a97e6 (`signoff run signoff/csdac.toml`, eight runs side by side, 10-minute time-out). The run time is from the first to the last file of each run folder. A run counts a restart for each gmin or source stepping note of its log beyond the first point of each of its three analyses.
+Every figure below is from the schematic of the other blocks with the extracted current_array, in the clean-clone CI run of 455a8a4 (`signoff run signoff/csdac.toml`, eight runs side by side, 15-minute time-out). The run time is from the first to the last file of each run folder. The last column counts the completed gmin and source stepping notes of each log, which include those of the first points of the trim analyses and of the state sweep besides the restarts.
 
-| Corner | Runs finished | Trim codes | Full scale after trim (mA) | Worst INL (LSB) | Worst DNL (LSB) | Run time (s) | Restarts |
+| Corner | Runs finished | Trim codes | Full scale after trim (mA) | Worst INL (LSB) | Worst DNL (LSB) | Run time (s) | Stepping notes |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 10 of 11 | 13 to 17 | 1.9843 to 2.0120 | 0.1490 | 0.0898 | 160 to 551 | 2 to 10 |
-| ss_1v62_m40 | 9 of 11 | 22 to 26 | 1.9878 to 2.0093 | 0.1787 | 0.1084 | 192 to 498 | 2 to 15 |
-| ff_1v98_85 | 11 of 11 | 4 to 7 | 1.9854 to 2.0100 | 0.1334 | 0.0785 | 78 to 198 | 0 to 5 |
+| tt_1v80_27 | 11 of 11 | 13 to 17 | 1.9843 to 2.0120 | 0.1490 | 0.0898 | 91 to 304 | 3 to 18 |
+| ss_1v62_m40 | 11 of 11 | 22 to 26 | 1.9878 to 2.0093 | 0.1787 | 0.1084 | 170 to 594 | 6 to 21 |
+| ff_1v98_85 | 11 of 11 | 4 to 7 | 1.9854 to 2.0100 | 0.1334 | 0.0785 | 65 to 157 | 2 to 7 |
 
-The nominal runs read 0.0006, 0.0016 and 0.0006 LSB INL at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and full scales of 2.0120, 1.9900 and 1.9854 mA at codes 15, 23 and 5, the same codes and full scales as the clocked method gave. The three cut runs (tt_1v80_27 sample 1, ss_1v62_m40 samples 4 and 8) had trimmed (1.9901, 2.0055 and 1.9988 mA) and were in their state sweeps with 14 to 18 restarts. The README gives every run's figures. The transfer bench was cut at its time-out in the same run.
+The nominal runs read 0.0006, 0.0016 and 0.0006 LSB INL at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and full scales of 2.0120, 1.9900 and 1.9854 mA at codes 15, 23 and 5. Every run that finished in the clean-clone CI run of b7a97e6 gave the same figures here, and the three that were cut there at a 10-minute time-out (tt_1v80_27 sample 1, ss_1v62_m40 samples 4 and 8) read 0.0655, 0.1111 and 0.1109 LSB INL. The README gives every run's figures. The transfer bench was cut at its 10-minute time-out in the same run.
 
 The clocked method of attempts 3 and 4 (design-failure note) resolved 14 of 33 runs in the clean-clone CI run of 3ece896 at a 5-minute time-out, with the same nominal figures and a worst INL of 0.1364 LSB and DNL of 0.1084 LSB over the runs that resolved.
