@@ -116,7 +116,10 @@ INL and DNL rows.
 
 The transfer bench, which sweeps all 256 codes at tt_1v80_27 beside the
 twenty states, was cut at its 10-minute time-out in the CI run, so the
-cells_transfer_error row has no figure yet (signoff/pending).
+cells_transfer_error row stays on the pending list. `make transfer` on
+455a8a4, which triples the time-outs, ran it whole in 1,374 s: the swept
+transfer and the sum of the twenty cell states differ by 0.0000 LSB (row
+limit 0.02 LSB), and both give 0.0006 LSB INL and DNL.
 
 ### 2.2 Drawn array
 

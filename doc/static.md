@@ -50,6 +50,6 @@ Every figure below is from the schematic of the other blocks with the extracted 
 | ss_1v62_m40 | 11 of 11 | 22 to 26 | 1.9878 to 2.0093 | 0.1787 | 0.1084 | 170 to 594 | 6 to 21 |
 | ff_1v98_85 | 11 of 11 | 4 to 7 | 1.9854 to 2.0100 | 0.1334 | 0.0785 | 65 to 157 | 2 to 7 |
 
-The nominal runs read 0.0006, 0.0016 and 0.0006 LSB INL at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and full scales of 2.0120, 1.9900 and 1.9854 mA at codes 15, 23 and 5. Every run that finished in the clean-clone CI run of b7a97e6 gave the same figures here, and the three that were cut there at a 10-minute time-out (tt_1v80_27 sample 1, ss_1v62_m40 samples 4 and 8) read 0.0655, 0.1111 and 0.1109 LSB INL. The README gives every run's figures. The transfer bench was cut at its 10-minute time-out in the same run.
+The nominal runs read 0.0006, 0.0016 and 0.0006 LSB INL at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and full scales of 2.0120, 1.9900 and 1.9854 mA at codes 15, 23 and 5. Every run that finished in the clean-clone CI run of b7a97e6 gave the same figures here, and the three that were cut there at a 10-minute time-out (tt_1v80_27 sample 1, ss_1v62_m40 samples 4 and 8) read 0.0655, 0.1111 and 0.1109 LSB INL. The README gives every run's figures. The transfer bench was cut at its 10-minute time-out in the same run; `make transfer` on 455a8a4 ran it whole in 1,374 s, and its 256 swept codes and the transfer built from the twenty states differ by 0.0000 LSB (cells_transfer_error, limit 0.02 LSB).
 
 The clocked method of attempts 3 and 4 (design-failure note) resolved 14 of 33 runs in the clean-clone CI run of 3ece896 at a 5-minute time-out, with the same nominal figures and a worst INL of 0.1364 LSB and DNL of 0.1084 LSB over the runs that resolved.

@@ -55,3 +55,7 @@ Each index source now feeds a B-source that reads it as a fraction of AVDD (V(sw
 | tt_1v80_27 and ff_1v98_85, 10 samples each and the ff_1v98_85 nominal run, `signoff sim -j 3` of the static bench | 20 of 21 finished in CI, tt_1v80_27 sample 1 cut | 21 of 21 in 62 s to 253 s, worst INL 0.1490 LSB and DNL 0.0898 LSB (tt_1v80_27) |
 
 The 33 runs of the three corners took 88 core-minutes in all against about 160 in the clean-clone CI run of b7a97e6, with other simulations sharing the machine.
+
+## 7. Still open: the first points of an analysis at ss_1v62_m40
+
+At ss_1v62_m40 the second and the third point of every analysis restart as well, although no bench level changes between them, and each restart there costs 15 s to 20 s of stepping. Run through the ngspice shared library, the static deck of ss_1v62_m40 sample 8 of the clean-clone CI run of 455a8a4 spent 189 s of its run in the trim search, of which about 150 s went to nine steppings: points 0, 1 and 2 of each of its three analyses. The same happened with source stepping in place of dynamic gmin stepping (the trim rounds' setting above 1.7 V), and with gmin = 1e-10; with itl2 = 3000 the first point alone took more than 80 s. At tt_1v80_27 the same points continue without a restart (3 s to 5 s for a whole trim analysis). The cause is not found, so the static runs at ss_1v62_m40 take 170 s to 594 s in CI and the trim searches of the tone, step, crossing and model benches at that corner cost about a minute more than at the other corners.
