@@ -58,6 +58,14 @@ def fail(message):
     sys.exit(1)
 
 
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+
+
 # ----------------------------------------------------------------------------
 # Waveforms
 # ----------------------------------------------------------------------------
@@ -211,11 +219,7 @@ def switching(folder, capacitance):
 # AVSS drop
 # ----------------------------------------------------------------------------
 def worst_avss_drop(path=LAYOUT_LOG):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
+    text = read_text(path)
     match = re.search(r"^avss_drop_mv = ([0-9.eE+-]+)\s*$", text, re.M)
     if not match:
         fail(f"{path}: no avss_drop_mv line")
@@ -224,11 +228,7 @@ def worst_avss_drop(path=LAYOUT_LOG):
 
 def cell_positions(path=ARRAY_NETLIST):
     """Grid columns of every unit of each cell, from the array netlist."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
+    text = read_text(path)
     columns = {cell: [] for cell in range(CELLS)}
     for match in re.finditer(r"^xcas_r(\d+)c(\d+)\s+CS(\d+)\s", text, re.M):
         cell = int(match.group(3))
@@ -298,11 +298,7 @@ def write_parameters(path, scalars, cells, heading):
 def read_parameters(path):
     """Scalars and per-cell columns of a parameter file, every one checked."""
     scalars, cells = {}, {}
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
+    text = read_text(path)
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
