@@ -9,7 +9,7 @@ The plan was reviewed before the first schematic by working concrete cases throu
 it at the worst corner, again after a second reading of the plan against the
 specification, and a third time after the first circuit and its clean-clone
 sign-off (R11 to R16), and cases met while the model, the logic flow and the
-static bench's run time were closed are added (R17, R18). Each finding below held for the plan as written. The table gives the
+static bench's run time were closed are added (R17 to R19). Each finding below held for the plan as written. The table gives the
 failing case, its severity, the fix now in the design and the bench that covers it.
 A covering run marked "not built yet" is on the pending list.
 
@@ -183,3 +183,14 @@ A covering run marked "not built yet" is on the pending list.
      - medium
      - The port buffer is named as sky130_fd_sc_hd__buf_4.
      - flow bench (setup_slack row and the clock-to-output window)
+   * - R19
+     - At ss_1v62_m40 the second and third point of every DC analysis restart
+       although no bench level changes between them, 15 s to 20 s each, so a
+       static run there spends about 150 s of stepping in its trim search and
+       CI exceeds 200 core-minutes.
+     - medium
+     - None yet. Source stepping in place of gmin stepping, gmin = 1e-10 and
+       itl2 = 3000 each left the restarts (design-failure note on the static
+       sweep's restarts, section 7).
+     - static bench run times in CI; the ci_budget row of the pending list
+

@@ -184,12 +184,14 @@ with low resistors, fast and hot with high resistors). Every block works there
 and every row that those benches feed holds, with the least stack margin of
 58.6 mV at ff_1v62_85. doc/crossings.md gives the figures and their runs.
 
-The clean-clone CI run of 455a8a4 took 2,142 s (35.7 minutes) on 8 cores and
-224 core-minutes (user and system time of `/usr/bin/time -v` around
+The last clean-clone CI run, of cfe294b, took 2,240 s (37.3 minutes) on 8
+cores and 239 core-minutes (user and system time of `/usr/bin/time -v` around
 `.ci/run`), above the aims of 30 minutes and 200 core-minutes; it ended in
-SIGNOFF PASS for current_array and SIGNOFF OPEN for csdac, exit 0. doc/ci.md
-gives the breakdown. `signoff/pending` lists every open row and the open CI
-budget.
+SIGNOFF PASS for current_array and SIGNOFF OPEN for csdac, exit 0, with every
+row figure the same as in the run of 455a8a4 that the tables above cite
+(cfe294b changes only the model bench's file reading). The run of 455a8a4
+took 2,142 s and 224 core-minutes on the same machine. doc/ci.md gives the
+breakdown. `signoff/pending` lists every open row and the open CI budget.
 
 ## 3. Use
 

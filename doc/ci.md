@@ -4,17 +4,19 @@
 
 ## 1. Last clean-clone run
 
-`.ci/run` was run once in a clean clone of 455a8a4 with an empty HOME, on 8 cores, under `/usr/bin/time -v`, on 2026-12-21. current_array ended in SIGNOFF PASS and csdac in SIGNOFF OPEN, with its one failing row (cells_transfer_error) on the pending list, and the run exited 0. The three planted faults of csdac and the one of current_array were caught. The run took the time below.
+`.ci/run` was run in a clean clone of cfe294b with an empty HOME, on 8 cores, under `/usr/bin/time -v`, on 2026-12-21. current_array ended in SIGNOFF PASS and csdac in SIGNOFF OPEN, with its one failing row (cells_transfer_error) on the pending list, and the run exited 0. The three planted faults of csdac and the one of current_array were caught, and every row figure was the same as in the run of 455a8a4 before it, whose commit differs only in the model bench's file reading. The two runs took the time below.
 
-| Measure | Value | Aim |
-|---|---|---|
-| Wall time | 2,142 s (35.7 minutes) | 30 minutes or less |
-| User and system time | 13,438 s (224 core-minutes) | 200 core-minutes or less |
-| Largest resident set | 1.3 GB | - |
+| Measure | cfe294b | 455a8a4 | Aim |
+|---|---|---|---|
+| Wall time | 2,240 s (37.3 minutes) | 2,142 s (35.7 minutes) | 30 minutes or less |
+| User and system time | 14,316 s (239 core-minutes) | 13,438 s (224 core-minutes) | 200 core-minutes or less |
+| Largest resident set | 1.3 GB | 1.3 GB | - |
+
+The tone runs took 894 s to 954 s in the run of cfe294b against 754 s to 790 s before, on the same decks, so the machine ran about 20 % slower.
 
 ## 2. Where the time goes
 
-The run folders of that run give the wall time of each run below (from the first to the last file it wrote, with eight runs sharing the machine). The model bench runs two ngspice processes at once, so its core time is up to twice its wall time.
+The run folders of the run of 455a8a4 give the wall time of each run below (from the first to the last file it wrote, with eight runs sharing the machine). The model bench runs two ngspice processes at once, so its core time is up to twice its wall time.
 
 | Bench | Runs | Time a run | Run time in all | Budget a run (plan) |
 |---|---|---|---|---|
@@ -30,4 +32,4 @@ The run folders of that run give the wall time of each run below (from the first
 | planted faults of csdac | 3 | 215 s in all | 3.6 minutes | 2.3 minutes |
 | current_array, whole run | 1 | about 100 s | 1.7 minutes | 5 minutes for the layout, 9 core-minutes for unit |
 
-Both aims are missed, by 5.7 minutes and 24 core-minutes. The static runs set most of it: with mismatch some points of the state sweep still restart (up to 21 in one run at ss_1v62_m40), each by source stepping, and the three slowest runs (ss_1v62_m40 samples 4, 8 and 9) took 563 s to 594 s. The previous clean-clone run, of b7a97e6, took 2,128 s and 257 core-minutes, cut three static runs at their 10-minute time-out and ran no model, logic or flow bench; the restart fix (doc/failures/bench-static-restarts.md, section 6) took the static runs from about 160 to 117 minutes of run time. The transfer run gives no figure for its 10 minutes. The tone runs on the extracted array take about 13 minutes each with eight runs side by side (doc/trtol.md, section 4).
+Both aims are missed, by 5.7 minutes and 24 core-minutes in the run of 455a8a4 and by 7.3 minutes and 39 core-minutes in the run of cfe294b. The static runs set most of it: with mismatch some points of the state sweep still restart (up to 21 in one run at ss_1v62_m40), each by source stepping, and the three slowest runs (ss_1v62_m40 samples 4, 8 and 9) took 563 s to 594 s. The previous clean-clone run, of b7a97e6, took 2,128 s and 257 core-minutes, cut three static runs at their 10-minute time-out and ran no model, logic or flow bench; the restart fix (doc/failures/bench-static-restarts.md, section 6) took the static runs from about 160 to 117 minutes of run time. The transfer run gives no figure for its 10 minutes. The tone runs on the extracted array take about 13 minutes each with eight runs side by side (doc/trtol.md, section 4).
