@@ -141,7 +141,7 @@ trim: all
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 transfer: all
-	signoff sim -j 1 corners/transfer.toml transfer --corner tt_1v80_27 --samples 0
+	signoff sim -j 1 --out build/transfer corners/transfer.toml transfer_full --corner tt_1v80_27 --samples 0
 
 # ----------------------------------------------------------------------------
 # Real-number model

@@ -50,6 +50,7 @@ cloadn  IOUTN AVDD 2p
 *   2       trim code slot 0   trim code slot b, every line high
 *   3       every cell off     cell state of slot b-1
 *   4       every cell off     code of slot b-1
+*   5       every cell off     carry code b-1 (0, 16, .. 240, 255, 239, .. 15)
 *
 * Block 0 of a state or code sweep is never read; it holds the operating
 * point from which the first read block continues. It turns every cell off,
@@ -99,9 +100,15 @@ bslot   slot_now  0 V = slot_at(V(mode) > 1.5 && V(mode) < 2.5 ? V(block) : V(bl
 bslotp  slot_prev 0 V = slot_at(V(mode) > 1.5 && V(mode) < 2.5 ? V(block) - 1 : V(block) - 2)
 
 * step of this block and of the previous one, -1 for every line high
+* Carry code n of the transfer bench, both sides of every MSB carry (16k - 1
+* and 16k) with codes 0 and 255. The codes 16k go up first and 16k - 1 come
+* down afterwards, so each block turns one cell over, except 240 to 255.
+.func carry_code(n) = n < 15.5 ? 16*n : 511 - 16*n
 bstep   stepnum  0 V = V(mode) < 1.5 ? max(V(block) - 1, 0) : V(mode) < 2.5 ? -1 :
++                      V(mode) > 4.5 ? carry_code(max(V(block) - 1, 0)) :
 +                      (V(block) < 0.5 ? 0 : V(slot_now))
 bstepp  stepprev 0 V = V(mode) < 1.5 ? max(V(block) - 2, 0) : V(mode) < 2.5 ? -1 :
++                      V(mode) > 4.5 ? carry_code(max(V(block) - 2, 0)) :
 +                      (V(block) < 1.5 ? 0 : V(slot_prev))
 
 * ----------------------------------------------------------------------------

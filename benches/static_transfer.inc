@@ -4,8 +4,9 @@
 
 * The including deck lists the sweeps in static_sweeps by their number of
 * steps: 20 cell states (written to cells.dat, and each output's current to
-* cells_p.dat and cells_n.dat) or 256 codes (codes.dat). Each
-* step is read at the last point of its block. A step is wrong
+* cells_p.dat and cells_n.dat), 256 codes or the 32 carry codes (codes.dat,
+* with the code as the step). Each step is read at the last point of its
+* block. A step is wrong
 * when any cell's switches do not follow its data line or any switch gate
 * lies between 10 % and 90 % of AVDD.
 *
@@ -35,7 +36,11 @@ foreach sweep $static_sweeps
   alter vtrim dc = $trim_code
   if $sweep = 20
     alter vmode dc = 0
-  else
+  end
+  if $sweep = 32
+    alter vmode dc = 5
+  end
+  if $sweep = 256
     alter vmode dc = 1
   end
   let last_index = ($sweep + 1) * sweep_points - 1
@@ -69,18 +74,23 @@ foreach sweep $static_sweeps
   end
 
   * wrong steps into the slots, after the reset for the second sweep
+  * A slot holds the state or code (the decoded step) and failed_steps the
+  * step's place in the whole sweep, which differ in the carry sweep.
   reset
   option gminsteps=0
   alter vtrim dc = $trim_code
   set failed_count = 0
+  let failed_steps = vector(8)
   let step = 0
   let steps = $sweep
   while step lt steps
     let read_index = (step + 2) * sweep_points - 1
     if (wrong[read_index] + midrail[read_index]) gt 0
       if $failed_count < 8
-        set failed_step = "$&step"
+        let decoded_step = step_index[read_index]
+        set failed_step = "$&decoded_step"
         alter vslot$failed_count dc = $failed_step
+        let failed_steps[$failed_count] = step
       end
       let count = $failed_count + 1
       set failed_count = "$&count"
@@ -141,10 +151,12 @@ foreach sweep $static_sweeps
       set current_text = "$&retried_current"
       set current_p_text = "$&retried_p"
       set current_n_text = "$&retried_n"
+      set slot_text = "$&slot"
 
       * reading into the whole sweep
       setplot $sweep_plot
-      let read_index = ($retried_text + 2) * sweep_points - 1
+      let whole_step = failed_steps[$slot_text]
+      let read_index = (whole_step + 2) * sweep_points - 1
       let idiff[read_index] = $current_text
       let ioutp[read_index] = $current_p_text
       let ioutn[read_index] = $current_n_text

@@ -9,13 +9,16 @@ readout, in that order, so every row holds x/y pairs and columns 2, 4 and 6
 are read. Only rows with readout = 1 count, one for each step:
 
   cells.dat   20 cell states: every cell off, then line k alone on (k = 0..18)
-  codes.dat   256 codes
+  codes.dat   256 codes, or the 32 carry codes with the code as the step
 
-Usage: python3 measure/linearity.py cells|codes|compare [FOLDER]
+Usage: python3 measure/linearity.py cells|codes|compare|carry [FOLDER]
 
 cells builds the 256 codes from the cell states, codes reads them directly,
 and compare reads both files of one run and also prints the largest
-difference between the two transfers. FOLDER defaults to $SIGNOFF_DIR.
+difference between the two transfers. carry does the same with the carry
+codes of the transfer bench, in its order: 16k for k = 0 to 15, then 255 - 16k
+for k = 0 to 15, which holds both sides of every MSB carry. FOLDER defaults
+to $SIGNOFF_DIR.
 """
 
 import os
@@ -26,6 +29,7 @@ import numpy as np
 CODES = 256
 STATES = 20
 LINES = 19
+CARRY_CODES = [16 * k for k in range(16)] + [255 - 16 * k for k in range(16)]
 
 
 def fail(message):
@@ -36,8 +40,11 @@ def fail(message):
 # ----------------------------------------------------------------------------
 # Reader
 # ----------------------------------------------------------------------------
-def read_steps(path, count):
-    """Return the Idiff read at steps 0 to COUNT - 1, one value a step."""
+def read_steps(path, count, expected=None):
+    """Return the Idiff read at steps 0 to COUNT - 1, one value a step.
+
+    EXPECTED, a list of steps, takes the place of 0 to COUNT - 1.
+    """
     try:
         with open(path) as handle:
             text = handle.read()
@@ -67,9 +74,11 @@ def read_steps(path, count):
         steps.append(round(step))
         currents.append(current)
 
-    if steps != list(range(count)):
+    if expected is None:
+        expected = list(range(count))
+    if steps != expected:
         fail(f"{path}: {len(steps)} steps read from {steps[:1]} to {steps[-1:]}, "
-             f"expected 0 to {count - 1} once each")
+             f"expected {len(expected)} steps from {expected[0]} to {expected[-1]} once each")
     return np.array(currents)
 
 
@@ -109,8 +118,8 @@ def peaks(current, suffix=""):
 
 
 def main(arguments):
-    if len(arguments) not in (1, 2) or arguments[0] not in ("cells", "codes", "compare"):
-        fail("usage: linearity.py cells|codes|compare [FOLDER]")
+    if len(arguments) not in (1, 2) or arguments[0] not in ("cells", "codes", "compare", "carry"):
+        fail("usage: linearity.py cells|codes|compare|carry [FOLDER]")
     if len(arguments) == 2:
         folder = arguments[1]
     elif os.environ.get("SIGNOFF_DIR"):
@@ -123,7 +132,7 @@ def main(arguments):
         peaks(from_cells(read_steps(os.path.join(folder, "cells.dat"), STATES)))
     elif mode == "codes":
         peaks(read_steps(os.path.join(folder, "codes.dat"), CODES))
-    else:
+    elif mode == "compare":
         swept = read_steps(os.path.join(folder, "codes.dat"), CODES)
         built = from_cells(read_steps(os.path.join(folder, "cells.dat"), STATES))
         inl_swept = peaks(swept)
@@ -131,6 +140,17 @@ def main(arguments):
         lsb = (swept[-1] - swept[0]) / (CODES - 1)
         print(f"cells_current_error_lsb = {np.max(np.abs(built - swept)) / abs(lsb):.4f}")
         print(f"cells_inl_error_lsb = {np.max(np.abs(inl_built - inl_swept)):.4f}")
+    else:
+        swept = read_steps(os.path.join(folder, "codes.dat"), len(CARRY_CODES), CARRY_CODES)
+        built = from_cells(read_steps(os.path.join(folder, "cells.dat"), STATES))
+        peaks(built, "_cells")
+        ends = dict(zip(CARRY_CODES, swept))
+        lsb = (ends[CODES - 1] - ends[0]) / (CODES - 1)
+        if lsb == 0:
+            fail("code 0 and code 255 give the same current")
+        error = np.max(np.abs(built[CARRY_CODES] - swept)) / abs(lsb)
+        print(f"carry_codes = {len(CARRY_CODES)}")
+        print(f"cells_current_error_lsb = {error:.4f}")
     return 0
 
 

@@ -26,15 +26,18 @@ def figures(result):
     return {name: float(value) for name, value in pairs}
 
 
-def write(path, currents, points=3):
+def write(path, currents, points=3, steps=None):
     """Write wrdata pairs of step, Idiff and readout, POINTS rows a step.
 
     Only the last row of each step is a readout; the earlier ones carry a
-    wrong current, as the clock ramp before the readout does.
+    wrong current, as the clock ramp before the readout does. STEPS, when
+    given, are written in place of 0, 1, 2 and so on.
     """
+    if steps is None:
+        steps = range(len(currents))
     with open(path, "w") as handle:
         index = 0
-        for step, value in enumerate(currents):
+        for step, value in zip(steps, currents):
             for point in range(points):
                 readout = 1.0 if point == points - 1 else 0.0
                 shown = value if readout else 0.0
@@ -167,7 +170,7 @@ def test_cells_match_the_swept_codes(tmp_path):
 
 def test_compare_shows_a_code_off_the_sum(tmp_path):
     cells_file(tmp_path, NOMINAL)
-    swept = swept_from(NOMINAL)
+    swept = np.array(swept_from(NOMINAL))
     swept[100] += 0.05 * ILSB
     write(tmp_path / "codes.dat", swept)
     result = figures(run("compare", tmp_path))
@@ -178,6 +181,71 @@ def test_compare_shows_a_code_off_the_sum(tmp_path):
 def test_compare_needs_both_files(tmp_path):
     cells_file(tmp_path, NOMINAL)
     assert_fails(run("compare", tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Carry codes of the transfer bench
+# ----------------------------------------------------------------------------
+CARRY = [16 * k for k in range(16)] + [255 - 16 * k for k in range(16)]
+
+
+def carry_file(folder, currents, codes=CARRY):
+    return write(folder / "codes.dat", currents, steps=codes)
+
+
+def test_carry_codes_match_the_cells(tmp_path):
+    rng = np.random.default_rng(11)
+    weights = np.array(NOMINAL) * (1 + 0.01 * rng.standard_normal(19))
+    cells_file(tmp_path, weights)
+    carry_file(tmp_path, np.array(swept_from(weights))[CARRY])
+    built = figures(run("cells", tmp_path))
+    result = figures(run("carry", tmp_path))
+    assert result["carry_codes"] == 32
+    assert result["cells_current_error_lsb"] < 1e-4
+    assert result["inl_cells_peak_lsb"] == pytest.approx(built["inl_peak_lsb"], abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(16, 127), (127, 16)])
+def test_carry_shows_the_worst_code_off_the_sum(tmp_path, first, second):
+    cells_file(tmp_path, NOMINAL)
+    swept = np.array(swept_from(NOMINAL))
+    swept[first] += 0.05 * ILSB
+    swept[second] -= 0.02 * ILSB
+    carry_file(tmp_path, swept[CARRY])
+    result = figures(run("carry", tmp_path))
+    assert result["cells_current_error_lsb"] == pytest.approx(0.05, abs=1e-3)
+
+
+def test_carry_error_is_in_lsb_of_the_swept_ends(tmp_path):
+    # A swept transfer of twice the gain differs from the cells by one
+    # whole swept LSB at code 255 less the offset, half of it at code 127.
+    cells_file(tmp_path, NOMINAL)
+    swept = OFFSET + 2 * ILSB * CODES
+    carry_file(tmp_path, swept[CARRY])
+    result = figures(run("carry", tmp_path))
+    assert result["cells_current_error_lsb"] == pytest.approx(127.5, abs=1e-3)
+
+
+def test_carry_needs_every_carry_code(tmp_path):
+    cells_file(tmp_path, NOMINAL)
+    swept = np.array(swept_from(NOMINAL))
+    missing = [code for code in CARRY if code != 128]
+    carry_file(tmp_path, swept[missing], missing)
+    assert_fails(run("carry", tmp_path))
+
+
+def test_carry_needs_the_bench_order(tmp_path):
+    cells_file(tmp_path, NOMINAL)
+    swept = np.array(swept_from(NOMINAL))
+    ascending = sorted(CARRY)
+    carry_file(tmp_path, swept[ascending], ascending)
+    assert_fails(run("carry", tmp_path))
+
+
+def test_carry_refuses_the_whole_sweep(tmp_path):
+    cells_file(tmp_path, NOMINAL)
+    write(tmp_path / "codes.dat", swept_from(NOMINAL))
+    assert_fails(run("carry", tmp_path))
 
 
 # ----------------------------------------------------------------------------
