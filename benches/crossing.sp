@@ -64,9 +64,11 @@ xdut    AVDD 0 CLK
 
 .include $ROOT/benches/trim_pins.inc
 
-* Sparse, because with KLU the transient of the extracted array stops at its
-* first time point (timestep too small) while the schematic array runs.
-.options sparse
+* KLU with a 1 Tohm shunt on every node. Without the shunt KLU stops the
+* transient of the extracted array at its first time point, and Sparse
+* reaches the operating point only by true gmin stepping, at more than twice
+* the cost for the same figures (doc/failures/bench-crossing-solver.md).
+.options klu rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Flip-flop states before the transient
@@ -151,6 +153,7 @@ xpsw18  p_out  p_out  p_swp18 0 p_cs18 0     switch_pair_lsb8
 .control
 set num_threads=1
 run
+rusage totiter traniter accept rejected trantime
 
 let half = supply/2
 let fault = 0
