@@ -73,6 +73,10 @@ Xcore    AVDD 0 CLK
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
+* KLU, because with Sparse each Newton iteration of the extracted array costs
+* about 40 % more for the same time points (doc/failures/bench-crossing-solver.md).
+.options klu
+
 * Each run settles within 1% of its own final value, taken as the mean of the
 * last 0.5 us, and must have been inside that band for at least 1 us by the end.
 .control
@@ -83,6 +87,7 @@ foreach vref_case 1 0
   alterparam vref_early = $vref_case
   reset
   tran 1n 10u 0 10n
+  rusage totiter traniter accept rejected trantime
 
   let full_scale = i(vsensep) + i(vsensen)
   let final_value = -1
