@@ -64,10 +64,10 @@ xdut    AVDD 0 CLK
 
 .include $ROOT/benches/trim_pins.inc
 
-* KLU with a 1 Tohm shunt on every node. Without the shunt KLU stops the
-* transient of the extracted array at its first time point, and Sparse
-* reaches the operating point only by true gmin stepping, at more than twice
-* the cost for the same figures (doc/failures/bench-crossing-solver.md).
+* KLU with a 1 Tohm shunt on every node. Without the shunt KLU stopped the
+* transient of the extracted array at its first time point, and Sparse reaches
+* the operating point only by true gmin stepping and took twice as long for the
+* same figures (doc/failures/bench-crossing-solver.md).
 .options klu rshunt=1e12
 
 * ----------------------------------------------------------------------------
@@ -139,6 +139,9 @@ xpsw18  p_out  p_out  p_swp18 0 p_cs18 0     switch_pair_lsb8
 .save @m.xpsw17.xmswp.msky130_fd_pr__nfet_01v8_lvt[vth]
 .save @m.xpsw18.xmswp.msky130_fd_pr__nfet_01v8_lvt[vth]
 
+* The 2 ps step (no tmax given) sets every time point of the run. A 5 ps limit
+* took half the iterations but moved the LSB crossing margins by up to 0.4 mV.
+* The model bench reads the glitch of the third edge up to 7.4 ns.
 .tran 2p 7.5n
 .csparam supply = {vdd}
 

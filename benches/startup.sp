@@ -73,8 +73,8 @@ Xcore    AVDD 0 CLK
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* KLU, because with Sparse each Newton iteration of the extracted array costs
-* about 40 % more for the same time points (doc/failures/bench-crossing-solver.md).
+* KLU factors the extracted array in about half the time of Sparse, for the
+* same time points and figures (doc/failures/bench-crossing-solver.md).
 .options klu
 
 * Each run settles within 1% of its own final value, taken as the mean of the
