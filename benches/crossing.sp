@@ -64,10 +64,10 @@ xdut    AVDD 0 CLK
 
 .include $ROOT/benches/trim_pins.inc
 
-* KLU with a 1 Tohm shunt on every node. Without the shunt KLU stopped the
-* transient of the extracted array at its first time point, and Sparse reaches
-* the operating point only by true gmin stepping and took twice as long for the
-* same figures (doc/failures/bench-crossing-solver.md).
+* KLU with a 1 Tohm shunt on every node. Sparse reaches the operating point
+* only by true gmin stepping and took twice as long for the same figures. In
+* earlier runs KLU without the shunt stopped at the first time point. It now
+* runs, but the shunt stays (doc/failures/bench-crossing-solver.md).
 .options klu rshunt=1e12
 
 * ----------------------------------------------------------------------------

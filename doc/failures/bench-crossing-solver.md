@@ -1,6 +1,6 @@
 # Solver of the crossing and startup benches
 
-The crossing bench simulates the whole core with the extracted current_array (8,990 circuit equations) for 7.5 ns. With Sparse its operating point failed Newton and dynamic gmin stepping and completed only by true gmin stepping, and each Newton iteration of the transient cost about 27 ms. KLU alone stopped the transient at its first time point (doc/failures/bench-klu-extracted-start.md). With KLU and a 1 Tohm shunt from every node to ground (`.options klu rshunt=1e12`) the operating point completes by dynamic gmin stepping at tt_1v80_27 and ss_1v62_m40 and by plain Newton at ff_1v98_85, the transient takes the same time points and iterations, and an iteration costs about 16 ms. The shunt carries less than 2 pA a node. The crossing bench now uses KLU with the shunt, and the startup bench, whose operating point at AVDD = 0 needs no help, uses KLU alone.
+The crossing bench simulates the whole core with the extracted current_array (8,990 circuit equations) for 7.5 ns. With Sparse its operating point failed Newton and dynamic gmin stepping and completed only by true gmin stepping, and each Newton iteration of the transient cost about 27 ms. KLU alone stopped the transient at its first time point in earlier runs (doc/failures/bench-klu-extracted-start.md). With KLU and a 1 Tohm shunt from every node to ground (`.options klu rshunt=1e12`) the operating point completes by dynamic gmin stepping at tt_1v80_27 and ss_1v62_m40 and by plain Newton at ff_1v98_85, the transient takes the same time points and iterations, and an iteration costs about 16 ms. The shunt carries less than 2 pA a node. The crossing bench now uses KLU with the shunt, and the startup bench, whose operating point at AVDD = 0 needs no help, uses KLU alone.
 
 ## 1. Crossing bench at tt_1v80_27
 
@@ -12,6 +12,15 @@ The two runs below are hand runs of the deck that `signoff sim signoff/csdac.tom
 | KLU, rshunt = 1e12 | dynamic gmin stepping | 320 | 9,692 | 3,812 | 154 s | 15.9 ms | 177 s |
 
 In the Sparse transient the factor and solve took 98 s and the device load 141 s, against 19 s and 110 s with KLU. The figures agree to the last printed digit except the least LSB margin and the dip, which differ by 0.001 mV and 0.0001 mV.
+
+Three other settings were run by hand on the same deck at tt_1v80_27, beside three to four other simulations. KLU without the shunt no longer stops at the first time point, and gave the same figures as KLU with it. What changed since the earlier runs was not traced. The shunt is kept, because it is what was run at every corner and it costs nothing. Bypass saved 10 % of the transient but took more iterations and moved the figures by up to 2.8 mV, and reltol = 1e-3 saved only 3 % of the iterations, so neither is used.
+
+| Setting | Operating point | Transient iterations | Transient | crossing_margin_mv | lsb_crossing_margin_mv | stack_margin_mv | source_node_dip_mv |
+|---|---|---|---|---|---|---|---|
+| KLU, rshunt = 1e12 (kept) | dynamic gmin stepping | 9,692 | 154 s | 265.564 | 259.715 | 105.674 | 5.8363 |
+| KLU alone | dynamic gmin stepping | 9,691 | 140 s | 265.564 | 259.716 | 105.674 | 5.8362 |
+| KLU, rshunt, bypass = 1 | dynamic gmin stepping | 11,606 | 140 s | 265.089 | 259.014 | 102.827 | 5.6117 |
+| KLU, rshunt, reltol = 1e-3 | dynamic gmin stepping | 9,362 | 136 s | 265.564 | 259.716 | 105.674 | 5.8365 |
 
 ## 2. Figures at the three corners
 
