@@ -82,3 +82,15 @@ At 4 digits settle_us is 1.501, 1.501 and 1.384 us with either solver, as in the
 ## 5. Loop bench
 
 The loop bench holds only the bias cells and a lumped array load (253 equations, no extracted array), and takes about 2 s a corner, most of it reading the netlist. Its operating point converges directly at tt_1v80_27 and ff_1v98_85 (12 and 10 iterations) and by dynamic gmin stepping at ss_1v62_m40 (532 iterations, 0.08 s). It is left as it is. `signoff sim` of the loop bench gave 93.04, 95.93 and 91.15 degrees of phase margin at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, as in the CI run of 455a8a4.
+
+## 6. Model bench lanes
+
+The model bench runs the crossing deck in its first lane, after the trim search, and the DC cell runs and the step deck in its second. `signoff sim signoff/csdac.toml model --corner tt_1v80_27` with the KLU crossing deck gave the same figures as the CI run of 455a8a4 (58.31 dBc at bin 13, 54.17 dBc at bin 61, 348.4 ps and 348.8 ps to the MSB crossing, glitch charges of -0.3946, 0.3481, 0.3504 and -0.2772 fC), beside three to four other simulations. The lanes took the times below.
+
+| Lane | Runs | Time |
+|---|---|---|
+| first | trim search 43 s, crossing deck (KLU) 175 s | 219 s |
+| second | DC cell runs 167 s, step deck (Sparse, operating point by true gmin stepping) 298 s | 465 s |
+| after both | Icarus, bins 13 and 61 | 5 s |
+
+A hand run of the same step deck with KLU and the shunt took 129 s with settling of 1.15028 ns and 1.14947 ns. With that deck the second lane would take about 296 s, still the longer, and the present order of the lanes stays the better one: running the step deck after the trim search and the crossing deck after the DC cell runs would take about 342 s.
