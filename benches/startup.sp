@@ -73,8 +73,9 @@ Xcore    AVDD 0 CLK
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* KLU factors the extracted array in about half the time of Sparse, for the
-* same time points and figures (doc/failures/bench-crossing-solver.md).
+* KLU factors the extracted array in about half the time of Sparse. It moved
+* settle_us at tt_1v80_27 by 0.08 ns, inside the clock glitch that sets it
+* (doc/failures/bench-startup-clock-glitch.md).
 .options klu
 
 * Each run settles within 1% of its own final value, taken as the mean of the
