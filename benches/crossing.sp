@@ -64,9 +64,11 @@ xdut    AVDD 0 CLK
 
 .include $ROOT/benches/trim_pins.inc
 
-* Sparse, because with KLU the transient of the extracted array stops at its
-* first time point (timestep too small) while the schematic array runs.
-.options sparse
+* KLU with a 1 Tohm shunt on every node. Sparse reaches the operating point
+* only by true gmin stepping and took twice as long for the same figures. In
+* earlier runs KLU without the shunt stopped at the first time point. It now
+* runs, but the shunt stays (doc/failures/bench-crossing-solver.md).
+.options klu rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Flip-flop states before the transient
@@ -137,6 +139,9 @@ xpsw18  p_out  p_out  p_swp18 0 p_cs18 0     switch_pair_lsb8
 .save @m.xpsw17.xmswp.msky130_fd_pr__nfet_01v8_lvt[vth]
 .save @m.xpsw18.xmswp.msky130_fd_pr__nfet_01v8_lvt[vth]
 
+* The 2 ps step (no tmax given) sets every time point of the run. A 5 ps limit
+* took half the iterations but moved the LSB crossing margins by up to 0.4 mV.
+* The model bench reads the glitch of the third edge up to 7.4 ns.
 .tran 2p 7.5n
 .csparam supply = {vdd}
 
@@ -151,6 +156,7 @@ xpsw18  p_out  p_out  p_swp18 0 p_cs18 0     switch_pair_lsb8
 .control
 set num_threads=1
 run
+rusage totiter traniter accept rejected trantime
 
 let half = supply/2
 let fault = 0
