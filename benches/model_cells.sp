@@ -37,10 +37,6 @@ xpsrc   p_ds    p_vbn  0    unit_source
 .control
 set num_threads=1
 reset
-if $static_fast_op = 1
-  option noopiter
-  option gminsteps=0
-end
 alter vtrim dc = $trim_code
 alter vmode dc = 2
 alter vslot0 dc = $trim_code

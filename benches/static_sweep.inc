@@ -89,8 +89,15 @@ bslot7  slot7 0 V = V(slot7_index) * {vdd} / max(V(AVDD), 1e-3*{vdd})
 bblock  block 0 V = floor(V(sweep)/{static_points} + 1e-6)
 bphase  phase 0 V = V(sweep) - {static_points}*V(block)
 bblend  blend 0 V = min(max((V(phase) + 1)/8, 0), 1)
-brise   rise  0 V = min(max((V(phase) + 1)/4, 0), 1)
-bfall   fall  0 V = min(max((V(phase) - 3)/4, 0), 1)
+
+* A ramp of a quarter of the swing a point put a level at mid-rail, on the
+* trip of the inverters that the lines and slave nodes drive, and with
+* mismatch Newton often failed there (ss_1v62_m40). The ramp therefore takes
+* 0.15, 0.3, 0.65 and 1 of the swing, so that every inverter turns over in
+* one step from 0.3 to 0.65 and no point lands near its trip.
+.func ramp_shape(r) = r < 0.5 ? 0.6*r : 1.4*r - 0.4
+brise   rise  0 V = ramp_shape(min(max((V(phase) + 1)/4, 0), 1))
+bfall   fall  0 V = ramp_shape(min(max((V(phase) - 3)/4, 0), 1))
 
 * slot of this block and of the previous one
 .func slot_pick(n, k, s) = s*(abs(n - k) < 0.5)
@@ -117,10 +124,18 @@ vclk    CLK 0 0
 * ----------------------------------------------------------------------------
 * Trim code
 * ----------------------------------------------------------------------------
-* With vmode at 2 the code ramps from the previous block's slot to this
-* block's one. Otherwise trim_sweep rests at 0 and vtrim sets the code.
-btsweep trim_sweep 0 V = V(mode) > 1.5 && V(mode) < 2.5 ? V(slot_now) + 1 : 0
-btback  trim_back  0 V = V(mode) > 1.5 && V(mode) < 2.5 && V(block) > 0.5 ? V(slot_prev) + 1 : 0
+* With vmode at 2 the code ramps from the previous block's code to this
+* block's one. A negative slot 0 reads every code in Gray order (block b
+* reads gray_code(b)), so that each block flips one trim pin; otherwise the
+* slots list the codes. Outside mode 2 trim_sweep rests at 0 and vtrim sets
+* the code.
+.func bit_of(c, w) = floor(c/w + 1e-3) - 2*floor(c/(2*w) + 1e-3)
+.func gray_code(b) = abs(bit_of(b, 1) - bit_of(b, 2)) + 2*abs(bit_of(b, 2) - bit_of(b, 4))
++                  + 4*abs(bit_of(b, 4) - bit_of(b, 8)) + 8*abs(bit_of(b, 8) - bit_of(b, 16))
++                  + 16*bit_of(b, 16)
+.func trim_of(b, s) = (V(slot0) < -0.5)*gray_code(b) + (V(slot0) > -0.5)*s
+btsweep trim_sweep 0 V = V(mode) > 1.5 && V(mode) < 2.5 ? trim_of(V(block), V(slot_now)) + 1 : 0
+btback  trim_back  0 V = V(mode) > 1.5 && V(mode) < 2.5 && V(block) > 0.5 ? trim_of(V(block) - 1, V(slot_prev)) + 1 : 0
 btmix   trim_mix   0 V = V(mode) > 1.5 && V(mode) < 2.5 && V(block) > 0.5 ? 1 - V(blend) : 0
 
 * ----------------------------------------------------------------------------
@@ -257,12 +272,18 @@ xdut    AVDD 0 CLK
 * ----------------------------------------------------------------------------
 * Solver
 * ----------------------------------------------------------------------------
-* Sparse, because with KLU every point of the state sweep restarted from
-* junction defaults at tt_1v80_27. itl2 is raised from 50 so that a point
-* that turns a cell over converges without a restart. The first point of an analysis costs most of a run: above 1.7 V it
-* goes straight to source stepping, because gmin stepping fails there first,
-* and at 1.62 V dynamic gmin stepping is the faster.
-.options sparse itl2=400
+* itl2 is raised from 50 so that a point that turns a cell over converges
+* without a restart. Every analysis restarts from junction defaults at its
+* first point, and source stepping is the fastest way there at every corner
+* (806 iterations against 1,336 for dynamic gmin stepping at ss_1v62_m40),
+* so the decks skip the direct attempt and gmin stepping.
+*
+* maxord = 1 keeps three state vectors instead of four. At the first points
+* of an analysis Newton fails wherever the rotated state vector has never
+* been written, which is point 1 with three vectors and points 1 and 2 with
+* four (ss_1v62_m40, both with Sparse and KLU). It has no other effect on a
+* DC analysis.
+.options sparse itl2=400 maxord=1 noopiter gminsteps=0
 
 * saved vectors
 * The trim search saves the loads and the switch gates.
@@ -274,18 +295,13 @@ xdut    AVDD 0 CLK
 .csparam sweep_supply = {vdd}
 .csparam sweep_points = {static_points}
 
-* Each analysis starts from a reset circuit (the trim search and
-* static_transfer.inc reset before every dc command), because source stepping
-* at the first point of a second analysis failed where the same analysis run
-* first converged (tt_1v80_27, 433 iterations after a reset, a transient
-* operating point without). A reset drops the options and alter commands, so
-* the decks give them again after it.
+* Every analysis after the first starts from a reset circuit, because
+* source stepping at the first point of a second analysis failed where the
+* same analysis run first converged (tt_1v80_27, 433 iterations after a
+* reset, a transient operating point without). A reset drops the alter
+* commands, so the decks give them again after it.
 .control
 set trim_sweep_first = "$&sweep_points"
-set static_fast_op = 0
-if sweep_supply > 1.7
-  set static_fast_op = 1
-end
 .endc
 
 .include $ROOT/benches/trim_search.inc

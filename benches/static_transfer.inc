@@ -28,10 +28,8 @@ foreach sweep $static_sweeps
   * ------------------------------------------------------------------------
   * A point that restarts (section 6 of the design-failure note on the
   * static sweep's restarts) goes straight to source stepping, which holds
-  * the block because the index sources are read as fractions of AVDD. It
-  * costs about 8 s there against about 20 s of gmin stepping.
+  * the block because the index sources are read as fractions of AVDD.
   reset
-  option gminsteps=0
   alter vtrim dc = $trim_code
   if $sweep = 20
     alter vmode dc = 0
@@ -68,20 +66,16 @@ foreach sweep $static_sweeps
     quit 1
   end
 
-  * wrong steps into the slots, after the reset for the second sweep
-  reset
-  option gminsteps=0
-  alter vtrim dc = $trim_code
+  * wrong steps
   set failed_count = 0
+  set failed_list = ( )
   let step = 0
   let steps = $sweep
   while step lt steps
     let read_index = (step + 2) * sweep_points - 1
     if (wrong[read_index] + midrail[read_index]) gt 0
-      if $failed_count < 8
-        set failed_step = "$&step"
-        alter vslot$failed_count dc = $failed_step
-      end
+      set failed_step = "$&step"
+      set failed_list = ( $failed_list $failed_step )
       let count = $failed_count + 1
       set failed_count = "$&count"
     end
@@ -100,6 +94,14 @@ foreach sweep $static_sweeps
     echo "$sweep: $failed_count steps swept again"
     let count = $static_retries + $failed_count
     set static_retries = "$&count"
+    reset
+    alter vtrim dc = $trim_code
+    set slot_index = 0
+    foreach failed_step $failed_list
+      alter vslot$slot_index dc = $failed_step
+      let next_slot = $slot_index + 1
+      set slot_index = "$&next_slot"
+    end
     if $sweep = 20
       alter vmode dc = 3
     else

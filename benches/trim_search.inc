@@ -28,14 +28,16 @@ ahold   [AVDD] [avdd_held]      dc_hold_bridge
 * ----------------------------------------------------------------------------
 * Every reading is a block of the continued sweep of static_sweep.inc, which
 * sets trim_sweep_first to the points of a block, with every line high and
-* every slave set to it, read at the block's last point. A reading with any
-* switch gate between 10 % and 90 % of AVDD has a balanced cell and is never
-* used. Round 1 reads code 15; the code nearest 2.00 mA is predicted from it,
-* the full scale being close to proportional to 60 + code, and its
-* neighbours are read until two neighbouring codes bracket 2.00 mA. A
-* rejected reading is taken once more, and a second rejection stops the
+* every slave set to it, read at the block's last point. One analysis reads
+* all 32 codes in Gray order, and the code nearest 2.00 mA is chosen. Each
+* analysis costs a restart from junction defaults at its first point, about
+* as much as 300 continued points at ss_1v62_m40, so reading every code in
+* one analysis is cheaper than a search of several analyses.
+*
+* A reading with a wrong cell or a switch gate between 10 % and 90 % of AVDD
+* has a balanced cell and is never used. The rejected codes, at most eight,
+* are read once more in a second analysis, and a second rejection stops the
 * bench.
-* vectors that every reading needs, whatever the including deck saves
 .save i(vloadp) i(vloadn)
 .save v(xdut.xarray.swp0)  v(xdut.xarray.swn0)  v(xdut.xarray.swp1)  v(xdut.xarray.swn1)
 .save v(xdut.xarray.swp2)  v(xdut.xarray.swn2)  v(xdut.xarray.swp3)  v(xdut.xarray.swn3)
@@ -53,8 +55,8 @@ ahold   [AVDD] [avdd_held]      dc_hold_bridge
 .control
 set num_threads=1
 
-* Values that must outlive an analysis are kept in variables, because every
-* analysis makes a new plot.
+* Values that must outlive an analysis are kept in variables or in the
+* vectors of the first plot, because every analysis makes a new plot.
 set trim_code = -1
 set trim_readings = 0
 set trim_retries = 0
@@ -66,127 +68,132 @@ set fs_trimmed = -1
 if $?trim_sweep_first
 
   * ----------------------------------------------------------------------
-  * Readings in the continued sweep
+  * Every code in one analysis
   * ----------------------------------------------------------------------
-  * Each round is one analysis of one or two blocks of the including deck,
-  * whose slots 0 and 1 hold the codes. Round 1 reads code 15, round 2 the
-  * two codes around the prediction, and later rounds extend the pair by one
-  * code until it brackets 2.00 mA. A round with a rejected reading is run
-  * once more, and a second rejection stops the search.
-  set code_a = 15
-  set code_b = -1
-  set round_retried = 0
-  set low_code = 99
-  set low_fs = -1
-  set high_code = -1
-  set high_fs = -1
-  set best_error = 1e9
-  foreach round 1 2 3 4 5 6
-    if $code_a >= 0
-      reset
-      if $static_fast_op = 1
-        option noopiter
-        option gminsteps=0
-      end
-      alter vmode dc = 2
-      alter vslot0 dc = $code_a
-      set block_count = 1
-      if $code_b >= 0
-        alter vslot1 dc = $code_b
-        set block_count = 2
-      end
-      let last_index = $block_count * $trim_sweep_first - 1
-      dc vsweep 0 $&last_index 1
+  * The deck has just been loaded, so this first analysis needs no reset.
+  alter vmode dc = 2
+  alter vslot0 dc = -1
+  let last_index = 32 * $trim_sweep_first - 1
+  dc vsweep 0 $&last_index 1
+  set trim_plot = $curplot
 
-      let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
-      let gate_low = 0.1 * trim_supply
-      let gate_high = 0.9 * trim_supply
-      let bad = 0 * fs_sweep
-      foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-        let gate_p = v(xdut.xarray.swp$cell)
-        let gate_n = v(xdut.xarray.swn$cell)
-        let bad = bad + (gate_p lt gate_n)
-        let bad = bad + (gate_p gt gate_low) * (gate_p lt gate_high)
-        let bad = bad + (gate_n gt gate_low) * (gate_n lt gate_high)
-      end
+  let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
+  let gate_low = 0.1 * trim_supply
+  let gate_high = 0.9 * trim_supply
+  let bad = 0 * fs_sweep
+  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+    let gate_p = v(xdut.xarray.swp$cell)
+    let gate_n = v(xdut.xarray.swn$cell)
+    let bad = bad + (gate_p lt gate_n)
+    let bad = bad + (gate_p gt gate_low) * (gate_p lt gate_high)
+    let bad = bad + (gate_n gt gate_low) * (gate_n lt gate_high)
+  end
 
-      * readings of this round
-      set round_bad = 0
-      let block = 0
-      let blocks = $block_count
-      while block lt blocks
-        let read_index = (block + 1) * $trim_sweep_first - 1
-        let code_read = floor(v(trim_now)[read_index] + 0.5)
-        let fs_read = fs_sweep[read_index]
-        let bad_read = bad[read_index]
-        set code_text = "$&code_read"
-        if bad_read gt 0
-          echo "trim reading at code $code_text: $&bad_read wrong cells and midrail switch gates, rejected"
-          set round_bad = 1
-        else
-          echo "trim reading at code $code_text: $&fs_read mA"
-          let count = $trim_readings + 1
-          set trim_readings = "$&count"
-          if abs(code_read - 15) lt 0.5
-            set fs_untrimmed = "$&fs_read"
-          end
-          if abs(fs_read - 2.0) lt $best_error
-            let error_now = abs(fs_read - 2.0)
-            set best_error = "$&error_now"
-            set trim_code = $code_text
-            set fs_trimmed = "$&fs_read"
-          end
-          if code_read lt $low_code
-            set low_code = $code_text
-            set low_fs = "$&fs_read"
-          end
-          if code_read gt $high_code
-            set high_code = $code_text
-            set high_fs = "$&fs_read"
-          end
-        end
-        let block = block + 1
-      end
+  * readings by code, -1 where none was taken
+  let code_fs = 0 * vector(32) - 1
+  let code_bad = 0 * vector(32) + 1
+  let block = 0
+  while block lt 32
+    let read_index = (block + 1) * $trim_sweep_first - 1
+    let code_read = floor(v(trim_now)[read_index] + 0.5)
+    let code_fs[code_read] = fs_sweep[read_index]
+    let code_bad[code_read] = bad[read_index]
+    let block = block + 1
+  end
 
-      * next round
-      if $round_bad = 1
-        if $round_retried = 0
-          set round_retried = 1
-          let count = $trim_retries + 1
-          set trim_retries = "$&count"
-        else
-          let count = $trim_rejected + 1
-          set trim_rejected = "$&count"
-          set code_a = -1
-        end
-      else
-        set round_retried = 0
-        if $code_a = 15 & $code_b < 0
-          let predicted = floor(75 * 2.0 / $fs_untrimmed - 60)
-          if predicted gt 30
-            let predicted = 30
-          end
-          if predicted lt 0
-            let predicted = 0
-          end
-          let predicted_next = predicted + 1
-          set code_a = "$&predicted"
-          set code_b = "$&predicted_next"
-        else
-          set code_b = -1
-          let next = -1
-          if ($low_fs gt 2.0) & ($low_code gt 0)
-            let next = $low_code - 1
-          end
-          if ($high_fs lt 2.0) & ($high_code lt 31)
-            let next = $high_code + 1
-          end
-          set code_a = "$&next"
-        end
+  * ----------------------------------------------------------------------
+  * Rejected codes read again
+  * ----------------------------------------------------------------------
+  set retry_list = ( )
+  set retry_count = 0
+  let code = 0
+  while code lt 32
+    if code_bad[code] gt 0
+      set retry_code = "$&code"
+      set retry_list = ( $retry_list $retry_code )
+      let count = $retry_count + 1
+      set retry_count = "$&count"
+    end
+    let code = code + 1
+  end
+  if $retry_count > 8
+    echo "error: $retry_count trim readings rejected for balanced cells"
+    quit 1
+  end
+
+  if $retry_count > 0
+    set trim_retries = $retry_count
+    reset
+    alter vmode dc = 2
+    set slot_index = 0
+    foreach retry_code $retry_list
+      echo "trim reading at code $retry_code rejected, read again"
+      alter vslot$slot_index dc = $retry_code
+      let next_slot = $slot_index + 1
+      set slot_index = "$&next_slot"
+    end
+    let last_index = $retry_count * $trim_sweep_first - 1
+    dc vsweep 0 $&last_index 1
+    set retry_plot = $curplot
+
+    let retry_fs = 1000 * (i(vloadp) + i(vloadn))
+    let retry_bad = 0 * retry_fs
+    foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+      let gate_p = v(xdut.xarray.swp$cell)
+      let gate_n = v(xdut.xarray.swn$cell)
+      let retry_bad = retry_bad + (gate_p lt gate_n)
+      let retry_bad = retry_bad + (gate_p gt 0.1 * trim_supply) * (gate_p lt 0.9 * trim_supply)
+      let retry_bad = retry_bad + (gate_n gt 0.1 * trim_supply) * (gate_n lt 0.9 * trim_supply)
+    end
+    let slot = 0
+    while slot lt $retry_count
+      let read_index = (slot + 1) * $trim_sweep_first - 1
+      let code_read = floor(v(trim_now)[read_index] + 0.5)
+      let fs_read = retry_fs[read_index]
+      let bad_read = retry_bad[read_index]
+      set code_text = "$&code_read"
+      set fs_text = "$&fs_read"
+      set bad_text = "$&bad_read"
+      setplot $trim_plot
+      let code_fs[$code_text] = $fs_text
+      let code_bad[$code_text] = $bad_text
+      setplot $retry_plot
+      let slot = slot + 1
+    end
+    setplot $trim_plot
+  end
+
+  * ----------------------------------------------------------------------
+  * Code nearest 2.00 mA
+  * ----------------------------------------------------------------------
+  let best_error = 1e9
+  let code = 0
+  while code lt 32
+    let fs_read = code_fs[code]
+    set code_text = "$&code"
+    let bad_read = code_bad[code]
+    if bad_read gt 0
+      echo "trim reading at code $code_text: $&bad_read wrong cells and midrail switch gates, rejected"
+      let count = $trim_rejected + 1
+      set trim_rejected = "$&count"
+    else
+      echo "trim reading at code $code_text: $&fs_read mA"
+      let count = $trim_readings + 1
+      set trim_readings = "$&count"
+      if abs(fs_read - 2.0) lt best_error
+        let best_error = abs(fs_read - 2.0)
+        set trim_code = $code_text
+        set fs_trimmed = "$&fs_read"
       end
     end
+    let code = code + 1
+  end
+  if code_bad[15] eq 0
+    let fs_read = code_fs[15]
+    set fs_untrimmed = "$&fs_read"
   end
   alter vmode dc = 0
+  alter vslot0 dc = 0
 
 else
   echo "error: the trim search needs the continued sweep of static_sweep.inc"
