@@ -272,18 +272,26 @@ xdut    AVDD 0 CLK
 * ----------------------------------------------------------------------------
 * Solver
 * ----------------------------------------------------------------------------
-* itl2 is raised from 50 so that a point that turns a cell over converges
-* without a restart. Every analysis restarts from junction defaults at its
-* first point, and source stepping is the fastest way there at every corner
-* (806 iterations against 1,336 for dynamic gmin stepping at ss_1v62_m40),
-* so the decks skip the direct attempt and gmin stepping.
+* KLU with a 1 Tohm shunt on every node. An iteration costs about 10 ms
+* against 18 ms with Sparse, mostly device loads (ss_1v62_m40), and with
+* rshunt the state sweep meets the same restarts as with Sparse.
+*
+* Every analysis restarts from junction defaults at its first point, and
+* source stepping is the fastest way there at every corner (806 iterations
+* against 1,336 for dynamic gmin stepping at ss_1v62_m40), so the decks skip
+* the direct attempt and gmin stepping.
+*
+* A point that fails Newton never converged here with more iterations (none
+* in 1,500 at tt_1v80_27 sample 1), and a converging point took at most
+* about 55, so itl2 = 100 bounds what a failed point costs before its
+* restart.
 *
 * maxord = 1 keeps three state vectors instead of four. At the first points
 * of an analysis Newton fails wherever the rotated state vector has never
 * been written, which is point 1 with three vectors and points 1 and 2 with
 * four (ss_1v62_m40, both with Sparse and KLU). It has no other effect on a
 * DC analysis.
-.options sparse itl2=400 maxord=1 noopiter gminsteps=0
+.options klu rshunt=1e12 itl2=100 maxord=1 noopiter gminsteps=0
 
 * saved vectors
 * The trim search saves the loads and the switch gates.

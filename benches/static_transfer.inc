@@ -29,6 +29,8 @@ foreach sweep $static_sweeps
   * A point that restarts (section 6 of the design-failure note on the
   * static sweep's restarts) goes straight to source stepping, which holds
   * the block because the index sources are read as fractions of AVDD.
+  * Every second phase is swept (0, 2, 4, 6 and 8, read at 8), which halves
+  * the points and leaves the restarts as they were.
   reset
   alter vtrim dc = $trim_code
   if $sweep = 20
@@ -36,14 +38,17 @@ foreach sweep $static_sweeps
   else
     alter vmode dc = 1
   end
-  let last_index = ($sweep + 1) * sweep_points - 1
-  dc vsweep 0 $&last_index 1
+  set block_points = 5
+  let state_step = sweep_points / $block_points
+  set state_step = "$&state_step"
+  let last_index = ($sweep + 1) * sweep_points - $state_step
+  dc vsweep 0 $&last_index $state_step
   set sweep_plot = $curplot
 
   let idiff = i(vloadp) - i(vloadn)
   let ioutp = i(vloadp)
   let ioutn = i(vloadn)
-  let readout = (v(phase) gt (sweep_points - 1.5)) * (v(block) gt 0.5)
+  let readout = (v(phase) gt (sweep_points - $state_step - 0.5)) * (v(block) gt 0.5)
   let half = sweep_supply / 2
   let level_low = 0.1 * sweep_supply
   let level_high = 0.9 * sweep_supply
@@ -72,7 +77,7 @@ foreach sweep $static_sweeps
   let step = 0
   let steps = $sweep
   while step lt steps
-    let read_index = (step + 2) * sweep_points - 1
+    let read_index = (step + 2) * $block_points - 1
     if (wrong[read_index] + midrail[read_index]) gt 0
       set failed_step = "$&step"
       set failed_list = ( $failed_list $failed_step )
@@ -146,7 +151,7 @@ foreach sweep $static_sweeps
 
       * reading into the whole sweep
       setplot $sweep_plot
-      let read_index = ($retried_text + 2) * sweep_points - 1
+      let read_index = ($retried_text + 2) * $block_points - 1
       let idiff[read_index] = $current_text
       let ioutp[read_index] = $current_p_text
       let ioutn[read_index] = $current_n_text

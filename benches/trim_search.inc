@@ -71,10 +71,14 @@ if $?trim_sweep_first
   * Every code in one analysis
   * ----------------------------------------------------------------------
   * The deck has just been loaded, so this first analysis needs no reset.
+  * Four points a block (phases 0, 2.5, 5 and 7.5) suffice, because each
+  * block flips one pin, and the pins reach the code at phase 7.5, which is
+  * read. With all ten points a reading cost about twice as much.
   alter vmode dc = 2
   alter vslot0 dc = -1
-  let last_index = 32 * $trim_sweep_first - 1
-  dc vsweep 0 $&last_index 1
+  let trim_step = $trim_sweep_first / 4
+  let last_index = 32 * $trim_sweep_first - trim_step
+  dc vsweep 0 $&last_index $&trim_step
   set trim_plot = $curplot
 
   let fs_sweep = 1000 * (i(vloadp) + i(vloadn))
@@ -94,7 +98,7 @@ if $?trim_sweep_first
   let code_bad = 0 * vector(32) + 1
   let block = 0
   while block lt 32
-    let read_index = (block + 1) * $trim_sweep_first - 1
+    let read_index = 4 * block + 3
     let code_read = floor(v(trim_now)[read_index] + 0.5)
     let code_fs[code_read] = fs_sweep[read_index]
     let code_bad[code_read] = bad[read_index]
