@@ -37,6 +37,9 @@ xpsrc   p_ds    p_vbn  0    unit_source
 .control
 set num_threads=1
 reset
+if $dc_gmin_first = 1
+  option gminsteps=1
+end
 alter vtrim dc = $trim_code
 alter vmode dc = 2
 alter vslot0 dc = $trim_code

@@ -27,11 +27,14 @@ foreach sweep $static_sweeps
   * Whole sweep
   * ------------------------------------------------------------------------
   * A point that restarts (section 6 of the design-failure note on the
-  * static sweep's restarts) goes straight to source stepping, which holds
-  * the block because the index sources are read as fractions of AVDD.
+  * static sweep's restarts) holds its block under source stepping, because
+  * the index sources are read as fractions of AVDD.
   * Every second phase is swept (0, 2, 4, 6 and 8, read at 8), which halves
   * the points and leaves the restarts as they were.
   reset
+  if $dc_gmin_first = 1
+    option gminsteps=1
+  end
   alter vtrim dc = $trim_code
   if $sweep = 20
     alter vmode dc = 0
@@ -100,6 +103,9 @@ foreach sweep $static_sweeps
     let count = $static_retries + $failed_count
     set static_retries = "$&count"
     reset
+    if $dc_gmin_first = 1
+      option gminsteps=1
+    end
     alter vtrim dc = $trim_code
     set slot_index = 0
     foreach failed_step $failed_list

@@ -74,6 +74,9 @@ if $?trim_sweep_first
   * Four points a block (phases 0, 2.5, 5 and 7.5) suffice, because each
   * block flips one pin, and the pins reach the code at phase 7.5, which is
   * read. With all ten points a reading cost about twice as much.
+  if $dc_gmin_first = 1
+    option gminsteps=1
+  end
   alter vmode dc = 2
   alter vslot0 dc = -1
   let trim_step = $trim_sweep_first / 4
@@ -128,6 +131,9 @@ if $?trim_sweep_first
   if $retry_count > 0
     set trim_retries = $retry_count
     reset
+    if $dc_gmin_first = 1
+      option gminsteps=1
+    end
     alter vmode dc = 2
     set slot_index = 0
     foreach retry_code $retry_list

@@ -18,19 +18,27 @@ The PDK runs ngspice in its hsa mode, which solves every point of a DC sweep fro
 
 One bench source, vsweep, is swept in steps of 1 V, and bench B-sources decode its value into blocks of 10 points. Each block holds one step (cell state, code or trim code) and sets the nineteen data lines, the nineteen slave latches and the trim pins. CLK stays at 0, so every master follows its data line and every slave holds. In DC a holding latch has no history, and a clock edge swept through the clock buffer's threshold let points settle on the balanced solution or restart (the design-failure note on the static sweep's restarts, attempts 1 to 4). Each slave (nodes s and sb of cell_flop) is therefore set through 1 kohm to the level of its data line and to the inverse. The resistors overpower the clock-gated keeper, so every point has one solution, and where the slave holds the level it is set to they carry no current: the solution is the one that a clock edge would leave, and the cell check (section 4) reads every switch gate at a rail.
 
-The switch driver is a cross-coupled pair of NAND gates fed by Q and QB, which holds its state where both are high. Every node that the bench sets therefore rises first and falls afterwards, so that a slave that turns over passes through both of its nodes high, Q and QB low and both switch gates high, a state with one solution. The phases of a block are given below.
+The switch driver is a cross-coupled pair of NAND gates fed by Q and QB, which holds its state where both are high. Every node that the bench sets therefore rises first and falls afterwards, so that a slave that turns over passes through both of its nodes high, Q and QB low and both switch gates high, a state with one solution. A level that changes takes 0.15, 0.3, 0.65 and then all of its swing, so that no point lands on the trip of the inverters it drives. The trim pins ramp by an eighth of the swing a phase. The phases of a block are given below.
 
-| Phase | Data lines, slave settings and trim code |
-|---|---|
-| 0 to 3 | rising levels ramp to this block (a quarter of the swing a point) |
-| 4 to 7 | falling levels ramp to this block; the trim code ramps over 0 to 7 |
-| 8, 9 | this block, read at 9 |
+| Phase | Data lines, slave settings and trim code | Computed by the state and code sweeps | Computed by the trim search |
+|---|---|---|---|
+| 0 to 3 | rising levels ramp to this block | 0, 2 | 0, 2.5 |
+| 4 to 7 | falling levels ramp to this block; the trim pins ramp over 0 to 7 | 4, 6 | 5, 7.5 (read) |
+| 8, 9 | this block | 8 (read) | |
+
+The analyses step vsweep by 2 V (state and code sweeps) and 2.5 V (trim search) rather than 1 V. A point that merely repeats its neighbour costs Newton iterations all the same, mostly where the predictor extrapolates the last step of a ramp, so the coarser steps halve the cost of a sweep. The second sweep of wrong steps (section 4) keeps all ten points.
 
 Every state or code sweep starts with a block that turns every cell off and is never read; it holds the operating point from which the first read block continues. Every bench level is a fraction of V(AVDD), so that source stepping scales it with the supply, and every index that the B-sources decode is read as a fraction of AVDD, so that source stepping leaves it unchanged.
 
 ## 3. Solver and limits
 
-The static, transfer and trim decks use the Sparse solver with itl2 = 400. With KLU every point of the state sweep restarted from junction defaults at tt_1v80_27 (plain ngspice run of the static deck, extracted array). The circuit is reset before every analysis, because source stepping at the first point of a second analysis failed where the same analysis converged in 433 iterations after a reset (tt_1v80_27). The first point of each trim analysis costs 4 s to 6 s: above 1.7 V it goes straight to source stepping (options noopiter and gminsteps = 0, given again after each reset), and at 1.62 V dynamic gmin stepping is the faster. A continued point costs about 0.2 s. With mismatch some points of the state sweep, where a slave's falling level passes the trip of its QB inverter, still fail Newton and restart from junction defaults (the design-failure note, sections 5 and 6). Source stepping scales every independent source, so the index sources that the bench B-sources decode (vsweep, vmode, the slots and the trim code) are each read as a fraction of AVDD, and a restarted point holds its block while the factor steps up. The state and code sweeps then go straight to source stepping at a restart (`option gminsteps=0` after their reset), which costs about 8 s a restart against 20 s to 130 s before. The 33 static runs of the three corners, 10 samples and the nominal run at each, took 62 s to 400 s and 88 core-minutes in all (signoff sim of the static bench, three to four runs side by side).
+The static, transfer and trim decks use KLU with a 1 Tohm shunt on every node (`.options klu rshunt=1e12`), itl2 = 100, maxord = 1, noopiter and gminsteps = 0. The options stand in the netlist, so they survive the reset before every analysis after the first. That reset stays, because source stepping at the first point of a second analysis failed where the same analysis converged in 433 iterations after a reset (tt_1v80_27).
+
+An iteration of the DC sweep costs mostly device loads. KLU factors it in about a third of the time that Sparse needs, so an iteration costs about 30 % less, and with the shunt it meets the same restarts as Sparse (section 6 of the design-failure note on the static sweep's restarts). The first point of every analysis restarts from junction defaults, and source stepping is the fastest way there at every corner (806 Newton iterations at ss_1v62_m40 against 1,336 for dynamic gmin stepping). A point that fails Newton never converged with more iterations (none in 1,500 at tt_1v80_27 sample 1), and a point that converges takes at most about 55, so itl2 = 100 bounds what a failed point costs before its restart.
+
+ngspice keeps maxord + 2 state vectors and rotates them at every point of a DC sweep. At ss_1v62_m40 Newton failed at every point of the first block whose state vector had not yet been written in the analysis, which was points 1 and 2 with the default maxord of 2 and point 1 alone with maxord = 1 (design-failure note, section 8). maxord has no other effect on a DC analysis.
+
+With mismatch some points still fail Newton and restart from junction defaults, mostly where the level of a slave that turns off falls past the trip of its QB inverter (design-failure note, sections 5, 6 and 8). Source stepping scales every independent source, so the index sources that the bench B-sources decode (vsweep, vmode, the slots and the trim code) are each read as a fraction of AVDD, and a restarted point holds its block while the factor steps up. A restart costs about 8 s with KLU on a shared machine.
 
 ## 4. Cell check
 
@@ -38,7 +46,9 @@ Every step is read at the last point of its block. A step is wrong when any cell
 
 ## 5. Trim search
 
-The trim scales the full scale by (60 + code) / 75, and the search takes the code whose full scale (IOUTP + IOUTN) lies nearest 2.00 mA. Each reading is a block of the continued sweep with every line high and every slave set on, read at its last point. The first analysis reads code 15. The second reads the two codes on either side of the code that the linear trim predicts from that reading, and a further analysis extends the pair by one code until two neighbouring codes bracket 2.00 mA (at most six analyses). A reading with a wrong cell or a switch gate between 10 % and 90 % of AVDD is rejected, its analysis is run once more, and a second rejection stops the bench. The trim deck prints trim_readings and trim_retries beside the code and full scale, and benches/trimmed.py passes the code to the tone, step and crossing benches, each of which runs the trim deck in a process of its own before its transient, because the slave settings must not stay in a transient.
+The trim scales the full scale by (60 + code) / 75, and the search takes the code whose full scale (IOUTP + IOUTN) lies nearest 2.00 mA. Each reading is a block of the continued sweep with every line high and every slave set on, read at its last computed point. One analysis reads all 32 codes in Gray order (codes 0, 1, 3, 2, 6 and on), so that each block flips one trim pin, and the code nearest 2.00 mA is taken from the 32 readings. The first point of an analysis costs as much as a hundred or more continued points, so one analysis of every code is cheaper than the earlier search, which read code 15, then the two codes around the prediction from it, and then one code more until two neighbours bracketed 2.00 mA, each in an analysis of its own. Both pick the same code, because the full scale rises with the code.
+
+A reading with a wrong cell or a switch gate between 10 % and 90 % of AVDD is rejected. The rejected codes, at most eight, are read once more in a second analysis, and a second rejection, or more than eight, stops the bench. The trim deck prints trim_readings (the readings used, 32 when none is rejected) and trim_retries (the codes read again) beside the code and full scale. benches/trimmed.py passes the code to the tone, step and crossing benches, each of which runs the trim deck in a process of its own before its transient, because the slave settings must not stay in a transient.
 
 ## 6. Results
 

@@ -59,3 +59,32 @@ The 33 runs of the three corners took 88 core-minutes in all against about 160 i
 ## 7. Still open: the first points of an analysis at ss_1v62_m40
 
 At ss_1v62_m40 the second and the third point of every analysis restart as well, although no bench level changes between them, and each restart there costs 15 s to 20 s of stepping. Run through the ngspice shared library, the static deck of ss_1v62_m40 sample 8 of the clean-clone CI run of 455a8a4 spent 189 s of its run in the trim search, of which about 150 s went to nine steppings: points 0, 1 and 2 of each of its three analyses. The same happened with source stepping in place of dynamic gmin stepping (the trim rounds' setting above 1.7 V), and with gmin = 1e-10; with itl2 = 3000 the first point alone took more than 80 s. At tt_1v80_27 the same points continue without a restart (3 s to 5 s for a whole trim analysis). The cause is not found, so the static runs at ss_1v62_m40 take 170 s to 594 s in CI and the trim searches of the tone, step, crossing and model benches at that corner cost about a minute more than at the other corners.
+
+## 8. First points of an analysis, and the cost of a run
+
+The restarts at points 1 and 2 of an ss_1v62_m40 analysis were located by running the first trim analysis (code 15, one block) through the ngspice shared library with time stamps, extracted array, with four to six other simulations sharing the machine. The attempts are listed below; the iteration counts are ngspice's `rusage` totals of the ten-point analysis.
+
+| Attempt | Points restarted | Newton iterations | Run time |
+|---|---|---|---|
+| As the clean-clone CI deck of 455a8a4 (Sparse, dynamic gmin stepping), nominal | 0, 1, 2 | 5,535 | 128 s |
+| Same, sample 8 | 0, 1, 2 | 6,474 | 141 s |
+| Sample 8, KLU and a 1 Tohm node shunt (rshunt) | 0, 1, 2 | 6,446 | 106 s |
+| Sample 8, Sparse with rshunt | 0, 1 (stopped) | | |
+| reltol = 1e-3 in place of 1e-4 | 0, 1, 2 | 5,573 | 114 s |
+| d_pullup in place of the adc_bridge hold instance | 0, 1, 2 | 5,505 | 120 s |
+| Second analysis without a reset | 0, 1, 2 of both | 11,047 | 209 s |
+| maxord = 1 | 0, 1 | 3,551 | 82 s |
+
+The hold bridge's output never changed (`eprint` showed one value from step 0), and each failed point ran its 400 iterations before the restart, so the restarts are Newton failures, not event changes. They fall on the points whose rotated state vector has not been written in the analysis (doc/failures/bench-dc-unwritten-state.md). The decks now set maxord = 1, and the trim search reads all 32 codes in one analysis (doc/static.md, section 5), in which point 1 continued at ss_1v62_m40 nominal and sample 8.
+
+The first point of an analysis was timed alone at ss_1v62_m40 nominal. Source stepping needed 806 iterations, dynamic gmin stepping 1,336 (1,574 with the direct attempt before it, as in the CI deck), gminfactor = 100 1,725, and fixed gmin steps (gminsteps = 10) and fixed source steps (srcsteps = 20) failed. Direct Newton from junction defaults did not converge in 2,000 iterations at ss_1v62_m40 nor in 3,000 at tt_1v80_27. Every deck now goes straight to source stepping. Sample 8's trim search took 110 s with the three analyses of the earlier search and 50 s with all codes in one analysis (both KLU, same code 25 and 1.76552 mA at code 15).
+
+The restarts with mismatch were counted over the state sweep alone (KLU, itl2 = 100, the trim code of the nominal run, shared library), with the level ramps below. A restart costs about 8 s there.
+
+| Ramp of a changing level | tt nominal | tt sample 1 | tt sample 2 | tt sample 3 | ss sample 5 | ss sample 8 |
+|---|---|---|---|---|---|---|
+| a quarter of the swing a point, as before | 3 | 14 | 9 | | 2 (Sparse) | 3 or more (Sparse, stopped) |
+| 0.15, 0.3, 0.65 and 1 of the swing | 1 | 11 | 5 | 2 | 2 (Sparse) | 0 (Sparse) |
+| 0.125, 0.375, 0.625, 0.875 and 1 | 1 (Sparse) | 10 or more (Sparse, stopped) | | | 1 (Sparse) | 1 (Sparse) |
+
+With the first two ramps the restarts fall where the level of a slave that turns off crosses the trip of its QB inverter, at phase 5 (landing on mid-rail) or phase 6 (stepping over it). In tt sample 1 they fall in most blocks, and point 30 (phase 0 of block 3, where the levels of cells 0 and 1 have just started to move) failed with every ramp but the first. The following did not remove them in points 20 to 59 of tt sample 1: the falls of set nodes and data lines in separate phases, the falls held one point before the crossing, sweep steps of 0.5 V and 0.25 V (20 and 40 points a block), itl2 = 1,500, reltol = 1e-3, gmin = 1e-10 and a 1 Gohm node shunt. The decks use the second ramp, which had the fewest restarts. The cause of these restarts is not found.
