@@ -6,9 +6,8 @@
 * steps: 20 cell states (written to cells.dat, and each output's current to
 * cells_p.dat and cells_n.dat), 256 codes or the 32 carry codes (codes.dat,
 * with the code as the step). Each step is read at the last point of its
-* block. A step is wrong
-* when any cell's switches do not follow its data line or any switch gate
-* lies between 10 % and 90 % of AVDD.
+* block. A step is wrong when any cell's switches do not follow its data
+* line or any switch gate lies between 10 % and 90 % of AVDD.
 *
 * A restarted point can leave a held state wrong, so the wrong steps of a
 * sweep, at most eight, are swept once more in a short second analysis
@@ -28,11 +27,14 @@ foreach sweep $static_sweeps
   * Whole sweep
   * ------------------------------------------------------------------------
   * A point that restarts (section 6 of the design-failure note on the
-  * static sweep's restarts) goes straight to source stepping, which holds
-  * the block because the index sources are read as fractions of AVDD. It
-  * costs about 8 s there against about 20 s of gmin stepping.
+  * static sweep's restarts) holds its block under source stepping, because
+  * the index sources are read as fractions of AVDD.
+  * Every second phase is swept (0, 2, 4, 6 and 8, read at 8), which halves
+  * the points and leaves the restarts as they were.
   reset
-  option gminsteps=0
+  if $dc_gmin_first = 1
+    option gminsteps=1
+  end
   alter vtrim dc = $trim_code
   if $sweep = 20
     alter vmode dc = 0
@@ -43,14 +45,17 @@ foreach sweep $static_sweeps
   if $sweep = 256
     alter vmode dc = 1
   end
-  let last_index = ($sweep + 1) * sweep_points - 1
-  dc vsweep 0 $&last_index 1
+  set block_points = 5
+  let state_step = sweep_points / $block_points
+  set state_step = "$&state_step"
+  let last_index = ($sweep + 1) * sweep_points - $state_step
+  dc vsweep 0 $&last_index $state_step
   set sweep_plot = $curplot
 
   let idiff = i(vloadp) - i(vloadn)
   let ioutp = i(vloadp)
   let ioutn = i(vloadn)
-  let readout = (v(phase) gt (sweep_points - 1.5)) * (v(block) gt 0.5)
+  let readout = (v(phase) gt (sweep_points - $state_step - 0.5)) * (v(block) gt 0.5)
   let half = sweep_supply / 2
   let level_low = 0.1 * sweep_supply
   let level_high = 0.9 * sweep_supply
@@ -73,24 +78,23 @@ foreach sweep $static_sweeps
     quit 1
   end
 
-  * wrong steps into the slots, after the reset for the second sweep
-  * A slot holds the state or code (the decoded step) and failed_steps the
-  * step's place in the whole sweep, which differ in the carry sweep.
-  reset
-  option gminsteps=0
-  alter vtrim dc = $trim_code
+  * wrong steps
+  * failed_list holds the state or code of each (the decoded step, which
+  * goes into a slot) and failed_places its place in the whole sweep, which
+  * differ in the carry sweep.
   set failed_count = 0
-  let failed_steps = vector(8)
+  set failed_list = ( )
+  let failed_places = vector(9)
   let step = 0
   let steps = $sweep
   while step lt steps
-    let read_index = (step + 2) * sweep_points - 1
+    let read_index = (step + 2) * $block_points - 1
     if (wrong[read_index] + midrail[read_index]) gt 0
-      if $failed_count < 8
-        let decoded_step = step_index[read_index]
-        set failed_step = "$&decoded_step"
-        alter vslot$failed_count dc = $failed_step
-        let failed_steps[$failed_count] = step
+      let decoded_step = step_index[read_index]
+      set failed_step = "$&decoded_step"
+      set failed_list = ( $failed_list $failed_step )
+      if $failed_count < 9
+        let failed_places[$failed_count] = step
       end
       let count = $failed_count + 1
       set failed_count = "$&count"
@@ -110,6 +114,17 @@ foreach sweep $static_sweeps
     echo "$sweep: $failed_count steps swept again"
     let count = $static_retries + $failed_count
     set static_retries = "$&count"
+    reset
+    if $dc_gmin_first = 1
+      option gminsteps=1
+    end
+    alter vtrim dc = $trim_code
+    set slot_index = 0
+    foreach failed_step $failed_list
+      alter vslot$slot_index dc = $failed_step
+      let next_slot = $slot_index + 1
+      set slot_index = "$&next_slot"
+    end
     if $sweep = 20
       alter vmode dc = 3
     else
@@ -155,8 +170,8 @@ foreach sweep $static_sweeps
 
       * reading into the whole sweep
       setplot $sweep_plot
-      let whole_step = failed_steps[$slot_text]
-      let read_index = (whole_step + 2) * sweep_points - 1
+      let whole_step = failed_places[$slot_text]
+      let read_index = (whole_step + 2) * $block_points - 1
       let idiff[read_index] = $current_text
       let ioutp[read_index] = $current_p_text
       let ioutn[read_index] = $current_n_text
