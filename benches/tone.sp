@@ -52,8 +52,8 @@ xdut    AVDD 0 DVDD 0 CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0
 
 * KLU with a 1e15 ohm shunt from every node to ground. Without the shunt KLU
 * stalls in the transient of the extracted array, and Sparse takes about 60 %
-* longer an iteration and true gmin stepping for the operating point
-* (doc/trtol.md, section 5).
+* longer an iteration and, at tt_1v80_27, true gmin stepping for the
+* operating point (doc/trtol.md, section 5).
 .options klu rshunt=1e15
 .include $ROOT/benches/cells_off.inc
 

@@ -72,7 +72,7 @@ The benches as committed were run at two of the locked corners, on a machine sha
 
 At ss_1v62_m40 the trim search takes longer than the transient of either step run, because most of its DC points fall back to gmin stepping.
 
-The runs above used KLU on the schematic array. On the extracted array the tone, step and crossing decks use Sparse, because KLU stops their transients at the first time point (doc/failures/bench-klu-extracted-start.md). With the same settings the extracted tone took about 13.5 minutes a run in the clean-clone CI run of 3ece896, against its budget of 10 minutes.
+The runs above used KLU on the schematic array. On the extracted array KLU alone stops or stalls in the transient (doc/failures/bench-klu-extracted-start.md), so the crossing deck uses Sparse and the tone and step decks use KLU with a node shunt (section 5). With the same settings the extracted tone took about 13.5 minutes a run in the clean-clone CI run of 3ece896, against its budget of 10 minutes.
 
 ## 4. The tone on the extracted array
 
@@ -85,4 +85,96 @@ On the extracted current_array the tone takes the same 52,100 Newton iterations 
 | bypass, step 39 ps | 52,317 | 1,100 | 11.22 | - | - | no |
 | bypass, no 39 ps limit | 44,485 | 980 | 11.18 | - | - | no |
 
-Without the 39 ps limit the run saves 15 % of its iterations but moves SFDR by 0.76 dB and SINAD by 0.53 dB. The raw points of that run, resampled with a natural cubic spline or a cubic Hermite curve instead of straight lines, gave the same 49.18 dB, so the error lies in the integration step, not in linearize. Bypass reads a supply current more than twice the true one, so it is not used. With KLU a 12 ns window of the same deck took 18,442 iterations against 1,688 with Sparse and read no supply current; a scratch run of the crossing deck of the same CI run with KLU took 283 s against 339 s with Sparse, with the same figures, but the Sparse setting of the transient decks is kept because of the tone. A profile of the Sparse run (perf, stripped binary, so by address only) puts about 38 % of the time in one cluster of addresses and 44 % in another, which would fit the sparse solver and the device evaluation but is not confirmed. The tone therefore stays at about 12 minutes, its time-out is 40 minutes, and the plan's 10-minute budget is missed.
+Without the 39 ps limit the run saves 15 % of its iterations but moves SFDR by 0.76 dB and SINAD by 0.53 dB. The raw points of that run, resampled with a natural cubic spline or a cubic Hermite curve instead of straight lines, gave the same 49.18 dB, so the error lies in the integration step, not in linearize. Bypass reads a supply current more than twice the true one, so it is not used. With KLU a 12 ns window of the same deck took 18,442 iterations against 1,688 with Sparse and read no supply current; a scratch run of the crossing deck of the same CI run with KLU took 283 s against 339 s with Sparse, with the same figures, but the Sparse setting of the transient decks is kept because of the tone. A profile of the Sparse run (perf, stripped binary, so by address only) puts about 38 % of the time in one cluster of addresses and 44 % in another, which would fit the sparse solver and the device evaluation but is not confirmed. The tone therefore stays at about 12 minutes, its time-out is 40 minutes, and the plan's 10-minute budget is missed. Section 5 moves the tone and step decks from Sparse to KLU with a node shunt.
+
+## 5. Solver on the extracted array
+
+The tone and step decks run KLU with a 1e15 ohm shunt from every node to ground (`.options klu rshunt=1e15`) in place of Sparse. The shunt draws 1.8 fA at 1.8 V, far below any current that a figure reads.
+
+### 5.1 Cost of an iteration
+
+The four runs below are scratch runs of the step deck `step_delay_min` of f205d89 at tt_1v80_27 and trim code 15, with the netlist and header of `signoff sim signoff/csdac.toml step --corner tt_1v80_27` and sign-off's start-up file. The schematic array is spice/current_array.spice in place of the extraction. Each pair ran side by side (A with B, C with D), with a load average of 5 to 8 on 8 cores. The times an iteration are those of the transient (`rusage all`).
+
+| Run | Array | Solver | Operating point | Iterations | Load (ms) | Factor (ms) | Solve (ms) | Iteration (ms) | Settling up / down (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| A | extracted | Sparse | true gmin, 691 iterations, 140 s | 6,972 | 15.7 | 7.2 | 4.0 | 29.0 | 1.15031 / 1.14945 |
+| B | extracted | KLU, rshunt 1e12 | dynamic gmin, 313 iterations, 14 s | 6,971 | 13.1 | 1.8 | 0.5 | 17.7 | 1.15028 / 1.14947 |
+| C | schematic | Sparse | true gmin, 692 iterations, 120 s | 6,967 | 13.3 | 5.6 | 3.1 | 23.8 | 1.02206 / 1.02319 |
+| D | schematic | KLU | direct, 29 iterations, 1 s | 6,967 | 10.8 | 1.3 | 0.4 | 14.3 | 1.02206 / 1.02319 |
+
+Sparse spends 11 ms to 12 ms an iteration in factor and solve against about 2 ms for KLU, and its operating point takes 120 s to 140 s. The rest of an iteration is the matrix load, the evaluation of about 1,640 MOSFETs, which is three quarters of a KLU iteration. The extracted capacitors do not add to it. Run one at a time to 21 ns with KLU, the load took 11.3 ms an iteration with all 2,100 capacitors (rshunt 1e12), 11.4 ms with none and 11.1 ms on the schematic array. Of the MOSFETs, 138 are array dummies with every terminal on AVSS, which carry no current but are evaluated at every iteration (8 % of the MOSFETs).
+
+### 5.2 Operating point
+
+The operating point of the transient was run alone (the step deck cut at 40 ps) with the variants below, on the extracted array at tt_1v80_27.
+
+| Solver and options | Flip-flop .ic | Method | Iterations | Time (s) |
+|---|---|---|---|---|
+| Sparse | yes | true gmin stepping | 691 | 140 |
+| Sparse | no | true gmin stepping fails, then source stepping | 5,416 | 153 |
+| KLU | yes | direct | 29 | 1.6 |
+| KLU, rshunt 1e12 | yes | dynamic gmin stepping | 313 | 13.4 |
+| KLU, rshunt 1e12, itl1 500 | yes | dynamic gmin stepping after 500 iterations | 713 | 33.1 |
+| KLU, rshunt 1e12 | no | dynamic gmin stepping | 323 | 5.0 |
+| KLU, rshunt 1e15 | yes | dynamic gmin stepping | 314 | 15.8 |
+
+At tt_1v80_27 Sparse needs true gmin stepping on the schematic array too (run C), so neither the extracted capacitors nor the initial conditions of benches/cells_off.inc send it there, and without the initial conditions it fails even that. KLU finds the same operating point directly, and with any shunt by dynamic gmin stepping, so no true gmin stepping is left in either deck. At ss_1v62_m40 the Sparse tone deck needed only dynamic gmin stepping (section 5.4). On the schematic array `signoff sim signoff/csdac.toml step --corner tt_1v80_27 --schematic` found the operating point directly with the 1e12 ohm shunt (902314e) and by dynamic gmin stepping with 1e15 ohm (1e416cb), and both settled in 1.023 ns, the figure of the schematic column of the README. The initial conditions cost about 8 s of the KLU operating point and are kept, because they hold the slaves off until time zero.
+
+### 5.3 KLU without the shunt
+
+With KLU alone the extracted decks stall in the transient. The step deck was run to 21 ns with the netlists below, one run at a time.
+
+| Netlist | Options | Operating point | End (ns) | Time points | Iterations | Transient (s) |
+|---|---|---|---|---|---|---|
+| extracted, 2,100 capacitors | KLU | direct | 19.5 | 1,131 | 13,302 | 191.5 |
+| extracted, 2,100 capacitors | KLU | direct | 22, stopped at 410 s | - | - | - |
+| extracted, 2,100 capacitors | KLU, rshunt 1e12 | dynamic gmin | 21 | 1,214 | 4,235 | 64.5 |
+| extracted, 2,100 capacitors | KLU, rshunt 1e15 | dynamic gmin | 21 | 1,214 | 4,235 | 65.0 |
+| extracted, no capacitors | KLU | direct | 21 | 1,214 | 4,231 | 64.3 |
+| extracted, only the 316 capacitors to AVSS | KLU | direct | 21 | 1,214 | 4,238 | 59.6 |
+| schematic | KLU | direct | 21 | 1,214 | 4,231 | 62.9 |
+
+Without the shunt the time points are as many as with it, but each takes about 12 Newton iterations instead of 3.5, and a run to 22 ns, through the first full-scale step, was stopped unfinished at 410 s. The stall comes with the 1,784 coupling capacitors between signal nets, and a shunt too small to move any node (1e15 ohm) removes it, so it lies in the factorisation and not in the circuit (doc/failures/bench-klu-extracted-start.md). The decks use 1e15 ohm, because the tone at ss_1v62_m40 lost 0.059 bit of ENOB with 1e12 ohm (section 5.4).
+
+### 5.4 Figures and run times
+
+The tone and step benches were run with `signoff sim signoff/csdac.toml tone` and `step` at the three locked corners, first with a 1e12 ohm shunt (902314e) and then with 1e15 ohm (1e416cb), on the extracted array with `-j 1` for each bench. Two to four other simulations ran beside them (load average 4 to 6 on 8 cores). The figures before are those of the clean-clone CI run of 455a8a4 (Sparse), and a scratch run of the Sparse tone deck at ss_1v62_m40 on this machine gave the same 58.39 dBc, 49.79 dB and 7.978 bit.
+
+| Figure | Corner | Sparse (before) | KLU, 1e12 ohm | KLU, 1e15 ohm |
+|---|---|---|---|---|
+| Tone SFDR (dBc) | tt_1v80_27 | 58.05 | 57.95 | 58.04 |
+| | ss_1v62_m40 | 58.39 | 57.97 | 58.37 |
+| | ff_1v98_85 | 58.01 | 58.01 | 58.01 |
+| Tone ENOB (bit) | tt_1v80_27 | 7.957 | 7.964 | 7.958 |
+| | ss_1v62_m40 | 7.978 | 7.919 | 7.961 |
+| | ff_1v98_85 | 7.940 | 7.940 | 7.940 |
+| Tone SINAD (dB) | tt_1v80_27 | - | 49.70 | 49.66 |
+| | ss_1v62_m40 | 49.79 | 49.43 | 49.69 |
+| | ff_1v98_85 | - | 49.56 | 49.56 |
+| Power (mW) | tt_1v80_27 | 5.001 | 5.001 | 5.001 |
+| | ss_1v62_m40 | 4.296 | 4.296 | 4.296 |
+| | ff_1v98_85 | 5.726 | 5.726 | 5.726 |
+| Step settling (ns) | tt_1v80_27 | 1.150 | 1.150 | 1.150 |
+| | ss_1v62_m40 | 1.341 | 1.341 | 1.341 |
+| | ff_1v98_85 | 1.071 | 1.071 | 1.071 |
+| Early move, least / greatest delay (LSB) | tt_1v80_27 | 0.02394 / 0.02394 | 0.02399 / 0.02399 | 0.02394 / 0.02394 |
+| | ss_1v62_m40 | - | 0.02239 / 0.02240 | 0.0224 / 0.0224 |
+| | ff_1v98_85 | - | 0.02602 / 0.02608 | 0.02602 / 0.02608 |
+
+The early-move figures before come from `signoff sim` of the step bench at tt_1v80_27 on the Sparse deck of f205d89 on the same machine. With 1e12 ohm the tone at ss_1v62_m40 lost 0.36 dB of SINAD (0.059 bit of ENOB) and 0.42 dB of SFDR against Sparse. Its record differs from the Sparse one by 0.19 LSB rms, almost all of it in the four spectrum points from 0.55 ns to 0.78 ns after each rising clock edge, where the output switches, and by 0.09 LSB at most in the settled half of each period. The 1e15 ohm record differs by 0.13 LSB rms in the same points. Both shunts are far too small to move the circuit, so the difference is the scatter of the time steps through the switching edges at reltol 1e-3, and the tone's ENOB at ss_1v62_m40 carries about 0.05 bit of it. The 1e15 ohm value is kept because its runs came closest to Sparse, not because the smaller shunt is known to be more accurate.
+
+The run times of the runs with 1e15 ohm are given below. The trim search is shown apart, because it is a deck of its own.
+
+| Run | Trim search (s) | Transient iterations | Transient operating point | Transients (s) | Whole run (s) |
+|---|---|---|---|---|---|
+| step, tt_1v80_27, Sparse (before) | 41 | 6,972 + 6,877 | true gmin | 346 + 315 | 702 |
+| step, tt_1v80_27 | 30 | 6,972 + 6,877 | dynamic gmin | 112 + 114 | 256 |
+| step, ss_1v62_m40 | 109 | 6,747 + 6,719 | dynamic gmin | 141 + 126 | 376 |
+| step, ff_1v98_85 | 31 | 6,824 + 6,867 | dynamic gmin | 99 + 100 | 229 |
+| tone, ss_1v62_m40, Sparse (scratch run) | - | 51,814 | dynamic gmin | 1,158 | - |
+| tone, ss_1v62_m40, KLU 1e15 ohm (scratch run) | - | 51,716 | dynamic gmin | 753 | - |
+| tone, tt_1v80_27 | 35 | 52,074 | dynamic gmin | 646 | 681 |
+| tone, ss_1v62_m40 | 111 | 51,716 | dynamic gmin | 683 | 795 |
+| tone, ff_1v98_85 | 38 | 52,945 | dynamic gmin | 732 | 770 |
+
+KLU with the shunt cuts the tone transient at ss_1v62_m40 from 1,158 s to 753 s (scratch runs of the same deck, 51,814 and 51,716 iterations) and a step transient at tt_1v80_27 from about 330 s to about 115 s, and no transient operating point needs true gmin stepping. The benches still miss the budgets of the plan: a tone run takes 11.4 to 13.3 minutes with its trim search against 8 minutes a corner, and a step run 3.8 to 6.3 minutes against 2.5 minutes. Three quarters of each iteration is device evaluation, which the solver does not change, so a further cut must come from fewer iterations or fewer devices.
