@@ -17,6 +17,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SAMPLES    ?= 10
 JOBS       ?= $(shell nproc)
+SIGNOFF_JOBS ?= $(JOBS)
 export TMPDIR := /tmp
 space      := $(subst ,, )
 comma      := ,
@@ -100,7 +101,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"
