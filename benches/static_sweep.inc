@@ -22,11 +22,13 @@ cloadn  IOUTN AVDD 2p
 * Blocks and phases of the swept index
 * ----------------------------------------------------------------------------
 * vsweep is the only source that an analysis sweeps. Its index runs through
-* blocks of static_points points, and the bench sources decode the block into
-* a step (cell state, code or trim code), the data lines, the slave settings
-* and the trim pins. A change of all of them in one point can make Newton
-* fail, so every change is ramped over eight points, and each block ends with
-* two points without a change, the second of which is read.
+* blocks of static_points phases, 1 V a phase, and the bench sources decode
+* the block into a step (cell state, code or trim code), the data lines, the
+* slave settings and the trim pins. A change of all of them in one point can
+* make Newton fail, so every change is ramped over the first eight phases.
+* The state and code sweeps step vsweep by 2 V and read phase 8, the trim
+* search steps it by 2.5 V and reads phase 7.5, and the second sweep of
+* wrong steps takes every phase and reads phase 9.
 *
 * The switch driver is a cross-coupled pair of NAND gates fed by Q and QB.
 * Where both are high together it holds its last state, so a DC sweep that
@@ -40,7 +42,7 @@ cloadn  IOUTN AVDD 2p
 *   phase            lines, slave settings and trim code
 *   0 .. 3           rising lines and slave nodes ramp to this block
 *   4 .. 7           falling lines and slave nodes ramp to this block
-*   8, 9             this block, read at 9
+*   8, 9             this block
 *
 * vmode selects the meaning of a block:
 *
@@ -272,9 +274,9 @@ xdut    AVDD 0 CLK
 * ----------------------------------------------------------------------------
 * Solver
 * ----------------------------------------------------------------------------
-* KLU with a 1 Tohm shunt on every node. An iteration costs about 10 ms
-* against 18 ms with Sparse, mostly device loads (ss_1v62_m40), and with
-* rshunt the state sweep meets the same restarts as with Sparse.
+* KLU with a 1 Tohm shunt on every node. An iteration costs about 14 ms
+* against 20 ms with Sparse, mostly device loads (ss_1v62_m40 on a shared
+* machine), and with the shunt the state sweep meets the same restarts.
 *
 * Every analysis restarts from junction defaults at its first point, and
 * the decks skip the direct attempt. Above 1.7 V they go straight to source

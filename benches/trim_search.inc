@@ -30,9 +30,9 @@ ahold   [AVDD] [avdd_held]      dc_hold_bridge
 * sets trim_sweep_first to the points of a block, with every line high and
 * every slave set to it, read at the block's last point. One analysis reads
 * all 32 codes in Gray order, and the code nearest 2.00 mA is chosen. Each
-* analysis costs a restart from junction defaults at its first point, about
-* as much as 300 continued points at ss_1v62_m40, so reading every code in
-* one analysis is cheaper than a search of several analyses.
+* analysis costs a restart from junction defaults at its first point, as
+* much as a hundred or more continued points, so reading every code in one
+* analysis is cheaper than a search of several analyses.
 *
 * A reading with a wrong cell or a switch gate between 10 % and 90 % of AVDD
 * has a balanced cell and is never used. The rejected codes, at most eight,

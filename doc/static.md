@@ -16,7 +16,7 @@ The benches and their files are listed below.
 
 The PDK runs ngspice in its hsa mode, which solves every point of a DC sweep from junction defaults unless the circuit holds an event-driven instance. The static sweep include therefore holds an adc_bridge that reads AVDD, whose output never changes, and every point then starts from the last one. A point that fails to converge still restarts from junction defaults, which costs time but, with the slaves set as below, not the state.
 
-One bench source, vsweep, is swept in steps of 1 V, and bench B-sources decode its value into blocks of 10 points. Each block holds one step (cell state, code or trim code) and sets the nineteen data lines, the nineteen slave latches and the trim pins. CLK stays at 0, so every master follows its data line and every slave holds. In DC a holding latch has no history, and a clock edge swept through the clock buffer's threshold let points settle on the balanced solution or restart (the design-failure note on the static sweep's restarts, attempts 1 to 4). Each slave (nodes s and sb of cell_flop) is therefore set through 1 kohm to the level of its data line and to the inverse. The resistors overpower the clock-gated keeper, so every point has one solution, and where the slave holds the level it is set to they carry no current: the solution is the one that a clock edge would leave, and the cell check (section 4) reads every switch gate at a rail.
+One bench source, vsweep, is swept, and bench B-sources decode its value into blocks of 10 V, one phase a volt. Each block holds one step (cell state, code or trim code) and sets the nineteen data lines, the nineteen slave latches and the trim pins. CLK stays at 0, so every master follows its data line and every slave holds. In DC a holding latch has no history, and a clock edge swept through the clock buffer's threshold let points settle on the balanced solution or restart (the design-failure note on the static sweep's restarts, attempts 1 to 4). Each slave (nodes s and sb of cell_flop) is therefore set through 1 kohm to the level of its data line and to the inverse. The resistors overpower the clock-gated keeper, so every point has one solution, and where the slave holds the level it is set to they carry no current: the solution is the one that a clock edge would leave, and the cell check (section 4) reads every switch gate at a rail.
 
 The switch driver is a cross-coupled pair of NAND gates fed by Q and QB, which holds its state where both are high. Every node that the bench sets therefore rises first and falls afterwards, so that a slave that turns over passes through both of its nodes high, Q and QB low and both switch gates high, a state with one solution. A level that changes takes 0.15, 0.3, 0.65 and then all of its swing, so that no point lands on the trip of the inverters it drives. The trim pins ramp by an eighth of the swing a phase. The phases of a block are given below.
 
@@ -34,11 +34,11 @@ Every state or code sweep starts with a block that turns every cell off and is n
 
 The static, transfer and trim decks use KLU with a 1 Tohm shunt on every node (`.options klu rshunt=1e12`), itl2 = 100, maxord = 1, noopiter and gminsteps = 0. The options stand in the netlist, so they survive the reset before every analysis after the first. That reset stays, because source stepping at the first point of a second analysis failed where the same analysis converged in 433 iterations after a reset (tt_1v80_27).
 
-An iteration of the DC sweep costs mostly device loads. KLU factors it in about a third of the time that Sparse needs, so an iteration costs about 30 % less, and with the shunt it meets the same restarts as Sparse (section 6 of the design-failure note on the static sweep's restarts). The first point of every analysis restarts from junction defaults, and source stepping is the fastest way there at every corner (806 Newton iterations at ss_1v62_m40 against 1,336 for dynamic gmin stepping). A point that fails Newton never converged with more iterations (none in 1,500 at tt_1v80_27 sample 1), and a point that converges takes at most about 55, so itl2 = 100 bounds what a failed point costs before its restart.
+An iteration of the DC sweep costs mostly device loads. KLU factors it in about a third of the time that Sparse needs, so an iteration costs about 25 % less, and with the shunt it meets the same restarts as Sparse (design-failure note on the static sweep's restarts, section 8). The first point of every analysis restarts from junction defaults. Above 1.7 V the decks go straight to source stepping, about 4 s against 8 s for dynamic gmin stepping at tt_1v80_27. At 1.62 V they give gminsteps = 1 after every reset, so that dynamic gmin stepping goes first and source stepping follows only where it fails: with source stepping first, the trim analysis of ss_1v62_m40 sample 5 failed its first point and ngspice crashed in the transient operating point that it then falls back to (doc/failures/bench-klu-op-fallback.md), where dynamic gmin stepping took 7 s. A point that fails Newton never converged with more iterations (none in 1,500 at tt_1v80_27 sample 1), and a point that converges takes at most about 55, so itl2 = 100 bounds what a failed point costs before its restart.
 
 ngspice keeps maxord + 2 state vectors and rotates them at every point of a DC sweep. At ss_1v62_m40 Newton failed at every point of the first block whose state vector had not yet been written in the analysis, which was points 1 and 2 with the default maxord of 2 and point 1 alone with maxord = 1 (design-failure note, section 8). maxord has no other effect on a DC analysis.
 
-With mismatch some points still fail Newton and restart from junction defaults, mostly where the level of a slave that turns off falls past the trip of its QB inverter (design-failure note, sections 5, 6 and 8). Source stepping scales every independent source, so the index sources that the bench B-sources decode (vsweep, vmode, the slots and the trim code) are each read as a fraction of AVDD, and a restarted point holds its block while the factor steps up. A restart costs about 8 s with KLU on a shared machine.
+With mismatch some points still fail Newton and restart from junction defaults, mostly where the level of a slave that turns off falls past the trip of its QB inverter (design-failure note, sections 5, 6 and 8). Source stepping scales every independent source, so the index sources that the bench B-sources decode (vsweep, vmode, the slots and the trim code) are each read as a fraction of AVDD, and a restarted point holds its block while the factor steps up. A restart costs 5 s to 8 s with KLU on a shared machine.
 
 ## 4. Cell check
 
@@ -50,7 +50,27 @@ The trim scales the full scale by (60 + code) / 75, and the search takes the cod
 
 A reading with a wrong cell or a switch gate between 10 % and 90 % of AVDD is rejected. The rejected codes, at most eight, are read once more in a second analysis, and a second rejection, or more than eight, stops the bench. The trim deck prints trim_readings (the readings used, 32 when none is rejected) and trim_retries (the codes read again) beside the code and full scale. benches/trimmed.py passes the code to the tone, step and crossing benches, each of which runs the trim deck in a process of its own before its transient, because the slave settings must not stay in a transient.
 
+The trim bench (benches/trim.sp), which the tone, step, crossing and model benches run first at every corner, took the times below, from the first to the last file of each run folder (`signoff sim -j 2 signoff/csdac.toml trim` over the three corners, extracted array, on f205d89 with load average 4 to 8 and on b4e1377 with load average 2 to 3). Both found codes 15, 23 and 5 with 2.0120, 1.9900 and 1.9854 mA.
+
+| Corner | Before (f205d89) | Stepping notes | After (b4e1377) | Stepping notes |
+|---|---|---|---|---|
+| tt_1v80_27 | 24 s | 2 | 23 s | 1 |
+| ss_1v62_m40 | 101 s | 4 | 27 s | 1 |
+| ff_1v98_85 | 31 s | 2 | 24 s | 1 |
+
 ## 6. Results
+
+The figures below come from the benches of b4e1377 (KLU, one trim analysis, five points a state), schematic of the other blocks with the extracted current_array, in one `signoff sim -j 2 signoff/csdac.toml static --corner tt_1v80_27,ss_1v62_m40,ff_1v98_85 --samples 10` on a shared 8-core machine (20.8 minutes, load average 2.4 to 3.2 while it ran). The run time is from the first to the last file of each run folder, and the stepping notes count the completed gmin and source steppings of each log, two of which are the first points of the trim analysis and of the state sweep.
+
+| Corner | Runs finished | Trim codes | Full scale after trim (mA) | Worst INL (LSB) | Worst DNL (LSB) | Run time (s) | Stepping notes |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 11 of 11 | 13 to 17 | 1.9843 to 2.0120 | 0.1490 | 0.0898 | 63 to 124 | 3 to 12 |
+| ss_1v62_m40 | 11 of 11 | 22 to 26 | 1.9878 to 2.0093 | 0.1787 | 0.1084 | 50 to 114 | 2 to 8 |
+| ff_1v98_85 | 11 of 11 | 4 to 7 | 1.9854 to 2.0100 | 0.1334 | 0.0785 | 52 to 87 | 2 to 6 |
+
+Every run gave the INL and DNL of the clean-clone CI run of 455a8a4 to the fourth decimal, and the nominal runs the same codes (15, 23 and 5) and full scales (2.0120, 1.9900 and 1.9854 mA). The earlier search, replayed on the 32 readings of each run, picks the same code in all 33 runs. The 33 runs took 40.7 core-minutes in all against 117 in that CI run. Five runs took more than 100 s, all with five to ten restarts: tt_1v80_27 samples 1, 2, 3 and 6 (124, 103, 105 and 107 s) and ss_1v62_m40 sample 1 (114 s). An earlier run of 134d135, which still went straight to source stepping at 1.62 V, took 49 s to 98 s for the 32 runs that finished (tt_1v80_27 sample 1 in 95 s), with the same figures, on the same machine while other simulations shared it. Its ss_1v62_m40 sample 5 crashed (doc/failures/bench-klu-op-fallback.md).
+
+The results of the clean-clone CI run of 455a8a4, with the method before these changes (Sparse, a search of up to six trim analyses, ten points a state), are given below.
 
 Every figure below is from the schematic of the other blocks with the extracted current_array, in the clean-clone CI run of 455a8a4 (`signoff run signoff/csdac.toml`, eight runs side by side, 15-minute time-out). The run time is from the first to the last file of each run folder. The last column counts the completed gmin and source stepping notes of each log, which include those of the first points of the trim analyses and of the state sweep besides the restarts.
 

@@ -88,3 +88,5 @@ The restarts with mismatch were counted over the state sweep alone (KLU, itl2 = 
 | 0.125, 0.375, 0.625, 0.875 and 1 | 1 (Sparse) | 10 or more (Sparse, stopped) | | | 1 (Sparse) | 1 (Sparse) |
 
 With the first two ramps the restarts fall where the level of a slave that turns off crosses the trip of its QB inverter, at phase 5 (landing on mid-rail) or phase 6 (stepping over it). In tt sample 1 they fall in most blocks, and point 30 (phase 0 of block 3, where the levels of cells 0 and 1 have just started to move) failed with every ramp but the first. The following did not remove them in points 20 to 59 of tt sample 1: the falls of set nodes and data lines in separate phases, the falls held one point before the crossing, sweep steps of 0.5 V and 0.25 V (20 and 40 points a block), itl2 = 1,500, reltol = 1e-3, gmin = 1e-10 and a 1 Gohm node shunt. The decks use the second ramp, which had the fewest restarts. The cause of these restarts is not found.
+
+With KLU, the node shunt, itl2 = 100, maxord = 1, one trim analysis of four points a code, five points a state, and source stepping first at every corner, 32 of the 33 runs of `signoff sim -j 2` over the three corners (134d135) finished in 49 s to 98 s with the figures of the clean-clone CI run of 455a8a4, and ss_1v62_m40 sample 5 crashed after its first point fell back to a transient operating point (doc/failures/bench-klu-op-fallback.md). With dynamic gmin stepping first at 1.62 V (b4e1377) all 33 finished in 50 s to 124 s, 40.7 core-minutes in all against 117 in that CI run, with the same figures (doc/static.md, section 6). The restarts left with mismatch set the spread: tt_1v80_27 sample 1 restarted ten times and took 124 s, over the budget of 2 minutes a run, and 95 s in the earlier run.
