@@ -9,7 +9,9 @@ The plan was reviewed before the first schematic by working concrete cases throu
 it at the worst corner, again after a second reading of the plan against the
 specification, and a third time after the first circuit and its clean-clone
 sign-off (R11 to R16), and cases met while the model, the logic flow and the
-static bench's run time were closed are added (R17 to R19). Each finding below held for the plan as written. The table gives the
+static bench's run time were closed are added (R17 to R19). R20 and R21 come
+from a clean-clone CI run of f205d89 on a slower machine of the same kind.
+Each finding below held for the plan as written. The table gives the
 failing case, its severity, the fix now in the design and the bench that covers it.
 A covering run marked "not built yet" is on the pending list.
 
@@ -189,8 +191,42 @@ A covering run marked "not built yet" is on the pending list.
        static run there spends about 150 s of stepping in its trim search and
        CI exceeds 200 core-minutes.
      - medium
-     - None yet. Source stepping in place of gmin stepping, gmin = 1e-10 and
-       itl2 = 3000 each left the restarts (design-failure note on the static
-       sweep's restarts, section 7).
-     - static bench run times in CI; the ci_budget row of the pending list
-
+     - The failing points are those whose rotated state vector has not yet
+       been written in the analysis, so the DC decks set maxord = 1, which
+       leaves point 1 alone, and the trim search reads all 32 codes in one
+       analysis from code 0, where point 1 continues too. KLU with a 1e12 ohm
+       node shunt and source stepping first (dynamic gmin stepping first at
+       1.62 V) cut the first points further (design-failure notes on the
+       static sweep's restarts, section 8, and on the first points of a DC
+       analysis). The device that reads the unwritten vector was not found.
+     - static bench, 33 runs in 50 s to 124 s, 40.7 core-minutes (signoff sim
+       of the static bench on b4e1377); trim bench at ss_1v62_m40 in 27 s
+       against 101 s
+   * - R20
+     - The same code took 239 core-minutes on one machine and 457 on another,
+       where three static runs at ss_1v62_m40, two step runs and the transfer
+       run passed their time-outs and csdac ended in SIGNOFF FAIL. A tone
+       iteration cost about 40 ms there with eight runs side by side, and the
+       step's transient operating point fell to true gmin stepping.
+     - high
+     - The tone, step, crossing and static decks run KLU with a node shunt
+       (1e15 ohm in the tone and step, 1e12 ohm in the others), and startup
+       KLU alone. Sparse spent 11 ms to 12 ms of each iteration in
+       factorisation, and its transient operating point needs true gmin
+       stepping, while KLU with the shunt needs dynamic gmin stepping at
+       most (transient settings note, section 5). The static decks read every
+       trim code in one analysis and skip the failing points of R19. Every
+       time-out is at least three times its longest run in the clean-clone
+       CI run.
+     - CI_RUN_R20
+   * - R21
+     - The transfer bench needs about 23 minutes for its 256 codes and had a
+       10-minute time-out, so cells_transfer_error could never leave the
+       pending list and csdac could never reach SIGNOFF PASS.
+     - medium
+     - The transfer bench sweeps the twenty cell states, codes 0 and 255 and
+       both sides of every MSB carry (16k - 1 and 16k), 32 codes, and
+       `make transfer` sweeps all 256 (benches/transfer_full.sp).
+     - cells_transfer_error row: 0.0000 LSB in 130 s (signoff sim of the
+       transfer bench on daa4e32); make transfer on daa4e32, 0.0000 LSB in
+       668 s

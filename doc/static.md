@@ -2,14 +2,15 @@
 
 ## 1. Method
 
-The static transfer of the core is measured in DC on the extracted current_array and the schematic of the other blocks, with each cell flip-flop's slave set by the bench (section 2). Each code's differential current is the sum of the currents of the cells that the code turns on, so the static bench sweeps only the twenty cell states that fix every code: every cell off (state 0), then line k alone on (state k + 1, k = 0 to 18). measure/linearity.py builds the 256 codes from these states, as the logic's output register decodes them (L0 to L14 thermometer, L15 to L18 binary), and reports the endpoint INL and DNL of the differential current. The transfer bench sweeps the twenty states and then all 256 codes in one run, on the same netlist and trim code, and its row cells_transfer_error holds the largest difference in output current between the two transfers to 0.02 LSB.
+The static transfer of the core is measured in DC on the extracted current_array and the schematic of the other blocks, with each cell flip-flop's slave set by the bench (section 2). Each code's differential current is the sum of the currents of the cells that the code turns on, so the static bench sweeps only the twenty cell states that fix every code: every cell off (state 0), then line k alone on (state k + 1, k = 0 to 18). measure/linearity.py builds the 256 codes from these states, as the logic's output register decodes them (L0 to L14 thermometer, L15 to L18 binary), and reports the endpoint INL and DNL of the differential current. The transfer bench sweeps the twenty states and then 32 codes in one run, on the same netlist and trim code: codes 0 and 255 and both sides of every MSB carry (16k - 1 and 16k for k = 1 to 15), where the sum of the cell states is most likely to part from the swept transfer. Its row cells_transfer_error holds the largest difference in output current between the two transfers there to 0.02 LSB. The codes 16k are swept upwards and the codes 16k - 1 downwards from 255, so that every block turns one cell over except the step from 240 to 255. `make transfer` sweeps all 256 codes in place of the 32 (benches/transfer_full.sp, outside CI).
 
 The benches and their files are listed below.
 
 | Bench | Deck | Sweeps | Figures |
 |---|---|---|---|
 | static | benches/static.sp | trim codes, 20 cell states | trim_code, fs_untrimmed_ma, fs_ma, inl_peak_lsb, dnl_peak_lsb |
-| transfer | benches/transfer.sp | trim codes, 20 cell states, 256 codes | as static, and cells_current_error_lsb, cells_inl_error_lsb, inl_cells_peak_lsb, dnl_cells_peak_lsb |
+| transfer | benches/transfer.sp | trim codes, 20 cell states, 32 carry codes | as static, and carry_codes, cells_current_error_lsb, inl_cells_peak_lsb, dnl_cells_peak_lsb |
+| transfer_full (`make transfer`) | benches/transfer_full.sp | trim codes, 20 cell states, 256 codes | as static, and cells_current_error_lsb, cells_inl_error_lsb, inl_peak_lsb, dnl_peak_lsb of the swept codes |
 | trim | benches/trim.sp | trim codes | trim_code, fs_untrimmed_ma, fs_ma |
 
 ## 2. Continued DC sweep
@@ -70,6 +71,8 @@ The figures below come from the benches of b4e1377 (KLU, one trim analysis, five
 
 Every run gave the INL and DNL of the clean-clone CI run of 455a8a4 to the fourth decimal, and the nominal runs the same codes (15, 23 and 5) and full scales (2.0120, 1.9900 and 1.9854 mA). The earlier search, replayed on the 32 readings of each run, picks the same code in all 33 runs. The 33 runs took 40.7 core-minutes in all against 117 in that CI run. Five runs took more than 100 s, all with five to ten restarts: tt_1v80_27 samples 1, 2, 3 and 6 (124, 103, 105 and 107 s) and ss_1v62_m40 sample 1 (114 s). An earlier run of 134d135, which still went straight to source stepping at 1.62 V, took 49 s to 98 s for the 32 runs that finished (tt_1v80_27 sample 1 in 95 s), with the same figures, on the same machine while other simulations shared it. Its ss_1v62_m40 sample 5 crashed (doc/failures/bench-klu-op-fallback.md).
 
+The transfer bench of daa4e32 (the benches of b4e1377 with the carry sweep, `signoff sim signoff/csdac.toml transfer --corner tt_1v80_27`, about three other simulations beside it) took 130 s and read no wrong step. The 32 swept codes and the transfer built from the twenty states differ by 0.0000 LSB (limit 0.02 LSB), and the twenty states give 0.0006 LSB INL and DNL. `make transfer` on the same commit swept all 256 codes in 668 s with one or two other simulations beside it: the swept transfer and the one built from the states differ by 0.0000 LSB, and both give 0.0006 LSB INL and DNL, as the run of 455a8a4 did in 1,374 s with the earlier method.
+
 The results of the clean-clone CI run of 455a8a4, with the method before these changes (Sparse, a search of up to six trim analyses, ten points a state), are given below.
 
 Every figure below is from the schematic of the other blocks with the extracted current_array, in the clean-clone CI run of 455a8a4 (`signoff run signoff/csdac.toml`, eight runs side by side, 15-minute time-out). The run time is from the first to the last file of each run folder. The last column counts the completed gmin and source stepping notes of each log, which include those of the first points of the trim analyses and of the state sweep besides the restarts.
@@ -80,6 +83,6 @@ Every figure below is from the schematic of the other blocks with the extracted 
 | ss_1v62_m40 | 11 of 11 | 22 to 26 | 1.9878 to 2.0093 | 0.1787 | 0.1084 | 170 to 594 | 6 to 21 |
 | ff_1v98_85 | 11 of 11 | 4 to 7 | 1.9854 to 2.0100 | 0.1334 | 0.0785 | 65 to 157 | 2 to 7 |
 
-The nominal runs read 0.0006, 0.0016 and 0.0006 LSB INL at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and full scales of 2.0120, 1.9900 and 1.9854 mA at codes 15, 23 and 5. Every run that finished in the clean-clone CI run of b7a97e6 gave the same figures here, and the three that were cut there at a 10-minute time-out (tt_1v80_27 sample 1, ss_1v62_m40 samples 4 and 8) read 0.0655, 0.1111 and 0.1109 LSB INL. The README gives every run's figures. The transfer bench was cut at its 10-minute time-out in the same run; `make transfer` on 455a8a4 ran it whole in 1,374 s, and its 256 swept codes and the transfer built from the twenty states differ by 0.0000 LSB (cells_transfer_error, limit 0.02 LSB).
+The nominal runs read 0.0006, 0.0016 and 0.0006 LSB INL at tt_1v80_27, ss_1v62_m40 and ff_1v98_85, and full scales of 2.0120, 1.9900 and 1.9854 mA at codes 15, 23 and 5. Every run that finished in the clean-clone CI run of b7a97e6 gave the same figures here, and the three that were cut there at a 10-minute time-out (tt_1v80_27 sample 1, ss_1v62_m40 samples 4 and 8) read 0.0655, 0.1111 and 0.1109 LSB INL. The README gives every run's figures. The transfer bench, which then swept all 256 codes, was cut at its 10-minute time-out in the same run, and `make transfer` on 455a8a4 ran it whole in 1,374 s.
 
 The clocked method of attempts 3 and 4 (design-failure note) resolved 14 of 33 runs in the clean-clone CI run of 3ece896 at a 5-minute time-out, with the same nominal figures and a worst INL of 0.1364 LSB and DNL of 0.1084 LSB over the runs that resolved.
