@@ -139,10 +139,10 @@ xpsw18  p_out  p_out  p_swp18 0 p_cs18 0     switch_pair_lsb8
 .save @m.xpsw17.xmswp.msky130_fd_pr__nfet_01v8_lvt[vth]
 .save @m.xpsw18.xmswp.msky130_fd_pr__nfet_01v8_lvt[vth]
 
-* The 2 ps step (no tmax given) sets every time point of the run. A 5 ps limit
-* took half the iterations but moved the LSB crossing margins by up to 0.4 mV.
+* The step is held to 5 ps. A 2 ps step took twice the iterations and moved
+* the crossing margins by 0.43 mV at most (doc/failures/bench-crossing-solver.md).
 * The model bench reads the glitch of the third edge up to 7.4 ns.
-.tran 2p 7.5n
+.tran 2p 7.5n 0 5p
 .csparam supply = {vdd}
 
 * ============================================================================

@@ -32,31 +32,34 @@ nominal.
 The drawn current_array is simulated from its capacitance-only extraction in
 every bench that holds it, and the other blocks from their schematics with
 estimated wire loads. The extracted columns below come from `signoff run
-signoff/csdac.toml` in the clean-clone CI run of 455a8a4 (`.ci/run` with an
+signoff/csdac.toml` in the clean-clone CI run of 49029be (`.ci/run` with an
 empty HOME on 2026-12-21, 8 cores). The schematic columns come from
 `signoff sim --schematic` of the tone, step and crossing benches, where the
 array is its SPICE netlist without wire loads: tone over the three corners on
 4d24865 (KLU, the trim search before its last change, logic delay 1.746 ns),
 step over the three corners on 56f28f4, crossing at tt_1v80_27 on e1c9d3f
 (KLU) and at ss_1v62_m40 and ff_1v98_85 on c11021c with the trim search of
-5ce291f. The circuit is the same in all of them. Against the CI run of
-b7a97e6 the tone moved at every corner (SFDR 57.98, 58.06 and 56.74 dBc then,
-ENOB 7.958, 7.960 and 7.876 bit). Between the two runs the logic's
-clock-to-output delay in the tone bench changed from the Liberty estimate of
-1.746 ns to the flow's 1.603 ns, and the trim pins' code source is now read as
-a fraction of AVDD; which of the two moved the tone was not traced. Every
-other figure below is as in the run of b7a97e6.
+5ce291f. The circuit is the same in all of them. Since the CI run of
+455a8a4 the transient benches run KLU in place of Sparse (doc/trtol.md,
+section 5) and the static decks read the trim codes in one analysis
+(doc/static.md), and the crossing deck limits its step to 5 ps in place of
+2 ps. Every figure below is as in that run except the tone at tt_1v80_27 and
+ss_1v62_m40 (SFDR 58.05 and 58.39 dBc, ENOB 7.957 and 7.978 bit then) and
+the crossing margins, which moved by 0.2 mV at most (265.6, 239.7 and
+279.6 mV and 259.7, 250.7 and 250.5 mV then). The tone at ss_1v62_m40
+carries about 0.05 bit of ENOB of scatter from the time steps through the
+switching edges.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| SFDR, bin 13 (dBc) | 58.32 | 58.05 | 58.09 | 58.39 | 58.30 | 58.01 | min 48 | tone |
-| ENOB, bin 13 (bit) | 8.003 | 7.957 | 7.987 | 7.978 | 8.005 | 7.940 | min 7 | tone |
+| SFDR, bin 13 (dBc) | 58.32 | 58.04 | 58.09 | 58.37 | 58.30 | 58.01 | min 48 | tone |
+| ENOB, bin 13 (bit) | 8.003 | 7.958 | 7.987 | 7.961 | 8.005 | 7.940 | min 7 | tone |
 | Power, transistor circuit (mW) | 4.989 | 5.001 | 4.326 | 4.296 | 5.779 | 5.726 | max 11 at tt | tone |
 | Full-scale settling (ns) | 1.023 | 1.150 | 1.204 | 1.341 | 0.947 | 1.071 | max 1.5 | step |
 | Trim code | 15 | 15 | 24 | 23 | 6 | 5 | 0 to 31 | tone, static |
 | Full scale after trim (mA) | 2.0093 | 2.0120 | 2.0104 | 1.9900 | 2.0124 | 1.9854 | 1.96 to 2.04 | tone, static |
-| MSB crossing above switch turn-on (mV) | 276.3 | 265.6 | 252.5 | 239.7 | 293.8 | 279.6 | min 50 | crossing |
-| Least LSB crossing above its turn-on (mV) | 266.9 | 259.7 | 259.9 | 250.7 | 261.6 | 250.5 | min 50 | crossing |
+| MSB crossing above switch turn-on (mV) | 276.3 | 265.5 | 252.5 | 239.8 | 293.8 | 279.4 | min 50 | crossing |
+| Least LSB crossing above its turn-on (mV) | 266.9 | 259.9 | 259.9 | 250.6 | 261.6 | 250.6 | min 50 | crossing |
 | Common-source dip (mV) | 21.8 | 5.8 | 15.3 | 4.1 | 28.5 | 7.7 | - | crossing |
 | Least stack margin (mV) | 105.5 | 105.7 | 120.3 | 123.8 | 95.4 | 98.7 | - | crossing |
 | CLK pin to crossing (ns) | 0.346 | 0.349 | 0.504 | 0.508 | 0.276 | 0.279 | 0.6 or less (plan) | crossing |
@@ -80,8 +83,9 @@ run are given below.
 The static bench sets each cell's slave latch in DC and sweeps the twenty cell
 states in one continued DC sweep, then builds the 256 codes from them
 (doc/static.md). The table gives the worst INL and DNL of every static run of
-the clean-clone CI run of 455a8a4, on the extracted array. Every run finished
-and every cell of every run was read at a rail.
+the clean-clone CI run of 49029be, on the extracted array. Every run finished
+and every cell of every run was read at a rail. The CI run of 455a8a4, with
+the static method before its last change, gave the same figures.
 
 | Corner | Nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -91,11 +95,8 @@ and every cell of every run was read at a rail.
 
 All 33 runs lie well inside the 0.5 LSB INL and 0.3 LSB DNL rows and the
 0.25 LSB INL stretch row (worst 0.1787 LSB INL and 0.1084 LSB DNL, both at
-ss_1v62_m40). The runs that finished in the CI run of b7a97e6 gave the same
-figures; the three that were cut there (tt_1v80_27 sample 1, ss_1v62_m40
-samples 4 and 8) now finish, because a point that restarts holds its block
-under source stepping (doc/failures/bench-static-restarts.md, section 6). The
-full-scale row is met at every corner (2.0120, 1.9900 and 1.9854 mA nominal,
+ss_1v62_m40). The 33 runs took STATIC_RANGE each in that run, against 65 s
+to 594 s in the run of 455a8a4 (doc/ci.md). The full-scale row is met at every corner (2.0120, 1.9900 and 1.9854 mA nominal,
 codes 15, 23 and 5), and every sample trimmed to between 1.9843 and
 2.0110 mA.
 
@@ -114,12 +115,12 @@ INL and DNL rows.
 | ss_1v62_m40 | 28 | 2 | 0.1226 | 0.0363 | 0.2167 | 0.0867 | 0.0215 | 0.1372 |
 | ff_1v98_85 | 30 | 0 | 0.0919 | 0.0272 | 0.1630 | 0.0645 | 0.0156 | 0.1032 |
 
-The transfer bench, which sweeps all 256 codes at tt_1v80_27 beside the
-twenty states, was cut at its 10-minute time-out in the CI run, so the
-cells_transfer_error row stays on the pending list. `make transfer` on
-455a8a4, which triples the time-outs, ran it whole in 1,374 s: the swept
-transfer and the sum of the twenty cell states differ by 0.0000 LSB (row
-limit 0.02 LSB), and both give 0.0006 LSB INL and DNL.
+The transfer bench sweeps the twenty states, codes 0 and 255 and both sides
+of every MSB carry (32 codes) at tt_1v80_27. In the CI run of 49029be the
+swept codes and the sum of the twenty cell states differ by 0.0000 LSB (row
+limit 0.02 LSB). `make transfer` on daa4e32, whose benches are those of
+49029be, swept all 256 codes in 668 s: the swept transfer and the sum of the
+states differ by 0.0000 LSB, and both give 0.0006 LSB INL and DNL.
 
 ### 2.2 Drawn array
 
@@ -144,8 +145,8 @@ run gave the figures below beside the transistor tone.
 | Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Limit |
 |---|---|---|---|---|
 | Model SFDR, bin 13 (dBc) | 58.31 | 58.36 | 58.31 | min 48 at tt |
-| Transistor SFDR, bin 13, extracted (dBc) | 58.05 | 58.39 | 58.01 | - |
-| Model against transistors (dB) | 0.26 | -0.03 | 0.30 | max 3 at tt (goal) |
+| Transistor SFDR, bin 13, extracted (dBc) | 58.04 | 58.37 | 58.01 | - |
+| Model against transistors (dB) | 0.27 | -0.01 | 0.30 | max 3 at tt (goal) |
 | Model ENOB, bin 13 (bit) | 8.010 | 8.004 | 8.001 | - |
 | Model SFDR, bin 61 (dBc) | 54.17 | 52.36 | 52.50 | min 50 (stretch) |
 
@@ -184,14 +185,20 @@ with low resistors, fast and hot with high resistors). Every block works there
 and every row that those benches feed holds, with the least stack margin of
 58.6 mV at ff_1v62_85. doc/crossings.md gives the figures and their runs.
 
-The last clean-clone CI run, of cfe294b, took 2,240 s (37.3 minutes) on 8
-cores and 239 core-minutes (user and system time of `/usr/bin/time -v` around
-`.ci/run`), above the aims of 30 minutes and 200 core-minutes; it ended in
-SIGNOFF PASS for current_array and SIGNOFF OPEN for csdac, exit 0, with every
-row figure the same as in the run of 455a8a4 that the tables above cite
-(cfe294b changes only the model bench's file reading). The run of 455a8a4
-took 2,142 s and 224 core-minutes on the same machine. doc/ci.md gives the
-breakdown. `signoff/pending` lists every open row and the open CI budget.
+The last clean-clone CI run, of 49029be (`.ci/run` in a clean clone beside
+the shared folder, HOME empty, under `/usr/bin/time -v`, nothing else on the
+machine), ran on a machine with `nproc` 8 and an Intel(R) Xeon(R) Processor
+@ 2.00GHz. It took FINAL_WALL of wall time and FINAL_CORE of user and system
+time, inside the aims of 30 minutes on 8 cores and 150 core-minutes, and
+ended in SIGNOFF PASS for current_array and for csdac, exit 0. Every bench's
+time-out held at least FINAL_RATIO times its longest run there. The run of
+1368ffb, whose benches are the same, took 1,287 s and 129 core-minutes, and
+with `SIGNOFF_JOBS=6` 1,544 s and 138 core-minutes, so sign-off uses every
+core. The runs of 455a8a4 and cfe294b took 2,142 s and 2,240 s and 224 and
+239 core-minutes on the same kind of machine, and a run of f205d89 on a
+slower one 4,522 s and 457 core-minutes, with five runs past their
+time-outs. doc/ci.md gives the breakdown by bench and what changed.
+`signoff/pending` lists what is still open.
 
 ## 3. Use
 
@@ -201,6 +208,9 @@ Two commands set up and run the design from a clone:
 make sch     # leaf netlists, logic, stimuli and array layout, then the static and tone benches at tt_1v80_27
 make test    # unit tests, signoff run on signoff/current_array.toml and signoff/csdac.toml, then the pending list
 ```
+
+`signoff run` uses every core of the machine; `make test SIGNOFF_JOBS=N`
+gives it N.
 
 The longer runs are make targets that call `signoff sim`, and their results
 are recorded in the README and in doc/, failures too.

@@ -52,11 +52,23 @@ The deck gives no tmax, so the 2 ps step of `.tran 2p 7.5n` bounds every step, a
 | Step limit | Points | Transient iterations | Transient | crossing_margin_mv | lsb1 / lsb2 / lsb4 / lsb8 (mV) | source_node_dip_mv | switch_fall_ns | clock_to_crossing_ns |
 |---|---|---|---|---|---|---|---|---|
 | 1 ps | 7,562 | 18,089 | 277 s | 265.585 | 259.660 / 273.994 / 275.822 / 269.643 | 5.8370 | 0.058335 | 0.348843 |
-| 2 ps (kept) | 3,812 | 9,692 | 154 s | 265.564 | 259.715 / 273.976 / 275.849 / 269.623 | 5.8363 | 0.058363 | 0.348849 |
-| 5 ps | 1,589 | 5,029 | 79 s | 265.482 | 259.920 / 274.173 / 275.845 / 270.051 | 5.8365 | 0.058501 | 0.348888 |
+| 2 ps | 3,812 | 9,692 | 154 s | 265.564 | 259.715 / 273.976 / 275.849 / 269.623 | 5.8363 | 0.058363 | 0.348849 |
+| 5 ps (kept) | 1,589 | 5,029 | 79 s | 265.482 | 259.920 / 274.173 / 275.845 / 270.051 | 5.8365 | 0.058501 | 0.348888 |
 | 10 ps | 877 | 3,042 | 47 s | 265.329 | 259.852 / 273.090 / 276.222 / 269.615 | 5.8268 | 0.059205 | 0.348792 |
 
-Halving the step to 1 ps moved no figure by more than 0.06 mV or 0.03 ps, so the 2 ps run is close to its limit. A 5 ps limit moved the LSB margins by up to 0.43 mV and the switch fall by 0.14 ps, and a 10 ps limit moved them by up to 0.89 mV and 0.84 ps. The crossing voltage is read by linear interpolation where SWP and SWN cross, high on a fast edge, so the error grows with the step. The 2 ps step is kept. The length of 7.5 ns is kept too, because the model bench reads the glitch of the third edge (5.5 ns) over 1.9 ns.
+Halving the step to 1 ps moved no figure by more than 0.06 mV or 0.03 ps, so the 2 ps run is close to its limit. A 5 ps limit moved the LSB margins by up to 0.43 mV and the switch fall by 0.14 ps, and a 10 ps limit moved them by up to 0.89 mV and 0.84 ps. The crossing voltage is read by linear interpolation where SWP and SWN cross, high on a fast edge, so the error grows with the step.
+
+The clean-clone CI run of 49029be took 164 core-minutes, above the 150 allowed, so the deck now limits its step to 5 ps (`.tran 2p 7.5n 0 5p`), which halves the iterations of the seven crossing decks of a CI run (three of the crossing bench, three of the model bench and one of its planted fault). `signoff sim -j 3 signoff/csdac.toml crossing` at the three corners with the 5 ps limit (eight or more simulations sharing the machine) gave the figures below against the 2 ps runs of the clean-clone CI run of 1368ffb. The largest move is 0.8 mV on a margin of 262 mV, 0.3 %, and the worst margins of the two rows moved by 0.10 mV (MSB, ss_1v62_m40) and 0.09 mV (LSB, ss_1v62_m40). The model bench at tt_1v80_27 gave the same SFDR at bins 13 and 61 (58.31 and 54.17 dBc), MSB delays of 348.5 and 348.9 ps against 348.4 and 348.8 ps, and glitch charges within 0.0004 fC.
+
+| Figure | tt 2 ps / 5 ps | ss 2 ps / 5 ps | ff 2 ps / 5 ps |
+|---|---|---|---|
+| MSB crossing margin (mV) | 265.564 / 265.48 | 239.675 / 239.77 | 279.575 / 279.36 |
+| LSB 1 / 2 / 4 / 8 crossing margin (mV) | 259.715 / 273.976 / 275.849 / 269.623 against 259.92 / 274.17 / 275.85 / 270.05 | 250.779 / 266.53 / 267.441 / 250.669 against 250.67 / 266.46 / 267.43 / 250.58 | 250.476 / 261.666 / 273.888 / 272.082 against 250.58 / 262.43 / 274.7 / 272.72 |
+| Common-source dip (mV) | 5.8363 / 5.8365 | 4.1254 / 4.1158 | 7.676 / 7.676 |
+| Least stack margin (mV) | 105.674 / 105.67 | 123.76 / 123.76 | 98.681 / 98.681 |
+| CLK to crossing (ns) | 0.348849 / 0.34889 | 0.50825 / 0.50822 | 0.278561 / 0.27868 |
+| Switch fall (ps) | 58.363 / 58.501 | 65.68 / 65.879 | 52.489 / 52.66 |
+| Transient iterations | 9,692 / 5,029 | 10,060 / 5,042 | 10,189 / 4,776 | The length of 7.5 ns is kept too, because the model bench reads the glitch of the third edge (5.5 ns) over 1.9 ns.
 
 ## 4. Startup bench
 
