@@ -210,15 +210,19 @@ A covering run marked "not built yet" is on the pending list.
        step's transient operating point fell to true gmin stepping.
      - high
      - The tone, step, crossing and static decks run KLU with a node shunt
-       (1e15 ohm in the tone and step, 1e12 ohm in the others), and startup
-       KLU alone. Sparse spent 11 ms to 12 ms of each iteration in
+       (1e15 ohm in the tone and step, 1e12 ohm in the others), the crossing
+       deck limits its step to 5 ps, and startup runs KLU alone. Sparse spent 11 ms to 12 ms of each iteration in
        factorisation, and its transient operating point needs true gmin
        stepping, while KLU with the shunt needs dynamic gmin stepping at
        most (transient settings note, section 5). The static decks read every
        trim code in one analysis and skip the failing points of R19. Every
        time-out is at least three times its longest run in the clean-clone
        CI run.
-     - CI_RUN_R20
+     - clean-clone CI run of 0ed7935: 1,281 s and 127 core-minutes on 8
+       cores, SIGNOFF PASS for both configurations, every time-out at least
+       3.4 times its longest run; a run of 49029be on the same machine
+       running about 20 % slower took 164 core-minutes, which led to the
+       crossing deck's 5 ps step limit (doc/ci.md)
    * - R21
      - The transfer bench needs about 23 minutes for its 256 codes and had a
        10-minute time-out, so cells_transfer_error could never leave the

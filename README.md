@@ -32,7 +32,7 @@ nominal.
 The drawn current_array is simulated from its capacitance-only extraction in
 every bench that holds it, and the other blocks from their schematics with
 estimated wire loads. The extracted columns below come from `signoff run
-signoff/csdac.toml` in the clean-clone CI run of 49029be (`.ci/run` with an
+signoff/csdac.toml` in the clean-clone CI run of 0ed7935 (`.ci/run` with an
 empty HOME on 2026-12-21, 8 cores). The schematic columns come from
 `signoff sim --schematic` of the tone, step and crossing benches, where the
 array is its SPICE netlist without wire loads: tone over the three corners on
@@ -83,7 +83,7 @@ run are given below.
 The static bench sets each cell's slave latch in DC and sweeps the twenty cell
 states in one continued DC sweep, then builds the 256 codes from them
 (doc/static.md). The table gives the worst INL and DNL of every static run of
-the clean-clone CI run of 49029be, on the extracted array. Every run finished
+the clean-clone CI run of 0ed7935, on the extracted array. Every run finished
 and every cell of every run was read at a rail. The CI run of 455a8a4, with
 the static method before its last change, gave the same figures.
 
@@ -95,7 +95,7 @@ the static method before its last change, gave the same figures.
 
 All 33 runs lie well inside the 0.5 LSB INL and 0.3 LSB DNL rows and the
 0.25 LSB INL stretch row (worst 0.1787 LSB INL and 0.1084 LSB DNL, both at
-ss_1v62_m40). The 33 runs took STATIC_RANGE each in that run, against 65 s
+ss_1v62_m40). The 33 runs took 47 s to 119 s each in that run, against 65 s
 to 594 s in the run of 455a8a4 (doc/ci.md). The full-scale row is met at every corner (2.0120, 1.9900 and 1.9854 mA nominal,
 codes 15, 23 and 5), and every sample trimmed to between 1.9843 and
 2.0110 mA.
@@ -116,10 +116,10 @@ INL and DNL rows.
 | ff_1v98_85 | 30 | 0 | 0.0919 | 0.0272 | 0.1630 | 0.0645 | 0.0156 | 0.1032 |
 
 The transfer bench sweeps the twenty states, codes 0 and 255 and both sides
-of every MSB carry (32 codes) at tt_1v80_27. In the CI run of 49029be the
+of every MSB carry (32 codes) at tt_1v80_27. In the CI run of 0ed7935 the
 swept codes and the sum of the twenty cell states differ by 0.0000 LSB (row
-limit 0.02 LSB). `make transfer` on daa4e32, whose benches are those of
-49029be, swept all 256 codes in 668 s: the swept transfer and the sum of the
+limit 0.02 LSB). `make transfer` on daa4e32, whose static benches are
+those of 0ed7935, swept all 256 codes in 668 s: the swept transfer and the sum of the
 states differ by 0.0000 LSB, and both give 0.0006 LSB INL and DNL.
 
 ### 2.2 Drawn array
@@ -147,8 +147,8 @@ run gave the figures below beside the transistor tone.
 | Model SFDR, bin 13 (dBc) | 58.31 | 58.36 | 58.31 | min 48 at tt |
 | Transistor SFDR, bin 13, extracted (dBc) | 58.04 | 58.37 | 58.01 | - |
 | Model against transistors (dB) | 0.27 | -0.01 | 0.30 | max 3 at tt (goal) |
-| Model ENOB, bin 13 (bit) | 8.010 | 8.004 | 8.001 | - |
-| Model SFDR, bin 61 (dBc) | 54.17 | 52.36 | 52.50 | min 50 (stretch) |
+| Model ENOB, bin 13 (bit) | 8.010 | 8.005 | 8.001 | - |
+| Model SFDR, bin 61 (dBc) | 54.17 | 52.38 | 52.51 | min 50 (stretch) |
 
 `make model` on 455a8a4 (tt_1v80_27, unit sigma of 0.646 % from the CI run's
 ten static samples at tt_1v80_27) swept every odd bin from 1 to 63, with the
@@ -185,20 +185,25 @@ with low resistors, fast and hot with high resistors). Every block works there
 and every row that those benches feed holds, with the least stack margin of
 58.6 mV at ff_1v62_85. doc/crossings.md gives the figures and their runs.
 
-The last clean-clone CI run, of 49029be (`.ci/run` in a clean clone beside
+The last clean-clone CI run, of 0ed7935 (`.ci/run` in a clean clone beside
 the shared folder, HOME empty, under `/usr/bin/time -v`, nothing else on the
 machine), ran on a machine with `nproc` 8 and an Intel(R) Xeon(R) Processor
-@ 2.00GHz. It took FINAL_WALL of wall time and FINAL_CORE of user and system
-time, inside the aims of 30 minutes on 8 cores and 150 core-minutes, and
-ended in SIGNOFF PASS for current_array and for csdac, exit 0. Every bench's
-time-out held at least FINAL_RATIO times its longest run there. The run of
-1368ffb, whose benches are the same, took 1,287 s and 129 core-minutes, and
-with `SIGNOFF_JOBS=6` 1,544 s and 138 core-minutes, so sign-off uses every
-core. The runs of 455a8a4 and cfe294b took 2,142 s and 2,240 s and 224 and
-239 core-minutes on the same kind of machine, and a run of f205d89 on a
-slower one 4,522 s and 457 core-minutes, with five runs past their
-time-outs. doc/ci.md gives the breakdown by bench and what changed.
-`signoff/pending` lists what is still open.
+@ 2.00GHz. It took 1,281 s (21.4 minutes) of wall time and 7,623 s
+(127 core-minutes) of user and system time, inside the aims of 30 minutes on
+8 cores and 150 core-minutes, and ended in SIGNOFF PASS for current_array and
+for csdac, exit 0. Every bench's time-out held at least 3.4 times its longest
+run there. The same machine ran the benches before the crossing deck's step
+limit in 1,287 s and 129 core-minutes (1368ffb), with `SIGNOFF_JOBS=6` in
+1,544 s and 138 core-minutes, so sign-off uses every core, and once about
+20 % slower in 1,527 s and 164 core-minutes (49029be). After that run the
+crossing deck's step was limited to 5 ps, and after the run of 0ed7935 the
+time-outs of the tone and the step were raised to 50 and 20 minutes, so that
+they hold three times the longest runs of the slower run too. The runs of
+455a8a4 and cfe294b took 2,142 s and 2,240 s and 224 and 239 core-minutes on
+the same kind of machine, and a run of f205d89 on a slower one 4,522 s and
+457 core-minutes, with five runs past their time-outs. doc/ci.md gives the
+breakdown by bench and what changed. `signoff/pending` lists what is still
+open.
 
 ## 3. Use
 

@@ -6,47 +6,59 @@ CI must end within 30 minutes on 8 cores and within 150 core-minutes (user and s
 
 ## 1. Last clean-clone run
 
-`.ci/run` was run in a clean clone of 1368ffb beside the shared folder, with an empty HOME, under `/usr/bin/time -v`, on 2026-12-21, with nothing else on the machine. Both configurations ended in SIGNOFF PASS and the run exited 0. The machine and the figures are given below.
+`.ci/run` was run in a clean clone of 0ed7935 beside the shared folder, with an empty HOME, under `/usr/bin/time -v`, on 2026-12-21, with nothing else on the machine. Both configurations ended in SIGNOFF PASS and the run exited 0. The machine and the figures are given below.
 
 | Measure | Value | Aim |
 |---|---|---|
 | Machine | `nproc` 8, Intel(R) Xeon(R) Processor @ 2.00GHz, one 35.8 MiB L3 cache | - |
-| Wall time | 1,287 s (21.5 minutes) | 30 minutes or less |
-| User and system time | 7,739 s (129 core-minutes) | 150 core-minutes or less |
+| Wall time | 1,281 s (21.4 minutes) | 30 minutes or less |
+| User and system time | 7,623 s (127 core-minutes) | 150 core-minutes or less |
 | Largest resident set | 1.3 GB | - |
-| Longest run against its time-out | 3.5 times or more for every bench (least for the step, 257 s against 15 minutes) | 3 times or more |
+| Longest run against its time-out | 3.4 times or more for every bench with the time-outs of that run (least for the step, 263 s against 15 minutes) | 3 times or more |
+
+The same machine ran the benches of 0ed7935, less its crossing step limit, three times in clean clones within two hours: 129 core-minutes (1368ffb), 164 core-minutes (49029be) and, with six cores, 138 core-minutes. In the run of 49029be every bench took about 20 % to 25 % longer (the tone 850 s to 862 s against 670 s to 691 s, with the same iterations), and its 1,527 s of wall time met the 30-minute aim while its core time missed the 150 core-minutes. That run led to the 5 ps step limit of the crossing deck (design-failure note on the crossing solver), which took about 7 core-minutes off the run of 0ed7935, and after the run of 0ed7935 the time-outs of the tone and the step were raised from 45 to 50 minutes and from 15 to 20 minutes, to hold three times the longest runs of the run of 49029be too. No figure depends on a time-out, so CI was not run again for that change. A machine as slow as in the run of 49029be would take about 155 core-minutes with the benches of 0ed7935.
 
 ## 2. Where the time goes
 
-The table below gives each bench's runs in the clean-clone CI run of 455a8a4 (before) and of 1368ffb (after), on the same kind of machine with eight runs side by side. A run's time is from the first to the last file of its run folder, so a command bench's time holds its trim search. The iterations and the time an iteration are those of the transient (ngspice `rusage`), and the model bench's are those of its crossing and step decks. The model bench runs two ngspice processes at once, so its core time is up to twice its wall time.
+The table below gives each bench's runs in the clean-clone CI run of 455a8a4 (before) and of 0ed7935 (after), on the same kind of machine with eight runs side by side. A run's time is from the first to the last file of its run folder, so a command bench's time holds its trim search. The iterations and the time an iteration are those of the transients (ngspice `rusage`), summed over the transients of a run, and the model bench's are those of its crossing and step decks. The model bench runs two ngspice processes at once, so its core time is up to twice its wall time.
 
-| Bench | Runs | Time a run, before | Time a run, after | Iterations a run, after | Time an iteration, after (ms) | Core-minutes, after | Budget a run (plan) | Time-out |
+| Bench | Runs | Time a run, before | Time a run, after | Transient iterations a run, after | Time an iteration, after (ms) | Core-minutes, after | Budget a run (plan) | Time-out |
 |---|---|---|---|---|---|---|---|---|
-| static | 33 | 65 to 594 s | 55 to 143 s | - | - | 42.9 | 2 minutes | 15 minutes |
-| transfer | 1 | cut at 10 minutes | 141 s | - | - | 2.4 | 3 minutes | 10 minutes |
-| tone | 3 | 754 to 790 s | 670 to 691 s | 51,716 to 52,945 | 12.0 to 12.2 | 34.0 | 8 minutes | 45 minutes |
-| step (two transients) | 3 | 200 to 349 s | 234 to 257 s | 6,719 to 6,972 each | 11.4 to 14.4 | 12.1 | 2.5 minutes | 15 minutes |
-| crossing | 3 | 175 to 268 s | 142 to 160 s | 9,692 to 10,189 | 10.6 to 11.5 | 7.7 | 1.2 minutes | 30 minutes |
-| startup (two transients) | 3 | 79 to 108 s | 124 to 134 s | 9,449 to 13,085 in all | 9.4 to 12.6 | 6.4 | 1.2 minutes | 30 minutes |
-| loop | 3 | about 2 s | 1 s | - | - | 0.0 | 1.2 minutes | 30 minutes |
-| model (two lanes, then Icarus) | 3 | 237 to 382 s | 210 to 226 s | 9,692 to 10,189 and 6,747 to 6,972 | 13.6 to 16.6 | up to 21.6 | 3 minutes | 20 minutes |
-| logic | 1 | 6 s | 15 s | - | - | 0.2 | 3 minutes | 30 minutes |
-| flow | 1 | 141 s | 176 s | - | - | 2.9 | 3 minutes | 15 minutes |
-| unit (current_array) | 90 | - | 2 to 8 s | - | - | 4.8 | 2 minutes in all | 30 minutes |
-| planted faults of csdac | 3 | 215 s in all | 177 s in all | - | - | about 4 | 2 minutes | as their benches |
+| static | 33 | 65 to 594 s | 47 to 119 s | - | - | 38.2 | 2 minutes | 15 minutes |
+| transfer | 1 | cut at 10 minutes | 145 s | - | - | 2.4 | 3 minutes | 10 minutes |
+| tone | 3 | 754 to 790 s | 704 to 725 s | 51,716 to 52,945 | 12.6 to 12.9 | 35.6 | 8 minutes | 50 minutes |
+| step (two transients) | 3 | 200 to 349 s | 235 to 263 s | 13,466 to 13,849 | 12.7 to 12.9 | 12.4 | 2.5 minutes | 20 minutes |
+| crossing | 3 | 175 to 268 s | 106 to 127 s | 4,776 to 5,042 | 12.9 to 14.4 | 5.9 | 1.2 minutes | 30 minutes |
+| startup (two transients) | 3 | 79 to 108 s | 120 to 137 s | 9,449 to 13,085 | 9.6 to 12.1 | 6.4 | 1.2 minutes | 30 minutes |
+| loop | 3 | about 2 s | 1 s or less | - | - | 0.0 | 1.2 minutes | 30 minutes |
+| model (two lanes, then Icarus) | 3 | 237 to 382 s | 204 to 224 s | 11,600 to 12,001 | 14.4 to 15.6 | up to 21.6 | 3 minutes | 20 minutes |
+| logic | 1 | 6 s | 12 s | - | - | 0.2 | 3 minutes | 30 minutes |
+| flow | 1 | 141 s | 185 s | - | - | 3.1 | 3 minutes | 15 minutes |
+| unit (current_array) | 90 | - | 3 to 7 s | - | - | 5.0 | 2 minutes in all | 30 minutes |
+| planted faults of csdac | 3 | 215 s in all | 181 s in all | - | - | about 4 | 2 minutes | as their benches |
 
-The startup bench took longer after than before although its deck is cheaper alone (KLU, 136 s against 159 s for Sparse in a pair of hand runs, design-failure note on the startup clock glitch), because in the run of 1368ffb it ran beside the tone and step transients and no longer beside the static runs. The budgets of the plan are met by the transfer and loop benches, by the static runs but one (tt_1v80_27 sample 1 with ten restarts, 143 s) and by the logic and flow, and missed by the tone, step, crossing, startup and model benches. Three quarters of a transient iteration is the evaluation of about 1,640 MOSFETs, which no solver setting changes (transient settings of the tone and step benches, section 5.1), so those benches need fewer iterations or fewer devices to reach their budgets. The whole run meets both aims all the same.
+The same benches took the times below alone at one corner before and after, from the runs that the changes are recorded with. Each pair of hand runs ran side by side, and the `signoff sim` runs with two to four other simulations on the machine.
+
+| Deck | Before | After | Run |
+|---|---|---|---|
+| step, tt_1v80_27, least logic delay | Sparse: operating point by true gmin stepping in 140 s, 6,972 iterations at 29.0 ms | KLU: dynamic gmin stepping in 14 s, 6,971 iterations at 17.7 ms | hand runs A and B, transient settings note, section 5.1 |
+| tone, ss_1v62_m40 | Sparse: 51,814 iterations, 1,158 s of transient | KLU: 51,716 iterations, 753 s of transient | scratch runs, transient settings note, section 5.4 |
+| crossing, tt_1v80_27 | Sparse, 2 ps: 9,691 iterations at 27.3 ms, 264 s of transient | KLU, 5 ps: 5,029 iterations, 79 s of transient | design-failure note on the crossing solver |
+| startup, tt_1v80_27 | Sparse: 11,500 iterations, 148 s of transient | KLU: 11,239 iterations, 126 s of transient | design-failure note on the crossing solver, startup pair |
+| static, tt_1v80_27 nominal | 91 s (plain ngspice, b7a97e6) | 63 s (b4e1377) | doc/static.md, section 6, and the note on the static sweep's restarts, section 6 |
+
+The startup bench took longer in CI after than before although its deck is cheaper alone, because in the run of 0ed7935 it ran beside the tone and step transients and no longer beside the static runs. The budgets of the plan are met by the transfer, loop and static benches (the longest static run, tt_1v80_27 sample 1 with ten restarts, took 119 s) and by the logic, and missed by the tone, step, crossing, startup, model and flow benches. Three quarters of a transient iteration is the evaluation of about 1,640 MOSFETs, which no solver setting changes (transient settings of the tone and step benches, section 5.1), so those benches need fewer iterations or fewer devices to reach their budgets. The whole run meets both aims all the same.
 
 ## 3. What changed
 
-The cost fell from 239 to 129 core-minutes through the changes below, each recorded with its runs where it is named. No sample count, corner, bench length or row was reduced, and every figure of the run of 1368ffb equals that of 455a8a4 within the comparisons allowed (1 dB of SFDR, 20 ps of settling, 0.01 LSB of INL).
+The cost fell from 239 to 127 core-minutes through the changes below, each recorded with its runs where it is named. No sample count, corner, bench length or row was reduced. Every figure of the run of 0ed7935 equals that of 455a8a4 within the comparisons allowed (1 dB of SFDR, 20 ps of settling, 0.01 LSB of INL), and the crossing margins moved by 0.2 mV at most.
 
 | Change | Where recorded | Effect |
 |---|---|---|
 | tone and step on KLU with a 1e15 ohm node shunt in place of Sparse | transient settings of the tone and step benches, section 5 | factorisation and solve from 11 ms to 2 ms an iteration, no true gmin stepping at any operating point |
-| crossing on KLU with a 1e12 ohm shunt, startup on KLU | design-failure notes on the crossing solver and the startup clock glitch | crossing deck from 385 s to 177 s in a pair of hand runs at tt_1v80_27 |
-| static, transfer and trim decks on KLU with a 1e12 ohm shunt, maxord = 1, one analysis for all 32 trim codes, five points a state | doc/static.md, sections 3 and 5; design-failure notes on the static sweep's restarts (section 8), the first points of a DC analysis and the KLU fallback crash | no restart at the second and third points of an analysis at ss_1v62_m40, trim search at ss_1v62_m40 from 101 s to 27 s, 33 static runs from 117 to 43 core-minutes |
-| transfer bench sweeps the 32 carry codes, `make transfer` all 256 | doc/static.md, section 1 | from a cut run to 141 s |
+| crossing on KLU with a 1e12 ohm shunt and a 5 ps step limit, startup on KLU | design-failure notes on the crossing solver and the startup clock glitch | crossing deck from 385 s to 79 s of transient in hand runs at tt_1v80_27 |
+| static, transfer and trim decks on KLU with a 1e12 ohm shunt, maxord = 1, one analysis for all 32 trim codes, five points a state | doc/static.md, sections 3 and 5; design-failure notes on the static sweep's restarts (section 8), the first points of a DC analysis and the KLU fallback crash | no restart at the second and third points of an analysis at ss_1v62_m40, trim search at ss_1v62_m40 from 101 s to 27 s, 33 static runs from 117 to 38 core-minutes |
+| transfer bench sweeps the 32 carry codes, `make transfer` all 256 | doc/static.md, section 1 | from a cut run to 145 s |
 
 ## 4. Cores of sign-off
 

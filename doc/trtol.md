@@ -72,7 +72,7 @@ The benches as committed were run at two of the locked corners, on a machine sha
 
 At ss_1v62_m40 the trim search takes longer than the transient of either step run, because most of its DC points fall back to gmin stepping.
 
-The runs above used KLU on the schematic array. On the extracted array KLU alone stops or stalls in the transient (doc/failures/bench-klu-extracted-start.md), so the crossing deck uses Sparse and the tone and step decks use KLU with a node shunt (section 5). With the same settings the extracted tone took about 13.5 minutes a run in the clean-clone CI run of 3ece896, against its budget of 10 minutes.
+The runs above used KLU on the schematic array. On the extracted array KLU alone stops or stalls in the transient (doc/failures/bench-klu-extracted-start.md), so the tone, step and crossing decks use KLU with a node shunt (section 5, and the design-failure note on the crossing solver). With the same settings the extracted tone took about 13.5 minutes a run in the clean-clone CI run of 3ece896, against its budget of 10 minutes.
 
 ## 4. The tone on the extracted array
 
