@@ -43,7 +43,7 @@ With mismatch some points still fail Newton and restart from junction defaults, 
 
 ## 4. Cell check
 
-Every step is read at the last point of its block. A step is wrong when any cell's switches do not follow its data line (SWP above SWN for a high line) or any switch gate lies between 10 % and 90 % of AVDD. The wrong steps of a sweep, at most eight, are swept once more in a second analysis (the unread block with every line high, then those steps), and static_retries gives their number. A step that is wrong in both analyses, or more than eight wrong steps, stops the bench with an error line and exit code 1, and no transfer is written. A failed sweep leaves its wrong and mid-rail counts in failed_steps.dat for the run.
+Every step is read at the last point of its block. A step is wrong when any cell's switches do not follow its data line (SWP above SWN for a high line) or any switch gate lies between 10 % and 90 % of AVDD. The wrong steps of a sweep, at most eight, are swept once more in a second analysis (the unread block with every line high, then those steps), and static_retries gives their number. A step that is wrong in both analyses, or more than eight wrong steps, stops the bench with an error line and exit code 1, and no transfer is written. A failed sweep leaves its wrong and mid-rail counts in failed_steps.dat for the run. No run of the 33 static runs or of the transfer bench needed the second sweep, so it was exercised once on a scratch copy of the transfer deck of daa4e32 at tt_1v80_27 (plain ngspice with sign-off's start-up file), with state 3 and carry codes 80 and 191 marked wrong after the whole sweep: the second sweep read them again into their places in cells.dat and codes.dat, within 4.3 nA of the first readings, and every other step was unchanged.
 
 ## 5. Trim search
 
