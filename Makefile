@@ -27,6 +27,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 STIMULI    := build/stimulus/tone_codes.inc build/stimulus/step_codes.inc build/stimulus/static_codes.inc
 LOGIC_VVP  := build/rtl/csdac_logic.vvp
 ARRAY_GDS  := build/layout/current_array.gds
+ARRAY_LEF  := build/layout/current_array.lef
 ARRAY_LEAVES := unit_source unit_cascode switch_pair switch_pair_lsb1 \
                 switch_pair_lsb2 switch_pair_lsb4 switch_pair_lsb8
 
@@ -68,16 +69,19 @@ build/stimulus/%_codes.inc: benches/stimulus.py
 # ----------------------------------------------------------------------------
 # Drawn current array
 # ----------------------------------------------------------------------------
+# The script writes no GDS when the worst AVSS drop at the kit's high-end
+# sheet and via resistances exceeds its limit, so the build stops there.
 gds: $(ARRAY_GDS)
 
 $(ARRAY_GDS): layout/current_array.tcl spice/current_array.spice \
               $(addprefix build/xschem/,$(addsuffix .spice,$(ARRAY_LEAVES)))
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f $@ $(ARRAY_LEF)
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  layout/current_array.tcl < /dev/null > build/layout/current_array.log 2>&1
-	@test -s $@ || { cat build/layout/current_array.log; echo "no $@"; exit 1; }
-	@grep -E '^(avss_drop_mv|size_um) ' build/layout/current_array.log
+	@grep -E '^(avss resistances|avss_drop_mv|avss_drop_high_mv|avss drop|size_um) ' build/layout/current_array.log || true
+	@test -s $@ -a -s $(ARRAY_LEF) || { grep -v '^ *Adjusting\|^ *Moving\|^Diagnostic' build/layout/current_array.log | tail -20; \
+	  echo "no $@ or $(ARRAY_LEF)"; rm -f $@ $(ARRAY_LEF); exit 1; }
 
 layout: all
 	signoff run signoff/current_array.toml

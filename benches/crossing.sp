@@ -103,7 +103,7 @@ xdut    AVDD 0 CLK
 * saturation and threshold voltages are those of the cell devices without
 * naming devices inside the drawn array, which extraction renames. The
 * copies draw nothing from the cells. Each copy's SWN device is held off.
-esd     p_ds    0 xdut.xarray.xcurrent.m_r9c9 0 1
+esd     p_ds    0 xdut.xarray.xcurrent.m_r8c4 0 1
 eout    p_out   0 IOUTP     0 1
 evbn    p_vbn   0 xdut.vbn  0 1
 evbc    p_vbc   0 xdut.vbc  0 1
@@ -125,7 +125,7 @@ xpsw16  p_out  p_out  p_swp16 0 p_cs16 0     switch_pair_lsb2
 xpsw17  p_out  p_out  p_swp17 0 p_cs17 0     switch_pair_lsb4
 xpsw18  p_out  p_out  p_swp18 0 p_cs18 0     switch_pair_lsb8
 
-.save i(vloadp) i(vloadn) v(CLK) v(xdut.ck) v(IOUTP) v(IOUTN) v(xdut.xarray.xcurrent.m_r9c9)
+.save i(vloadp) i(vloadn) v(CLK) v(xdut.ck) v(IOUTP) v(IOUTN) v(xdut.xarray.xcurrent.m_r8c4)
 .save v(xdut.xarray.swp0)  v(xdut.xarray.swn0)  v(xdut.xarray.xcurrent.cs0)
 .save v(xdut.xarray.swp15) v(xdut.xarray.swn15) v(xdut.xarray.xcurrent.cs15)
 .save v(xdut.xarray.swp16) v(xdut.xarray.swn16) v(xdut.xarray.xcurrent.cs16)
@@ -162,8 +162,8 @@ let half = supply/2
 let fault = 0
 let vdsat_src  = @m.xpsrc.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let vdsat_cas  = @m.xpcas.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let src_margin = v(xdut.xarray.xcurrent.m_r9c9) - vdsat_src
-let cas_margin = v(xdut.xarray.xcurrent.cs0) - v(xdut.xarray.xcurrent.m_r9c9) - vdsat_cas
+let src_margin = v(xdut.xarray.xcurrent.m_r8c4) - vdsat_src
+let cas_margin = v(xdut.xarray.xcurrent.cs0) - v(xdut.xarray.xcurrent.m_r8c4) - vdsat_cas
 let vth_0  = @m.xpsw0.xmswp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vth_15 = @m.xpsw15.xmswp.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vth_16 = @m.xpsw16.xmswp.msky130_fd_pr__nfet_01v8_lvt[vth]

@@ -45,7 +45,6 @@ TRIM_NOMINAL = 60
 CROSSING_CELLS = [0, 15, 16, 17, 18]
 GLITCH_WINDOW_S = 1.9e-9
 LAYOUT_LOG = os.path.join("build", "layout", "current_array.log")
-ARRAY_NETLIST = os.path.join("spice", "current_array.spice")
 MODEL_SOURCES = [os.path.join("benches", "model_tb.sv"),
                  os.path.join("rtl", "csdac_model.sv"),
                  os.path.join("rtl", "csdac_logic.sv")]
@@ -218,45 +217,22 @@ def switching(folder, capacitance):
 # ----------------------------------------------------------------------------
 # AVSS drop
 # ----------------------------------------------------------------------------
-def worst_avss_drop(path=LAYOUT_LOG):
-    text = read_text(path)
-    match = re.search(r"^avss_drop_mv = ([0-9.eE+-]+)\s*$", text, re.M)
-    if not match:
-        fail(f"{path}: no avss_drop_mv line")
-    return float(match.group(1)) * 1e-3
+def cell_drops(path=LAYOUT_LOG):
+    """Mean AVSS drop under each cell's units, in V.
 
-
-def cell_positions(path=ARRAY_NETLIST):
-    """Grid columns of every unit of each cell, from the array netlist."""
-    text = read_text(path)
-    columns = {cell: [] for cell in range(CELLS)}
-    for match in re.finditer(r"^xcas_r(\d+)c(\d+)\s+CS(\d+)\s", text, re.M):
-        cell = int(match.group(3))
-        if cell not in columns:
-            fail(f"{path}: unit r{match.group(1)}c{match.group(2)} drives unknown cell {cell}")
-        columns[cell].append(int(match.group(2)))
-    for cell in range(CELLS):
-        if len(columns[cell]) != UNITS[cell]:
-            fail(f"{path}: cell {cell} has {len(columns[cell])} units, {UNITS[cell]} expected")
-    return columns
-
-
-def cell_drops(worst, columns):
-    """Mean AVSS drop under each cell's units.
-
-    Each AVSS rail carries a row's unit currents to the trunks at both ends,
-    so its drop grows as x (L - x) from either trunk. Columns 1 to 16 of the
-    grid lie between the dummy columns 0 and 17, half a pitch in from the
-    trunks, and the profile is scaled so that its highest unit takes the
-    layout script's worst drop. The trunks' own drop along the rows is left
-    out.
+    The layout script solves the drawn AVSS mesh at the kit's typical sheet
+    and via resistances and prints one line a cell.
     """
-    span = 18.0
-    shape = {column: (column + 0.5) * (span - column - 0.5)
-             for units in columns.values() for column in units}
-    highest = max(shape.values())
-    return [worst * float(np.mean([shape[column] for column in columns[cell]])) / highest
-            for cell in range(CELLS)]
+    text = read_text(path)
+    drops = {}
+    for match in re.finditer(r"^avss_cell_drop_mv (\d+) = ([0-9.eE+-]+)\s*$", text, re.M):
+        cell = int(match.group(1))
+        if cell in drops or cell >= CELLS:
+            fail(f"{path}: unexpected drop line for cell {cell}")
+        drops[cell] = float(match.group(2)) * 1e-3
+    if sorted(drops) != list(range(CELLS)):
+        fail(f"{path}: AVSS drops for {len(drops)} of {CELLS} cells")
+    return [drops[cell] for cell in range(CELLS)]
 
 
 # ----------------------------------------------------------------------------
@@ -397,8 +373,7 @@ def bench():
             fail(f"{name} is not set")
     folder = os.environ["SIGNOFF_DIR"]
     supply = float(os.environ["SIGNOFF_VDD"])
-    worst = worst_avss_drop()
-    columns = cell_positions()
+    drops = cell_drops()
 
     # Two lanes of at most one ngspice run each: the trim search and the
     # crossing bench, and the DC cell runs and then the step bench, which
@@ -437,7 +412,7 @@ def bench():
         "on_p_a": currents["on_p_a"], "on_n_a": currents["on_n_a"],
         "g_p_s": per_volt * currents["on_p_a"], "g_n_s": per_volt * currents["on_n_a"],
         "v0_p_v": currents["v0_p_v"], "v0_n_v": currents["v0_n_v"],
-        "avss_drop_v": cell_drops(worst, columns),
+        "avss_drop_v": drops,
         "delay_on_ps": [delays[("on", cell if cell >= 15 else 0)] * 1e12 for cell in range(CELLS)],
         "delay_off_ps": [delays[("off", cell if cell >= 15 else 0)] * 1e12 for cell in range(CELLS)],
     }

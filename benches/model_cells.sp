@@ -19,10 +19,10 @@ set static_sweeps = ( 20 )
 * ----------------------------------------------------------------------------
 * Unit source probe
 * ----------------------------------------------------------------------------
-* A bench copy of the unit source sees the gate and drain of unit r9c9
+* A bench copy of the unit source sees the gate and drain of unit r8c4
 * through unity buffers, as in the crossing bench, so that no device inside
 * the extracted array is named.
-esd     p_ds    0 xdut.xarray.xcurrent.m_r9c9 0 1
+esd     p_ds    0 xdut.xarray.xcurrent.m_r8c4 0 1
 evbn    p_vbn   0 xdut.vbn  0 1
 xpsrc   p_ds    p_vbn  0    unit_source
 

@@ -40,25 +40,30 @@ def peaks(cells, factors):
     return float(np.max(np.abs(inl))), float(np.max(np.abs(dnl)))
 
 
+def positions(units):
+    x = np.array([unit[0] for unit in units], dtype=float)
+    y = np.array([unit[1] for unit in units], dtype=float)
+    cells = np.array([unit[2] for unit in units], dtype=int)
+    return x - (x.min() + x.max()) / 2.0, y - (y.min() + y.max()) / 2.0, cells
+
+
+def quadratic(units):
+    """INL and DNL, in LSB, under the quadratic gradient."""
+    dx, dy, cells = positions(units)
+    radius2 = dx * dx + dy * dy
+    return peaks(cells, 1.0 + GRADIENT * radius2 / radius2.max())
+
+
 def figures(units):
     """Worst linear INL and the quadratic INL and DNL, in LSB.
 
     UNITS is a list of (x, y, cell) for every active unit.
     """
-    x = np.array([unit[0] for unit in units], dtype=float)
-    y = np.array([unit[1] for unit in units], dtype=float)
-    cells = np.array([unit[2] for unit in units], dtype=int)
-    centre_x = (x.min() + x.max()) / 2.0
-    centre_y = (y.min() + y.max()) / 2.0
-    dx, dy = x - centre_x, y - centre_y
-
+    dx, dy, cells = positions(units)
     linear = 0.0
     for step in range(DIRECTIONS):
         angle = math.pi * step / DIRECTIONS
         along = dx * math.cos(angle) + dy * math.sin(angle)
         factors = 1.0 + GRADIENT * along / (along.max() - along.min())
         linear = max(linear, peaks(cells, factors)[0])
-
-    radius2 = dx * dx + dy * dy
-    quadratic_inl, quadratic_dnl = peaks(cells, 1.0 + GRADIENT * radius2 / radius2.max())
-    return linear, quadratic_inl, quadratic_dnl
+    return (linear, *quadratic(units))

@@ -136,25 +136,35 @@ def test_garbled_waves(tmp_path):
 # ----------------------------------------------------------------------------
 # AVSS drop
 # ----------------------------------------------------------------------------
-def test_drop_profile():
-    columns = {cell: [8] * model.UNITS[cell] for cell in range(model.CELLS)}
-    columns[3] = [1] * 16
-    columns[5] = [16] * 16
-    drops = model.cell_drops(2e-4, columns)
-    assert drops[0] == pytest.approx(2e-4)
-    assert drops[3] == pytest.approx(drops[5])
-    assert drops[3] == pytest.approx(2e-4 * 1.5 * 16.5 / (8.5 * 9.5))
+def drop_log(tmp_path, cells, value=lambda cell: 0.01 * (cell + 1)):
+    lines = ["avss_drop_mv = 0.0286"]
+    lines += [f"avss_cell_drop_mv {cell} = {value(cell):.5f}" for cell in cells]
+    path = tmp_path / "current_array.log"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
 
 
-def test_array_positions():
-    columns = model.cell_positions(str(ROOT / "spice" / "current_array.spice"))
-    assert [len(columns[cell]) for cell in range(model.CELLS)] == model.UNITS
+def test_cell_drops(tmp_path):
+    drops = model.cell_drops(drop_log(tmp_path, reversed(range(model.CELLS))))
+    assert drops[0] == pytest.approx(1e-5)
+    assert drops[18] == pytest.approx(1.9e-4)
 
 
-def test_missing_drop(tmp_path):
-    (tmp_path / "current_array.log").write_text("size_um = 130.00 x 213.48\n")
+def test_missing_cell_drop(tmp_path):
     with pytest.raises(SystemExit):
-        model.worst_avss_drop(str(tmp_path / "current_array.log"))
+        model.cell_drops(drop_log(tmp_path, range(model.CELLS - 1)))
+
+
+def test_repeated_cell_drop(tmp_path):
+    with pytest.raises(SystemExit):
+        model.cell_drops(drop_log(tmp_path, list(range(model.CELLS)) + [4]))
+
+
+def test_garbled_drop(tmp_path):
+    path = tmp_path / "current_array.log"
+    path.write_text("".join(f"avss_cell_drop_mv {cell} = x\n" for cell in range(model.CELLS)))
+    with pytest.raises(SystemExit):
+        model.cell_drops(str(path))
 
 
 # ----------------------------------------------------------------------------

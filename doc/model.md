@@ -43,7 +43,7 @@ The model bench runs at every corner that signoff gives it, on the extracted cur
 | trim_code | trim search (benches/trim.sp) | code nearest 2.00 mA full scale |
 | on_p, on_n, v0_p, v0_n, base_p, base_n | benches/model_cells.sp: the static bench's trim search and twenty-state DC sweep | each output's current in every cell state, against the state with every cell off |
 | g_p, g_n | benches/model_cells.sp: every line high, IOUTP lowered by 0 to 0.2 V through its load source | array conductance over the full-scale current, times each cell's current |
-| gm/I | benches/model_cells.sp: bench copy of unit source r9c9 | gm / id at the first point of the conductance sweep |
+| gm/I | benches/model_cells.sp: bench copy of unit source r8c4 | gm / id at the first point of the conductance sweep |
 | avss_drop | layout script's worst drop (build/layout/current_array.log), unit positions in spice/current_array.spice | rail profile x (L - x) between the two trunks, scaled to the worst unit and averaged over each cell's units |
 | cap_p, cap_n | step bench (benches/step.sp) at the least logic delay | time constant fitted to each pin's settling tail between 20 % and 1 % of the step, both edges, divided by 50 ohm |
 | delay_on, delay_off | crossing bench (benches/crossing.sp) at the trim code | CLK pin at half supply to the SWP and SWN crossing, MSB cell 0 for cells 0 to 14, each LSB cell its own |
