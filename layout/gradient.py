@@ -9,11 +9,21 @@ to. A linear gradient changes the unit current by 1 % across the extent of
 the active units along its direction, and the worst direction over half a
 turn is kept. A quadratic gradient changes it by 1 % from the centre of the
 active units to the farthest one, as the square of the distance.
+
+Usage: python3 layout/gradient.py LAYOUT
+
+LAYOUT is the drawn array in GDS, which Magic flattens and extracts in a
+scratch folder, or a .ext file that Magic has already written. The units
+are read from the extracted devices alone.
 """
 
 import math
 import os
+import re
+import shlex
+import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
@@ -62,3 +72,183 @@ def figures(units):
     radius2 = dx * dx + dy * dy
     quadratic_inl, quadratic_dnl = peaks(cells, 1.0 + GRADIENT * radius2 / radius2.max())
     return linear, quadratic_inl, quadratic_dnl
+
+
+# ----------------------------------------------------------------------------
+# Units from the drawn layout
+# ----------------------------------------------------------------------------
+UNIT_MODEL = "sky130_fd_pr__nfet_01v8"
+UNIT_COUNTS = {cell: 16 for cell in range(15)}
+UNIT_COUNTS.update({15: 1, 16: 2, 17: 4, 18: 8})
+ACTIVE_UNITS = sum(UNIT_COUNTS.values())
+
+MAGIC_SCRIPT = """\
+gds read {gds}
+load {cell}
+flatten {cell}_flat
+load {cell}_flat
+extract no all
+extract all
+quit -noprompt
+"""
+
+
+def fail(message):
+    sys.stderr.write(f"gradient: {message}\n")
+    sys.exit(1)
+
+
+def extract(gds, folder):
+    """Flatten and extract the top cell of GDS in FOLDER; return the .ext path."""
+    cell = os.path.splitext(os.path.basename(gds))[0]
+    script = os.path.join(folder, "extract.tcl")
+    with open(script, "w") as handle:
+        handle.write(MAGIC_SCRIPT.format(gds=os.path.abspath(gds), cell=cell))
+
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    rcfile = os.path.join(pdk, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    log = os.path.join(folder, "extract.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", rcfile, script],
+            cwd=folder, stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
+            env=dict(os.environ, PDK_ROOT=pdk))
+    ext = os.path.join(folder, f"{cell}_flat.ext")
+    if result.returncode != 0 or not os.path.isfile(ext):
+        fail(f"Magic did not extract {gds} (exit {result.returncode}), see {log}")
+    return ext
+
+
+def read_devices(path):
+    """Every nfet_01v8 of a .ext file as (x, y, w, l, gate, terminals).
+
+    x, y is the lower left corner of the gate, and x, y, w and l are in um.
+    """
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+
+    unit_um = None
+    devices = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        where = f"{path}:{number}"
+        try:
+            if fields[0] == "scale":
+                # Magic writes the length unit in 1e-8 um here.
+                unit_um = float(fields[3]) * 1e-8
+            if fields[0] != "device":
+                continue
+            tokens = shlex.split(line)
+            if tokens[2] != UNIT_MODEL:
+                continue
+            if unit_um is None:
+                fail(f"{where}: device before the scale line")
+            if tokens[1] not in ("msubckt", "subckt"):
+                fail(f"{where}: {UNIT_MODEL} extracted as '{tokens[1]}', expected a subcircuit")
+            x, y = int(tokens[3]) * unit_um, int(tokens[4]) * unit_um
+            index = 7
+            sizes = {}
+            while "=" in tokens[index]:
+                key, value = tokens[index].split("=", 1)
+                sizes[key] = float(value) * unit_um
+                index += 1
+            nodes = tokens[index + 1:]
+            if len(nodes) % 3 or len(nodes) < 9:
+                fail(f"{where}: expected gate and two terminals, each with length and attributes")
+            names = nodes[0::3]
+            devices.append((x, y, sizes["w"], sizes["l"], names[0], names[1:]))
+        except (IndexError, ValueError, KeyError):
+            fail(f"{where}: cannot read '{line.strip()}'")
+    if unit_um is None:
+        fail(f"{path}: no scale line")
+    return devices
+
+
+def read_units(path):
+    """Active units of a .ext file as (x, y, cell), from source centres."""
+    sources, cascodes = {}, []
+    for x, y, width, length, gate, terminals in read_devices(path):
+        if gate == "AVSS":
+            continue
+        if len(terminals) != 2:
+            fail(f"{path}: device at {x:.3f}, {y:.3f} um has {len(terminals)} terminals")
+        if gate == "VBN":
+            middle = [net for net in terminals if net != "AVSS"]
+            if len(middle) != 1:
+                fail(f"{path}: source at {x:.3f}, {y:.3f} um does not run from AVSS to a middle net")
+            # The point that Magic gives is the gate's lower left corner. The
+            # source gate must be square, so that its centre lies half a side
+            # up and across at either orientation.
+            if abs(width - length) > 1e-6:
+                fail(f"{path}: source at {x:.3f}, {y:.3f} um is not square (W {width}, L {length})")
+            if middle[0] in sources:
+                fail(f"{path}: middle net {middle[0]} has more than one source")
+            sources[middle[0]] = (x + width / 2.0, y + length / 2.0)
+        elif gate == "VBC":
+            cascodes.append((x, y, terminals))
+        else:
+            fail(f"{path}: device at {x:.3f}, {y:.3f} um has its gate on {gate}")
+
+    cells = {}
+    for x, y, terminals in cascodes:
+        middle = [net for net in terminals if net in sources]
+        if len(middle) != 1:
+            fail(f"{path}: cascode at {x:.3f}, {y:.3f} um meets {len(middle)} source units")
+        drain = terminals[1] if terminals[0] == middle[0] else terminals[0]
+        match = re.fullmatch(r"CS(\d+)", drain, re.IGNORECASE)
+        if not match or int(match.group(1)) not in UNIT_COUNTS:
+            fail(f"{path}: cascode at {x:.3f}, {y:.3f} um drains into {drain}, not CS0 to CS18")
+        if middle[0] in cells:
+            fail(f"{path}: middle net {middle[0]} has more than one cascode")
+        cells[middle[0]] = int(match.group(1))
+
+    missing = sorted(set(sources) - set(cells))
+    if missing:
+        fail(f"{path}: {len(missing)} source units have no cascode, first {missing[0]}")
+    return [(*sources[middle], cells[middle]) for middle in sorted(sources)]
+
+
+def check_counts(units):
+    """Fail unless UNITS holds exactly the units of every cell."""
+    if len(units) != ACTIVE_UNITS:
+        fail(f"{len(units)} active units, expected {ACTIVE_UNITS}")
+    for cell, expected in UNIT_COUNTS.items():
+        count = sum(1 for unit in units if unit[2] == cell)
+        if count != expected:
+            fail(f"cell {cell} has {count} units, expected {expected}")
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def main(arguments):
+    if len(arguments) != 1:
+        fail("usage: gradient.py LAYOUT.gds|LAYOUT.ext")
+    layout = arguments[0]
+    if not os.path.isfile(layout):
+        fail(f"no file {layout}")
+
+    if layout.endswith(".ext"):
+        units = read_units(layout)
+    elif os.environ.get("SIGNOFF_DIR"):
+        units = read_units(extract(layout, os.environ["SIGNOFF_DIR"]))
+    else:
+        with tempfile.TemporaryDirectory() as folder:
+            units = read_units(extract(layout, folder))
+    check_counts(units)
+
+    linear, quadratic_inl, quadratic_dnl = figures(units)
+    print(f"linear_inl_lsb = {linear:.4f}")
+    print(f"quadratic_inl_lsb = {quadratic_inl:.4f}")
+    print(f"quadratic_dnl_lsb = {quadratic_dnl:.4f}")
+    print(f"units = {len(units)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
