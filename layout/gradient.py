@@ -10,11 +10,12 @@ the active units along its direction, and the worst direction over half a
 turn is kept. A quadratic gradient changes it by 1 % from the centre of the
 active units to the farthest one, as the square of the distance.
 
-Usage: python3 layout/gradient.py LAYOUT
+Usage: python3 layout/gradient.py LAYOUT [NETLIST]
 
 LAYOUT is the drawn array in GDS, which Magic flattens and extracts in a
 scratch folder, or a .ext file that Magic has already written. The units
-are read from the extracted devices alone.
+are read from the extracted devices alone. NETLIST, an extracted SPICE
+netlist of current_array, must give every middle net the same cell.
 """
 
 import math
@@ -169,16 +170,17 @@ def read_devices(path):
     return devices
 
 
-def read_units(path):
-    """Active units of a .ext file as (x, y, cell), from source centres."""
+def unit_map(devices, path):
+    """Active units of DEVICES as {middle net: (x, y, cell)}, from source centres."""
     sources, cascodes = {}, []
-    for x, y, width, length, gate, terminals in read_devices(path):
+    for x, y, width, length, gate, terminals in devices:
+        gate = gate.upper()
         if gate == "AVSS":
             continue
         if len(terminals) != 2:
             fail(f"{path}: device at {x:.3f}, {y:.3f} um has {len(terminals)} terminals")
         if gate == "VBN":
-            middle = [net for net in terminals if net != "AVSS"]
+            middle = [net for net in terminals if net.upper() != "AVSS"]
             if len(middle) != 1:
                 fail(f"{path}: source at {x:.3f}, {y:.3f} um does not run from AVSS to a middle net")
             # The point that Magic gives is the gate's lower left corner. The
@@ -210,7 +212,51 @@ def read_units(path):
     missing = sorted(set(sources) - set(cells))
     if missing:
         fail(f"{path}: {len(missing)} source units have no cascode, first {missing[0]}")
-    return [(*sources[middle], cells[middle]) for middle in sorted(sources)]
+    return {middle: (*sources[middle], cells[middle]) for middle in sources}
+
+
+def read_units(path):
+    """Active units of a .ext file as (x, y, cell), in order of middle net."""
+    units = unit_map(read_devices(path), path)
+    return [units[middle] for middle in sorted(units)]
+
+
+def netlist_cells(path):
+    """Cell of every middle net in the current_array of an extracted netlist."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+
+    statements = []
+    for line in lines:
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+
+    devices, inside, found = [], False, False
+    for line in statements:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and fields[1:2] == ["current_array"]:
+            inside = found = True
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword.startswith("x") and len(fields) > 5 and fields[5] == UNIT_MODEL:
+            sizes = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+            try:
+                width, length = float(sizes["w"]), float(sizes["l"])
+            except (KeyError, ValueError):
+                fail(f"{path}: cannot read the size of '{line.strip()}'")
+            devices.append((0.0, 0.0, width, length, fields[2], [fields[1], fields[3]]))
+    if not found:
+        fail(f"{path}: no subcircuit current_array")
+    units = unit_map(devices, path)
+    return {middle.lower(): unit[2] for middle, unit in units.items()}
 
 
 def check_counts(units):
@@ -227,22 +273,35 @@ def check_counts(units):
 # Main
 # ----------------------------------------------------------------------------
 def main(arguments):
-    if len(arguments) != 1:
-        fail("usage: gradient.py LAYOUT.gds|LAYOUT.ext")
+    if len(arguments) not in (1, 2):
+        fail("usage: gradient.py LAYOUT.gds|LAYOUT.ext [NETLIST]")
     layout = arguments[0]
     if not os.path.isfile(layout):
         fail(f"no file {layout}")
 
     if layout.endswith(".ext"):
-        units = read_units(layout)
+        ext = layout
+        units = unit_map(read_devices(ext), ext)
     elif os.environ.get("SIGNOFF_DIR"):
-        units = read_units(extract(layout, os.environ["SIGNOFF_DIR"]))
+        ext = extract(layout, os.environ["SIGNOFF_DIR"])
+        units = unit_map(read_devices(ext), ext)
     else:
         with tempfile.TemporaryDirectory() as folder:
-            units = read_units(extract(layout, folder))
-    check_counts(units)
+            ext = extract(layout, folder)
+            units = unit_map(read_devices(ext), ext)
+    check_counts(list(units.values()))
 
-    linear, quadratic_inl, quadratic_dnl = figures(units)
+    # The extracted netlist, when given, must join the same middle nets to
+    # the same cells, so that the figures belong to the circuit under test.
+    if len(arguments) == 2:
+        drawn = {middle.lower(): unit[2] for middle, unit in units.items()}
+        extracted = netlist_cells(arguments[1])
+        if drawn != extracted:
+            differ = sorted(net for net in set(drawn) | set(extracted)
+                            if drawn.get(net) != extracted.get(net))
+            fail(f"{len(differ)} middle nets differ between {ext} and {arguments[1]}, first {differ[0]}")
+
+    linear, quadratic_inl, quadratic_dnl = figures([units[middle] for middle in sorted(units)])
     print(f"linear_inl_lsb = {linear:.4f}")
     print(f"quadratic_inl_lsb = {quadratic_inl:.4f}")
     print(f"quadratic_dnl_lsb = {quadratic_dnl:.4f}")

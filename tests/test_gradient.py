@@ -60,8 +60,19 @@ def write_ext(path, units):
     return path
 
 
-def run(path):
-    return subprocess.run([sys.executable, str(SCRIPT), str(path)],
+def write_netlist(path, units):
+    """The extracted SPICE of the units that write_ext draws."""
+    lines = [".subckt current_array AVSS VBN VBC IOUTP IOUTN"]
+    for index, (_, _, cell) in enumerate(units):
+        lines.append(f"X{2 * index} m_u{index} VBN AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=4")
+        lines.append(f"X{2 * index + 1} cs{cell} VBC m_u{index} AVSS sky130_fd_pr__nfet_01v8 w=2 l=1")
+    lines.append(".ends current_array")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(*paths):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)],
                           capture_output=True, text=True)
 
 
@@ -105,6 +116,22 @@ def test_main_reads_known_placement(tmp_path):
     assert figures["quadratic_inl_lsb"] == pytest.approx(QUADRATIC_INL, abs=1e-4)
     assert figures["quadratic_dnl_lsb"] == pytest.approx(QUADRATIC_DNL, abs=1e-4)
     assert figures["units"] == 255
+
+
+def test_netlist_reader():
+    assert gradient.netlist_cells(str(CASES / "units.spice")) == {"m_r1c1": 3, "m_r1c2": 18}
+
+
+def test_main_checks_extracted_netlist(tmp_path):
+    units = placement()
+    ext = write_ext(tmp_path / "array.ext", units)
+    assert printed(run(ext, write_netlist(tmp_path / "same.spice", units)))["units"] == 255
+
+    units[0], units[16] = (*units[0][:2], 1), (*units[16][:2], 0)
+    result = run(ext, write_netlist(tmp_path / "other.spice", units))
+    assert result.returncode != 0
+    assert "2 middle nets differ" in result.stderr
+    assert run(ext, tmp_path / "none.spice").returncode != 0
 
 
 def test_missing_unit_fails(tmp_path):
