@@ -140,7 +140,7 @@ def read_devices(path):
         where = f"{path}:{number}"
         try:
             if fields[0] == "scale":
-                # Magic writes the length unit in 1e-8 um here.
+                # The length unit is given in 1e-8 um (500000 for the 5 nm grid).
                 unit_um = float(fields[3]) * 1e-8
             if fields[0] != "device":
                 continue
