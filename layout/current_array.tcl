@@ -237,7 +237,7 @@ set ring_w      0.6
 set bar_pitch   1.4
 set bar_w       0.4
 set bar_shield  0.3
-set m4_w        4.0
+set m4_w        2.0
 set array_x0    [expr {$trunk_w + 3.0}]
 set array_x1    [expr {$array_x0 + 18 * $pitch_x}]
 set array_y1    [expr {18 * $pitch_y}]
@@ -351,7 +351,7 @@ foreach x0 [list 0 $trunk_r_x] {
 set shield_y0 [unit_y 16]
 set shield_y1 [expr {[unit_y 0] + $pad_y1}]
 set via2_h 2.0
-set via3_h 3.0
+set via3_h 1.4
 set m4_y0 0.1
 for {set c 0} {$c <= 17} {incr c} {
     foreach offset $shield_offsets over_strap {1 0} {

@@ -17,14 +17,14 @@ T {LVT devices keep the common source node high enough for the
 source and cascode at ss_1v62_m40, because their body sits at AVSS.} -480 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MSWP
 L=0.15
-W=1.5
+W=3
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
+nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -33,18 +33,19 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SWP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=AVSS}
-T {W=1.5 L=0.15: on overdrive 0.31 V at tt and 0.27 V
-at ss with the 125.5 uA MSB current} 140 -25 0 0 0.2 0.2 {}
+T {W=3 L=0.15: W/L 20, on overdrive 0.21 V at tt and 0.18 V
+at ss with the 125.5 uA MSB current; the gm of 1.1 mS lets the
+shielded common-source net settle within the full-scale step} 140 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MSWN
 L=0.15
-W=1.5
+W=3
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
+nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
