@@ -44,7 +44,7 @@ The model bench runs at every corner that signoff gives it, on the extracted cur
 | on_p, on_n, v0_p, v0_n, base_p, base_n | benches/model_cells.sp: the static bench's trim search and twenty-state DC sweep | each output's current in every cell state, against the state with every cell off |
 | g_p, g_n | benches/model_cells.sp: every line high, IOUTP lowered by 0 to 0.2 V through its load source | array conductance over the full-scale current, times each cell's current |
 | gm/I | benches/model_cells.sp: bench copy of unit source r8c4 | gm / id at the first point of the conductance sweep |
-| avss_drop | layout script's worst drop (build/layout/current_array.log), unit positions in spice/current_array.spice | rail profile x (L - x) between the two trunks, scaled to the worst unit and averaged over each cell's units |
+| avss_drop | layout script's log (build/layout/current_array.log) | mean drop under each cell's units from the script's solution of the drawn AVSS mesh at the kit's typical resistances |
 | cap_p, cap_n | step bench (benches/step.sp) at the least logic delay | time constant fitted to each pin's settling tail between 20 % and 1 % of the step, both edges, divided by 50 ohm |
 | delay_on, delay_off | crossing bench (benches/crossing.sp) at the trim code | CLK pin at half supply to the SWP and SWN crossing, MSB cell 0 for cells 0 to 14, each LSB cell its own |
 | glitch_on_p, glitch_on_n, glitch_off_p, glitch_off_n | same crossing run | integral of each pin's array current (load resistor current plus the whole capacitance's charging current) less ideal steps at each cell's crossing, over 0.1 ns before to 1.9 ns after the edge, per unit of the 31 switched units |
@@ -115,4 +115,4 @@ In `make model` on 455a8a4 at tt_1v80_27 the first lane (trim search and crossin
 
 ## 7. Limits of the model
 
-Each cell's output conductance is the whole array's conductance shared in proportion to the cell currents, and the base currents have none. The AVSS drop follows the rail profile between the trunks, without the trunks' own drop along the rows. The MSB cells share the delays of MSB cell 0, and the glitch charge per unit is that of the 31 units that the crossing bench switches together. The bench runs take no mismatch, and the mismatch draws vary only the static currents.
+Each cell's output conductance is the whole array's conductance shared in proportion to the cell currents, and the base currents have none. The AVSS drop is the layout script's solution with both edge trunks held at AVSS along the pins. The MSB cells share the delays of MSB cell 0, and the glitch charge per unit is that of the 31 units that the crossing bench switches together. The bench runs take no mismatch, and the mismatch draws vary only the static currents.
