@@ -30,6 +30,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "measure"))
 from linearity import CODES, LINES, line_levels, linearity  # noqa: E402
+from wiring import statements as netlist_statements  # noqa: E402
 
 GRADIENT = 0.01
 DIRECTIONS = 180
@@ -227,21 +228,8 @@ def read_units(path):
 
 def netlist_cells(path):
     """Cell of every middle net in the current_array of an extracted netlist."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-
-    statements = []
-    for line in lines:
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-
     devices, inside, found = [], False, False
-    for line in statements:
+    for _, line in netlist_statements(path):
         fields = line.split()
         if not fields:
             continue
