@@ -286,13 +286,13 @@ xdut    AVDD 0 CLK
 * machine), and with the shunt the state sweep meets the same restarts.
 *
 * Every analysis restarts from junction defaults at its first point, and
-* the decks skip the direct attempt. Above 1.7 V they go straight to source
-* stepping, about 4 s against 8 s for dynamic gmin stepping at tt_1v80_27.
-* At 1.62 V they give gminsteps = 1 after every reset, so that dynamic gmin
-* stepping goes first and source stepping follows only where it fails: with
-* source stepping first, the trim analysis of ss_1v62_m40 sample 5 failed
-* its first point, and ngspice crashed in the transient operating point that
-* it falls back to with KLU. Dynamic gmin stepping took 7 s there.
+* the decks skip the direct attempt. They give gminsteps = 1 after every
+* reset, so that dynamic gmin stepping goes first and source stepping
+* follows only where it fails. With source stepping first, the first point
+* of the first analysis failed at ss_1v62_m40 sample 5 and ff_1v98_85
+* sample 9, and ngspice crashed in the transient operating point that it
+* falls back to with KLU. Dynamic gmin stepping took 7 s there, against
+* about 4 s for source stepping at tt_1v80_27.
 *
 * A point that fails Newton never converged here with more iterations (none
 * in 1,500 at tt_1v80_27 sample 1), and a converging point took at most
@@ -323,10 +323,7 @@ xdut    AVDD 0 CLK
 * commands, so the decks give them again after it.
 .control
 set trim_sweep_first = "$&sweep_points"
-set dc_gmin_first = 0
-if sweep_supply < 1.7
-  set dc_gmin_first = 1
-end
+set dc_gmin_first = 1
 .endc
 
 .include $ROOT/benches/trim_search.inc
