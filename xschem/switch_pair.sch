@@ -17,14 +17,14 @@ T {LVT devices keep the common source node high enough for the
 source and cascode at ss_1v62_m40, because their body sits at AVSS.} -480 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MSWP
 L=0.15
-W=3
+W=2.25
 nf=1
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
-nrd=0.0967 nrs=0.0967
+ad=0.6525
+pd=5.08
+as=0.6525
+ps=5.08
+nrd=0.1289 nrs=0.1289
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -33,19 +33,20 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SWP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=AVSS}
-T {W=3 L=0.15: W/L 20, on overdrive 0.21 V at tt and 0.18 V
-at ss with the 125.5 uA MSB current; the gm of 1.1 mS lets the
-shielded common-source net settle within the full-scale step} 140 -25 0 0 0.2 0.2 {}
+T {W=2.25 L=0.15: W/L 15, on overdrive 0.25 V at tt and 0.21 V
+at ss with the 125.5 uA MSB current; a gm of 0.96 mS at ss
+settles the shielded common-source net within the full-scale
+step, and W stays small for the gate feedthrough} 140 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MSWN
 L=0.15
-W=3
+W=2.25
 nf=1
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
-nrd=0.0967 nrs=0.0967
+ad=0.6525
+pd=5.08
+as=0.6525
+ps=5.08
+nrd=0.1289 nrs=0.1289
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X

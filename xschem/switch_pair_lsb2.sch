@@ -16,7 +16,7 @@ C {iopin.sym} -440 -100 0 0 {name=p_avss lab=AVSS}
 T {W/L scaled to the cell current, so the on overdrive, the
 common source node and the crossing margin match the MSB cell's.} -480 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MSWP
-L=0.17
+L=0.23
 W=0.42
 nf=1
 mult=1
@@ -33,11 +33,11 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SWP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=AVSS}
-T {W=0.42 L=0.17: W/L 2.47, the MSB switch's 20 scaled to
-15.7 uA, for 0.18 V on overdrive at ss_1v62_m40 (MSB 0.18 V);
+T {W=0.42 L=0.23: W/L 1.83, the MSB switch's 15 scaled to
+15.7 uA, for 0.23 V on overdrive at ss_1v62_m40 (MSB 0.21 V);
 W at the lvt model's least keeps the drain small} 140 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MSWN
-L=0.17
+L=0.23
 W=0.42
 nf=1
 mult=1

@@ -17,14 +17,14 @@ T {W/L scaled to the cell current, so the on overdrive, the
 common source node and the crossing margin match the MSB cell's.} -480 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MSWP
 L=0.15
-W=0.75
+W=0.56
 nf=1
 mult=1
-ad=0.2175
-pd=2.08
-as=0.2175
-ps=2.08
-nrd=0.3867 nrs=0.3867
+ad=0.1624
+pd=1.7
+as=0.1624
+ps=1.7
+nrd=0.5179 nrs=0.5179
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -33,19 +33,19 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SWP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=AVSS}
-T {W=0.75 L=0.15: W/L 5.0, the MSB switch's 20 scaled to
-31.4 uA, for 0.19 V on overdrive at ss_1v62_m40 (MSB 0.18 V);
+T {W=0.56 L=0.15: W/L 3.73, the MSB switch's 15 scaled to
+31.4 uA, for 0.24 V on overdrive at ss_1v62_m40 (MSB 0.21 V);
 L at the least, so W and the drain stay small} 140 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MSWN
 L=0.15
-W=0.75
+W=0.56
 nf=1
 mult=1
-ad=0.2175
-pd=2.08
-as=0.2175
-ps=2.08
-nrd=0.3867 nrs=0.3867
+ad=0.1624
+pd=1.7
+as=0.1624
+ps=1.7
+nrd=0.5179 nrs=0.5179
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X

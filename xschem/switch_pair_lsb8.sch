@@ -17,14 +17,14 @@ T {W/L scaled to the cell current, so the on overdrive, the
 common source node and the crossing margin match the MSB cell's.} -480 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MSWP
 L=0.15
-W=1.5
+W=1.12
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.3248
+pd=2.82
+as=0.3248
+ps=2.82
+nrd=0.2589 nrs=0.2589
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -33,19 +33,19 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SWP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=CS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=AVSS}
-T {W=1.5 L=0.15: W/L 10, the MSB switch's 20 scaled to
-62.7 uA, for 0.18 V on overdrive at ss_1v62_m40 (MSB 0.18 V);
+T {W=1.12 L=0.15: W/L 7.47, the MSB switch's 15 scaled to
+62.7 uA, for 0.21 V on overdrive at ss_1v62_m40 (MSB 0.21 V);
 L at the least, so W and the drain stay small} 140 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=MSWN
 L=0.15
-W=1.5
+W=1.12
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.3248
+pd=2.82
+as=0.3248
+ps=2.82
+nrd=0.2589 nrs=0.2589
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
