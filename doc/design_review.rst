@@ -10,7 +10,9 @@ it at the worst corner, again after a second reading of the plan against the
 specification, and a third time after the first circuit and its clean-clone
 sign-off (R11 to R16), and cases met while the model, the logic flow and the
 static bench's run time were closed are added (R17 to R19). R20 and R21 come
-from a clean-clone CI run of f205d89 on a slower machine of the same kind.
+from a clean-clone CI run of f205d89 on a slower machine of the same kind,
+R32 to R35 from a review of the drawn array of f205d89, and R42 from a
+run of `make mc SAMPLES=30` beside the review of the 800 MS/s plan.
 Each finding below held for the plan as written. The table gives the
 failing case, its severity, the fix now in the design and the bench that covers it.
 A covering run marked "not built yet" is on the pending list.
@@ -234,3 +236,63 @@ A covering run marked "not built yet" is on the pending list.
      - cells_transfer_error row: 0.0000 LSB in 130 s (signoff sim of the
        transfer bench on daa4e32); make transfer on daa4e32, 0.0000 LSB in
        668 s
+   * - R32
+     - Each MSB cell was a solid 4 x 4 block, so a 1 % linear gradient left
+       0.06 to 0.085 LSB and a 1 % quadratic one 0.16 to 0.20 LSB of INL,
+       beside a Monte Carlo worst of 0.217 LSB against the 0.25 LSB stretch
+       row, and no bench saw it because the kit's mismatch is random only.
+     - medium
+     - Each MSB cell is four 2 x 2 groups at mirrored positions about the grid
+       centre, the cells' order over the sixteen orbits is searched for the
+       least INL under a quadratic gradient, and the LSB cells share the orbit
+       at the grid's mean squared radius. The gradient bench reads the unit
+       positions back from the GDS, and three project rows hold 0.02 LSB of
+       linear INL and 0.1 LSB of quadratic INL and DNL.
+     - gradient rows of current_array: 0.0033, 0.0425 and 0.0786 LSB
+       (clean-clone CI run of 127971d), against 0.0852, 0.1792 and 0.0877 LSB on the first array
+   * - R33
+     - Common-source nets ran on unequal met3 tracks (66 to 161 fF an MSB
+       cell, 28 fF on the one-unit cell, 589 fF between cells), adding 0.12 to
+       0.14 ns of settling.
+     - medium
+     - Every MSB cell has one track in each of its two group columns from its
+       bar to the top row, each track between AVSS shields 1.1 um away, equal
+       bars with met2 AVSS shields between them, and the four drains of each
+       group joined inside the group. Behind the shields the common-source
+       capacitance is charged in a full-scale step, so the switches have 1.5 times
+       the W/L of the first array's (doc/failures/layout-shielded-cs-settling.md).
+     - cs_load and cs_spread rows of current_array: 120.3 to 125.3 fF, 4.17 %
+       (clean-clone CI run of 127971d); settling row: 1.256, 1.387 and
+       1.186 ns on the extracted array in the same run
+   * - R34
+     - The 0.154 mV AVSS drop held only for the feed point that the layout
+       script assumed (both trunks fed at mid-height); fed from the bottom edge
+       it was 0.377 mV, 0.450 mV with the high sheet resistances, and nothing
+       enforced it.
+     - medium
+     - A met4 strap across the full width at every row into both edge trunks,
+       whose met4 faces are the AVSS pins, and a drop solved from the drawn
+       mesh with the pins held along both trunks at the kit's typical and
+       high-end resistances. `make gds` writes no GDS when the high-end drop
+       exceeds 0.2 mV.
+     - layout log: 0.041 mV typical, 0.058 mV high-end (clean-clone CI run of 127971d)
+   * - R35
+     - No tap ring, pins inside the outline (IOUTP and IOUTN behind the AVSS
+       trunk), no LEF.
+     - medium
+     - A substrate tap ring tied to AVSS inside the outline, every pin on the
+       block edge, and the LEF written by the layout script and named in
+       signoff/current_array.toml.
+     - DRC, LVS and LEF checks of current_array (clean-clone CI run of 127971d)
+   * - R42
+     - A static run could end with ngspice exit code -6 or -11: source
+       stepping failed at the first point of an analysis, the operating point
+       fell back to a transient, and ngspice crashed there with KLU, a case
+       that the static decks avoided with dynamic gmin stepping first only at
+       1.62 V (tt_1v80_27 sample 24 on ecbbd56, ff_1v98_85 sample 9 in the CI
+       run of e1c9666, which ended in SIGNOFF FAIL).
+     - medium
+     - Dynamic gmin stepping first at every supply, so that source stepping
+       and its transient fallback come only after it has failed.
+     - `make mc SAMPLES=30` on e8968ea with all 90 runs finished; static
+       runs of the clean-clone CI run of 127971d, all 33 finished

@@ -6,36 +6,39 @@ CI must end within 30 minutes on 8 cores and within 150 core-minutes (user and s
 
 ## 1. Last clean-clone run
 
-`.ci/run` was run in a clean clone of 0ed7935 beside the shared folder, with an empty HOME, under `/usr/bin/time -v`, on 2026-12-21, with nothing else on the machine. Both configurations ended in SIGNOFF PASS and the run exited 0. The machine and the figures are given below.
+`.ci/run` was run in a clean clone of 127971d beside the shared folder, with an empty HOME, under `/usr/bin/time -v`, on 2026-12-22, with nothing else on the machine. Both configurations ended in SIGNOFF PASS and the run exited 0. The machine and the figures are given below.
 
 | Measure | Value | Aim |
 |---|---|---|
-| Machine | `nproc` 8, Intel(R) Xeon(R) Processor @ 2.00GHz, one 35.8 MiB L3 cache | - |
-| Wall time | 1,281 s (21.4 minutes) | 30 minutes or less |
-| User and system time | 7,623 s (127 core-minutes) | 150 core-minutes or less |
+| Machine | `nproc` 8, AMD EPYC, one 32 MiB L3 cache | - |
+| Wall time | 809 s (13.5 minutes; `ci wall time` 810 s) | 30 minutes or less |
+| User and system time | 4,936 s (82 core-minutes) | 150 core-minutes or less |
 | Largest resident set | 1.3 GB | - |
-| Longest run against its time-out | 3.4 times or more for every bench with the time-outs of that run (least for the step, 263 s against 15 minutes) | 3 times or more |
+| Longest run against its time-out | 5.8 times or more for every bench (least for the model, 208 s against 20 minutes) | 3 times or more |
 
-The same machine ran the benches of 0ed7935, less its crossing step limit, three times in clean clones within two hours: 129 core-minutes (1368ffb), 164 core-minutes (49029be) and, with six cores, 138 core-minutes. In the run of 49029be every bench took about 20 % to 25 % longer (the tone 850 s to 862 s against 670 s to 691 s, with the same iterations), and its 1,527 s of wall time met the 30-minute aim while its core time missed the 150 core-minutes. That run led to the 5 ps step limit of the crossing deck (design-failure note on the crossing solver), which took about 7 core-minutes off the run of 0ed7935, and after the run of 0ed7935 the time-outs of the tone and the step were raised from 45 to 50 minutes and from 15 to 20 minutes, to hold three times the longest runs of the run of 49029be too. No figure depends on a time-out, so CI was not run again for that change. A machine as slow as in the run of 49029be would take about 155 core-minutes with the benches of 0ed7935.
+The run before it, of e1c9666 on the same machine, took 723 s and 71 core-minutes and ended in SIGNOFF FAIL, because ff_1v98_85 sample 9 of the static bench crashed (design review R42). That run had switches of twice the first W/L, and its other binding rows were met. The runs of 0ed7935 on an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz with one 35.8 MiB L3 cache took 1,281 s and 127 core-minutes (section 5), so this run took about 35 % less core time. The redrawn array holds the same devices as the first one and its extraction about 4 % more capacitors, and the transient iterations of each bench moved by 1 % or less, except the startup bench's by up to 5 %. How much of the difference is the machine was not measured on one machine with both commits.
 
 ## 2. Where the time goes
 
-The table below gives each bench's runs in the clean-clone CI run of 455a8a4 (before) and of 0ed7935 (after), on the same kind of machine with eight runs side by side. A run's time is from the first to the last file of its run folder, so a command bench's time holds its trim search. The iterations and the time an iteration are those of the transients (ngspice `rusage`), summed over the transients of a run, and the model bench's are those of its crossing and step decks. The model bench runs two ngspice processes at once, so its core time is up to twice its wall time.
+The table below gives each bench's runs in the clean-clone CI run of 127971d, with eight runs side by side, beside the run of 0ed7935 on the Intel machine. A run's time is from the first to the last file of its run folder, so a command bench's time holds its trim search, and the time an iteration is a run's time over its transient iterations, so it holds the trim search and the operating points too. The model bench runs two ngspice processes at once, so its core time is up to twice its wall time.
 
-| Bench | Runs | Time a run, before | Time a run, after | Transient iterations a run, after | Time an iteration, after (ms) | Core-minutes, after | Budget a run (plan) | Time-out |
+| Bench | Runs | Time a run, 0ed7935 | Time a run, 127971d | Transient iterations a run, 127971d | Time an iteration, 127971d (ms) | Core-minutes, 127971d | Budget a run (plan) | Time-out |
 |---|---|---|---|---|---|---|---|---|
-| static | 33 | 65 to 594 s | 47 to 119 s | - | - | 38.2 | 2 minutes | 15 minutes |
-| transfer | 1 | cut at 10 minutes | 145 s | - | - | 2.4 | 3 minutes | 10 minutes |
-| tone | 3 | 754 to 790 s | 704 to 725 s | 51,716 to 52,945 | 12.6 to 12.9 | 35.6 | 8 minutes | 50 minutes |
-| step (two transients) | 3 | 200 to 349 s | 235 to 263 s | 13,466 to 13,849 | 12.7 to 12.9 | 12.4 | 2.5 minutes | 20 minutes |
-| crossing | 3 | 175 to 268 s | 106 to 127 s | 4,776 to 5,042 | 12.9 to 14.4 | 5.9 | 1.2 minutes | 30 minutes |
-| startup (two transients) | 3 | 79 to 108 s | 120 to 137 s | 9,449 to 13,085 | 9.6 to 12.1 | 6.4 | 1.2 minutes | 30 minutes |
-| loop | 3 | about 2 s | 1 s or less | - | - | 0.0 | 1.2 minutes | 30 minutes |
-| model (two lanes, then Icarus) | 3 | 237 to 382 s | 204 to 224 s | 11,600 to 12,001 | 14.4 to 15.6 | up to 21.6 | 3 minutes | 20 minutes |
-| logic | 1 | 6 s | 12 s | - | - | 0.2 | 3 minutes | 30 minutes |
-| flow | 1 | 141 s | 185 s | - | - | 3.1 | 3 minutes | 15 minutes |
-| unit (current_array) | 90 | - | 3 to 7 s | - | - | 5.0 | 2 minutes in all | 30 minutes |
-| planted faults of csdac | 3 | 215 s in all | 181 s in all | - | - | about 4 | 2 minutes | as their benches |
+| static | 33 | 47 to 119 s | 30 to 121 s | - | - | 29.0 | 2 minutes | 15 minutes |
+| transfer | 1 | 145 s | 90 s | - | - | 1.5 | 3 minutes | 10 minutes |
+| tone | 3 | 704 to 725 s | 409 to 426 s | 52,010 to 53,034 | 7.8 to 8.2 | 20.8 | 8 minutes | 50 minutes |
+| step (two transients) | 3 | 235 to 263 s | 130 to 155 s | 13,460 to 13,869 | 9.4 to 11.5 | 7.0 | 2.5 minutes | 20 minutes |
+| crossing | 3 | 106 to 127 s | 60 to 78 s | 4,811 to 5,036 | 12.2 to 15.5 | 3.3 | 1.2 minutes | 30 minutes |
+| startup (two transients) | 3 | 120 to 137 s | 56 to 80 s | 9,497 to 13,688 | 5.6 to 5.9 | 3.4 | 1.2 minutes | 30 minutes |
+| loop | 3 | 1 s or less | 1 s or less | - | - | 0.0 | 1.2 minutes | 30 minutes |
+| model (two lanes, then Icarus) | 3 | 204 to 224 s | 130 to 208 s | 11,639 to 11,993 | 10.9 to 17.7 | up to 15.6 | 3 minutes | 20 minutes |
+| logic | 1 | 12 s | 7 s | - | - | 0.1 | 3 minutes | 30 minutes |
+| flow | 1 | 185 s | 99 s | - | - | 1.7 | 3 minutes | 15 minutes |
+| unit (current_array) | 90 | 3 to 7 s | 2 to 4 s | - | - | 3.1 | 2 minutes in all | 30 minutes |
+| gradient and wiring (current_array) | 2 | - | 2 s and less than 1 s | - | - | 0.0 | - | 30 minutes |
+| planted faults of csdac | 3 | 181 s in all | 107 s in all | - | - | about 3 | 2 minutes | as their benches |
+
+On this machine the budgets of the plan are met by the static, transfer, loop, crossing, logic and flow benches, and missed by the tone, step, startup and model benches, which the whole run absorbs with room to spare. Since 1446428 the static decks start every analysis with dynamic gmin stepping, also at 1.8 V and 1.98 V, where they went straight to source stepping before.
 
 The same benches took the times below alone at one corner before and after, from the runs that the changes are recorded with. Each pair of hand runs ran side by side, and the `signoff sim` runs with two to four other simulations on the machine.
 
@@ -77,6 +80,7 @@ The earlier clean-clone runs below used the benches before these changes.
 
 | Run | Machine | Wall time | Core-minutes | Verdict of csdac |
 |---|---|---|---|---|
+| 0ed7935 | 8 cores, Intel(R) Xeon(R) Processor @ 2.00GHz | 1,281 s | 127 | SIGNOFF PASS |
 | 455a8a4 | 8 cores | 2,142 s | 224 | SIGNOFF OPEN (transfer cut) |
 | cfe294b | 8 cores | 2,240 s | 239 | SIGNOFF OPEN (transfer cut) |
 | f205d89 | 8 cores, a slower machine of the same kind | 4,522 s | 457 | SIGNOFF FAIL (five runs passed their time-outs) |

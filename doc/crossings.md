@@ -60,3 +60,21 @@ The trim search of that time read its full scale at CLK = AVDD in a continued DC
 ### 3.2 Stack margin when fast and hot at low supply
 
 At ff_1v62_85 the unit source keeps 58.6 mV above its saturation voltage during switching, the least of any corner run (75.6 mV at ff_1v98_85_rchigh, 107.8 mV at ss_1v62_m40_rclow, and 95 to 120 mV at the locked corners). The stack still holds its 50 mV margin there, with the crossing 327 mV above the switch turn-on, so no block was changed.
+
+## 4. Redrawn array
+
+The four benches were run again at the three crossings on e8968ea, whose circuits are those of the clean-clone CI run of 127971d, with the redrawn current_array extracted and switches of 1.5 times their first W/L (`signoff sim -j 3 corners/crossings.toml BENCH --corner ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh` for each bench). Every block works there and every row that these benches feed holds, the trim bench included. The figures are given below.
+
+| Figure | ff_1v62_85 | ss_1v62_m40_rclow | ff_1v98_85_rchigh | Limit | Bench |
+|---|---|---|---|---|---|
+| Loop phase margin (deg) | 90.1 | 90.0 | 95.6 | min 60 | loop |
+| Start-up to 1 % (us) | 1.522 | 1.501 | 1.660 | max 5 | startup |
+| Trim code | 18 | 2 | 28 | 0 to 31 | trim |
+| Full scale after trim (mA) | 2.0089 | 1.9911 | 2.0005 | 1.96 to 2.04 | trim |
+| MSB crossing above switch turn-on (mV) | 257.8 | 171.7 | 221.2 | min 50 | crossing |
+| Least LSB crossing above its turn-on (mV) | 222.7 | 177.8 | 189.2 | min 50 | crossing |
+| Common-source dip (mV) | 8.0 | 4.5 | 7.9 | - | crossing |
+| Least stack margin (mV) | 59.9 | 139.8 | 76.3 | - | crossing |
+| CLK pin to crossing (ns) | 0.371 | 0.513 | 0.281 | 0.6 or less | crossing |
+
+The least stack margin is again at ff_1v62_85, 59.9 mV against 58.6 mV on the first array, and the MSB crossing margin falls by about 70 mV to 80 mV at every crossing, because the wider switches run at a lower overdrive and so turn on at a higher gate voltage.
