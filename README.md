@@ -32,43 +32,40 @@ nominal.
 The drawn current_array is simulated from its capacitance-only extraction in
 every bench that holds it, and the other blocks from their schematics with
 estimated wire loads. The extracted columns below come from `signoff run
-signoff/csdac.toml` in the clean-clone CI run of 0ed7935 (`.ci/run` with an
-empty HOME on 2026-12-21, 8 cores). The schematic columns come from
-`signoff sim --schematic` of the tone, step and crossing benches, where the
-array is its SPICE netlist without wire loads: tone over the three corners on
-4d24865 (KLU, the trim search before its last change, logic delay 1.746 ns),
-step over the three corners on 56f28f4, crossing at tt_1v80_27 on e1c9d3f
-(KLU) and at ss_1v62_m40 and ff_1v98_85 on c11021c with the trim search of
-5ce291f. The circuit is the same in all of them. Since the CI run of
-455a8a4 the transient benches run KLU in place of Sparse (doc/trtol.md,
-section 5) and the static decks read the trim codes in one analysis
-(doc/static.md), and the crossing deck limits its step to 5 ps in place of
-2 ps. Every figure below is as in that run except the tone at tt_1v80_27 and
-ss_1v62_m40 (SFDR 58.05 and 58.39 dBc, ENOB 7.957 and 7.978 bit then) and
-the crossing margins, which moved by 0.2 mV at most (265.6, 239.7 and
-279.6 mV and 259.7, 250.7 and 250.5 mV then). The tone at ss_1v62_m40
+signoff/csdac.toml` in the clean-clone CI run of 127971d (`.ci/run` with an
+empty HOME on 2026-12-22, 8 cores). The schematic columns come from
+`signoff sim --schematic` of the tone, step and crossing benches over the
+three corners on e8968ea, whose circuits are those of 127971d, where the
+array is its SPICE netlist without wire loads. The current_array was redrawn
+at 93645d9 (doc/layout.md), and its switches have had 1.5 times their first
+W/L since e8968ea, so that the step settles with the shielded common-source
+nets (doc/failures/layout-shielded-cs-settling.md). The tone at ss_1v62_m40
 carries about 0.05 bit of ENOB of scatter from the time steps through the
 switching edges.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| SFDR, bin 13 (dBc) | 58.32 | 58.04 | 58.09 | 58.37 | 58.30 | 58.01 | min 48 | tone |
-| ENOB, bin 13 (bit) | 8.003 | 7.958 | 7.987 | 7.961 | 8.005 | 7.940 | min 7 | tone |
-| Power, transistor circuit (mW) | 4.989 | 5.001 | 4.326 | 4.296 | 5.779 | 5.726 | max 11 at tt | tone |
-| Full-scale settling (ns) | 1.023 | 1.150 | 1.204 | 1.341 | 0.947 | 1.071 | max 1.5 | step |
+| SFDR, bin 13 (dBc) | 58.49 | 58.31 | 58.20 | 58.05 | 58.37 | 57.83 | min 48 | tone |
+| ENOB, bin 13 (bit) | 8.002 | 7.948 | 7.992 | 7.936 | 7.999 | 7.928 | min 7 | tone |
+| Power, transistor circuit (mW) | 4.995 | 5.004 | 4.329 | 4.300 | 5.780 | 5.730 | max 11 at tt | tone |
+| Full-scale settling (ns) | 1.012 | 1.256 | 1.162 | 1.387 | 0.943 | 1.186 | max 1.5 | step |
 | Trim code | 15 | 15 | 24 | 23 | 6 | 5 | 0 to 31 | tone, static |
-| Full scale after trim (mA) | 2.0093 | 2.0120 | 2.0104 | 1.9900 | 2.0124 | 1.9854 | 1.96 to 2.04 | tone, static |
-| MSB crossing above switch turn-on (mV) | 276.3 | 265.5 | 252.5 | 239.8 | 293.8 | 279.4 | min 50 | crossing |
-| Least LSB crossing above its turn-on (mV) | 266.9 | 259.9 | 259.9 | 250.6 | 261.6 | 250.6 | min 50 | crossing |
-| Common-source dip (mV) | 21.8 | 5.8 | 15.3 | 4.1 | 28.5 | 7.7 | - | crossing |
-| Least stack margin (mV) | 105.5 | 105.7 | 120.3 | 123.8 | 95.4 | 98.7 | - | crossing |
-| CLK pin to crossing (ns) | 0.346 | 0.349 | 0.504 | 0.508 | 0.276 | 0.279 | 0.6 or less (plan) | crossing |
+| Full scale after trim (mA) | 2.0095 | 2.0122 | 2.0107 | 1.9903 | 2.0126 | 1.9856 | 1.96 to 2.04 | tone, static |
+| MSB crossing above switch turn-on (mV) | 204.9 | 197.9 | 180.9 | 171.7 | 229.3 | 220.2 | min 50 | crossing |
+| Least LSB crossing above its turn-on (mV) | 204.4 | 194.7 | 188.6 | 177.8 | 200.0 | 188.0 | min 50 | crossing |
+| Common-source dip (mV) | 27.4 | 5.9 | 21.4 | 4.5 | 34.9 | 7.9 | - | crossing |
+| Least stack margin (mV) | 106.2 | 106.4 | 122.9 | 125.0 | 96.0 | 99.2 | - | crossing |
+| CLK pin to crossing (ns) | 0.348 | 0.352 | 0.508 | 0.513 | 0.278 | 0.281 | 0.6 or less (plan) | crossing |
 
 An ideal zero-order-hold DAC fed the same 128 codes gives 58.23 dBc and
 8.011 bit on the same measure (tests/test_ideal_tone.py). The power row
 counts the transistor circuit only, because the logic runs in d_cosim and
 draws no current; the logic's own power from the flow is 1.84 mW at most
-(section 2.4).
+(section 2.4). The extracted step settles 0.22 ns to 0.25 ns later than the
+schematic one, because behind the AVSS shields each MSB cell's 120 fF to
+125 fF of common-source wiring is charged in a full-scale step. The first
+drawn array settled in 1.150, 1.341 and 1.071 ns (CI run of 0ed7935), with
+common-source wiring of 66 fF to 161 fF that lay mostly between cells.
 
 The bias loop holds no part of the array, and its figures from the same CI
 run are given below.
@@ -76,65 +73,84 @@ run are given below.
 | Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Limit | Bench |
 |---|---|---|---|---|---|
 | Loop phase margin (deg) | 93.04 | 95.93 | 91.15 | min 60 | loop |
-| Start-up to 1 % (us) | 1.501 | 1.501 | 1.384 | max 5 | startup |
+| Start-up to 1 % (us) | 1.501 | 1.501 | 1.385 | max 5 | startup |
 
 ### 2.1 Static linearity
 
 The static bench sets each cell's slave latch in DC and sweeps the twenty cell
 states in one continued DC sweep, then builds the 256 codes from them
 (doc/static.md). The table gives the worst INL and DNL of every static run of
-the clean-clone CI run of 0ed7935, on the extracted array. Every run finished
-and every cell of every run was read at a rail. The CI run of 455a8a4, with
-the static method before its last change, gave the same figures.
+the clean-clone CI run of 127971d, on the extracted array. Every run finished
+and every cell of every run was read at a rail.
 
 | Corner | Nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 INL / DNL (LSB) | 0.0006 / 0.0006 | 0.0655 / 0.0884 | 0.1061 / 0.0624 | 0.1011 / 0.0898 | 0.0945 / 0.0823 | 0.1490 / 0.0858 | 0.1132 / 0.0877 | 0.0758 / 0.0601 | 0.0924 / 0.0645 | 0.0563 / 0.0402 | 0.0841 / 0.0568 |
-| ss_1v62_m40 INL / DNL (LSB) | 0.0016 / 0.0014 | 0.0765 / 0.1066 | 0.1264 / 0.0742 | 0.1229 / 0.1084 | 0.1111 / 0.0968 | 0.1787 / 0.1014 | 0.1364 / 0.1060 | 0.0899 / 0.0703 | 0.1109 / 0.0785 | 0.0670 / 0.0492 | 0.1009 / 0.0660 |
-| ff_1v98_85 INL / DNL (LSB) | 0.0006 / 0.0006 | 0.0588 / 0.0785 | 0.0944 / 0.0556 | 0.0879 / 0.0784 | 0.0849 / 0.0734 | 0.1334 / 0.0772 | 0.1004 / 0.0778 | 0.0671 / 0.0533 | 0.0816 / 0.0565 | 0.0500 / 0.0357 | 0.0754 / 0.0512 |
+| tt_1v80_27 INL / DNL (LSB) | 0.0006 / 0.0007 | 0.1421 / 0.0654 | 0.0586 / 0.0688 | 0.1156 / 0.0506 | 0.0429 / 0.0633 | 0.0641 / 0.0752 | 0.1515 / 0.0680 | 0.0880 / 0.1270 | 0.0670 / 0.0771 | 0.0961 / 0.0876 | 0.0536 / 0.0617 |
+| ss_1v62_m40 INL / DNL (LSB) | 0.0009 / 0.0009 | 0.1701 / 0.0776 | 0.0697 / 0.0819 | 0.1390 / 0.0613 | 0.0512 / 0.0761 | 0.0751 / 0.0900 | 0.1799 / 0.0804 | 0.1046 / 0.1510 | 0.0791 / 0.0925 | 0.1129 / 0.1040 | 0.0654 / 0.0743 |
+| ff_1v98_85 INL / DNL (LSB) | 0.0006 / 0.0007 | 0.1255 / 0.0580 | 0.0522 / 0.0612 | 0.1020 / 0.0446 | 0.0381 / 0.0562 | 0.0583 / 0.0672 | 0.1349 / 0.0611 | 0.0781 / 0.1122 | 0.0600 / 0.0674 | 0.0866 / 0.0782 | 0.0474 / 0.0548 |
 
 All 33 runs lie well inside the 0.5 LSB INL and 0.3 LSB DNL rows and the
-0.25 LSB INL stretch row (worst 0.1787 LSB INL and 0.1084 LSB DNL, both at
-ss_1v62_m40). The 33 runs took 47 s to 119 s each in that run, against 65 s
-to 594 s in the run of 455a8a4 (doc/ci.md). The full-scale row is met at every corner (2.0120, 1.9900 and 1.9854 mA nominal,
-codes 15, 23 and 5), and every sample trimmed to between 1.9843 and
-2.0110 mA.
+0.25 LSB INL stretch row (worst 0.1799 LSB INL and 0.1510 LSB DNL, both at
+ss_1v62_m40). The 33 runs took 30 s to 121 s each in that run (doc/ci.md).
+The full-scale row is met at every corner (2.0122, 1.9903 and 1.9856 mA
+nominal, codes 15, 23 and 5), and every sample trimmed to between 1.9853 and
+2.0122 mA. Since 1446428 the static decks start every analysis with dynamic
+gmin stepping at every supply. Before that, ff_1v98_85 sample 9 crashed in
+the CI run of e1c9666 after source stepping failed at its first point, the
+case of design review R42.
 
-The 30-seed run of `make mc SAMPLES=30` (one `signoff sim -j 8` of the static
-bench over the three corners, started on 404ba22, whose benches are those of
-b7a97e6, extracted array, 62 minutes on 8 cores) finished 86 of its 90
-sample runs and all three nominal runs; four were cut at the 10-minute
-time-out of that static method (tt_1v80_27 samples 1 and 26, ss_1v62_m40
-samples 8 and 18). It was not run again after the restart fix. The
-statistics are over the finished runs, and every one of them lies inside the
-INL and DNL rows.
+The 30-seed run of `make mc SAMPLES=30` on e8968ea (one `signoff sim -j 5` of
+the static bench over the three corners, extracted array, 14.3 minutes on the
+8-core machine of section 2.5 beside three schematic runs) finished all 90
+sample runs and the three nominal runs, and every one of them lies inside the
+INL and DNL rows and the INL stretch row.
 
-| Corner | Finished | Cut | INL mean (LSB) | INL sigma | INL worst | DNL mean (LSB) | DNL sigma | DNL worst |
-|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 28 | 2 | 0.1049 | 0.0307 | 0.1834 | 0.0726 | 0.0177 | 0.1159 |
-| ss_1v62_m40 | 28 | 2 | 0.1226 | 0.0363 | 0.2167 | 0.0867 | 0.0215 | 0.1372 |
-| ff_1v98_85 | 30 | 0 | 0.0919 | 0.0272 | 0.1630 | 0.0645 | 0.0156 | 0.1032 |
+| Corner | Finished | INL mean (LSB) | INL sigma | INL worst | DNL mean (LSB) | DNL sigma | DNL worst |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 30 | 0.1074 | 0.0381 | 0.1874 | 0.0725 | 0.0178 | 0.1270 |
+| ss_1v62_m40 | 30 | 0.1283 | 0.0456 | 0.2227 | 0.0865 | 0.0211 | 0.1510 |
+| ff_1v98_85 | 30 | 0.0956 | 0.0339 | 0.1670 | 0.0644 | 0.0158 | 0.1122 |
+
+The worst INL of 0.2227 LSB (ss_1v62_m40 sample 19) is above the 0.2167 LSB
+of the first drawn array's run on ecbbd56, which finished 89 of its 90 runs.
+The kit's mismatch is random only, so the mirrored placement cannot change
+these figures, and the draws differ between the two arrays because the
+extracted devices are numbered differently. The placement's gain is against
+gradients, which no bench with the kit's models sees (section 2.2).
 
 The transfer bench sweeps the twenty states, codes 0 and 255 and both sides
-of every MSB carry (32 codes) at tt_1v80_27. In the CI run of 0ed7935 the
+of every MSB carry (32 codes) at tt_1v80_27. In the CI run of 127971d the
 swept codes and the sum of the twenty cell states differ by 0.0000 LSB (row
-limit 0.02 LSB). `make transfer` on daa4e32, whose static benches are
-those of 0ed7935, swept all 256 codes in 668 s: the swept transfer and the sum of the
-states differ by 0.0000 LSB, and both give 0.0006 LSB INL and DNL.
+limit 0.02 LSB). `make transfer` on daa4e32, on the first drawn array, swept
+all 256 codes in 668 s: the swept transfer and the sum of the states differ by
+0.0000 LSB, and both give 0.0006 LSB INL and DNL. It was not run on the
+redrawn array.
 
 ### 2.2 Drawn array
 
 The current_array figures below come from `signoff run
 signoff/current_array.toml` in the same CI run (SIGNOFF PASS), and from the
-layout script (doc/layout.md).
+layout script (doc/layout.md). The rows marked project are the project's own
+rows in that configuration.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Unit sigma/mean, 30 seeds, tt / ss / ff | 0.556 % / 0.665 % / 0.498 % | max 1 % |
-| DRC, LVS | no error, 686 devices and 43 ports match | clean |
-| Size | 130.00 um x 213.48 um | - |
-| Worst AVSS drop at 2 mA | 0.154 mV | 0.2 mV or less (plan) |
-| Output wiring, IOUTP / IOUTN at tt | 46.0 fF / 138.0 fF | 0.3 pF or less (plan) |
+| Unit sigma/mean, 30 seeds, tt / ss / ff | 0.713 % / 0.854 % / 0.629 % | max 1 % |
+| DRC, LVS, LEF | no error, match, pins and obstructions agree | clean |
+| Endpoint INL under a 1 % linear gradient, worst direction | 0.0033 LSB | max 0.02 LSB (project) |
+| INL / DNL under a 1 % quadratic gradient from the centre | 0.0425 / 0.0786 LSB | max 0.1 LSB each (project) |
+| MSB common-source wiring, least to greatest | 120.3 fF to 125.3 fF | max 150 fF (project) |
+| Spread of the MSB common-source wiring | 4.17 % | max 10 % (project) |
+| Size | 130.00 um x 226.88 um | - |
+| Worst AVSS drop at 2 mA, typical / high-end resistances | 0.041 mV / 0.058 mV | max 0.2 mV at high-end (`make gds`) |
+| Output wiring, IOUTP / IOUTN | 37.0 fF / 42.5 fF | - |
+| Output capacitance at code 0, IOUTP / IOUTN, tt | 57.3 fF / 210.9 fF | 0.3 pF or less (plan) |
+
+The output capacitance includes the switch drains and, through the switches
+that are on, the common-source nodes of those cells, so it follows the code
+(doc/layout.md, section 6, from `signoff sim` of the outcap bench on e8968ea).
+The first drawn array left 0.0852 LSB of INL under the linear
+gradient and 0.1792 LSB under the quadratic one.
 
 ### 2.3 Real-number model
 
@@ -144,22 +160,26 @@ run gave the figures below beside the transistor tone.
 
 | Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Limit |
 |---|---|---|---|---|
-| Model SFDR, bin 13 (dBc) | 58.31 | 58.36 | 58.31 | min 48 at tt |
-| Transistor SFDR, bin 13, extracted (dBc) | 58.04 | 58.37 | 58.01 | - |
-| Model against transistors (dB) | 0.27 | -0.01 | 0.30 | max 3 at tt (goal) |
-| Model ENOB, bin 13 (bit) | 8.010 | 8.005 | 8.001 | - |
-| Model SFDR, bin 61 (dBc) | 54.17 | 52.38 | 52.51 | min 50 (stretch) |
+| Model SFDR, bin 13 (dBc) | 58.32 | 58.38 | 58.30 | min 48 at tt |
+| Transistor SFDR, bin 13, extracted (dBc) | 58.31 | 58.05 | 57.83 | - |
+| Model against transistors (dB) | 0.01 | 0.33 | 0.47 | max 3 at tt (goal) |
+| Model ENOB, bin 13 (bit) | 7.997 | 8.004 | 7.980 | - |
+| Model SFDR, bin 61 (dBc) | 52.91 | 54.16 | 50.37 | min 50 (stretch) |
 
-`make model` on 455a8a4 (tt_1v80_27, unit sigma of 0.646 % from the CI run's
+The bin-61 figure at ff_1v98_85 is the closest to its row. It follows the
+switches' gate feedthrough, which grows with their size, and with twice the
+first switches' W/L it fell to 49.49 dBc (CI run of e1c9666).
+`make model` on 127971d (tt_1v80_27, unit sigma of 0.714 % from the CI run's
 ten static samples at tt_1v80_27) swept every odd bin from 1 to 63, with the
-worst SFDR of 54.17 dBc at bin 61, and drew 1,000 arrays: peak INL 0.0897 LSB
-mean and 0.2323 LSB worst, peak DNL 0.0665 LSB mean and 0.1313 LSB worst.
+worst SFDR of 52.91 dBc at bin 61, and drew 1,000 arrays: peak INL 0.0991 LSB
+mean and 0.2566 LSB worst, peak DNL 0.0735 LSB mean and 0.1451 LSB worst.
 The datasheet (doc/datasheet.md, section 7) plots both.
 
 ### 2.4 Logic
 
 The logic bench, the reset test and the OpenROAD flow of the logic
-(doc/logic.md) gave the figures below in the same CI run.
+(doc/logic.md) gave the figures below in the same CI run. The logic is
+unchanged since the CI run of 455a8a4, and so are its figures.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -172,38 +192,38 @@ The logic bench, the reset test and the OpenROAD flow of the logic
 | Logic power at 400 MHz, activity 0.5, greatest corner (mW) | 1.84 | 2.0 (plan) |
 
 The step bench runs at both ends of the clock-to-output window and settles
-within 3 ps at both (1.150, 1.341 and 1.071 ns at the greatest delay).
+within 4 ps at both (1.256, 1.387 and 1.186 ns at the greatest delay).
 The three planted faults (an open Miller capacitor, an MSB cell with its
 outputs swapped, a stuck decoder line) were each caught by their rows in the
-same CI run.
+same CI run, and so was the array's (a unit drawn with the wrong width,
+caught by LVS).
 
 ### 2.5 Corner crossings and CI time
 
 The shortest bench of each block was run once at the three corners that the
 ranges allow beyond the locked ones (fast and hot at low supply, slow and cold
-with low resistors, fast and hot with high resistors). Every block works there
-and every row that those benches feed holds, with the least stack margin of
-58.6 mV at ff_1v62_85. doc/crossings.md gives the figures and their runs.
+with low resistors, fast and hot with high resistors), on e8968ea with the
+redrawn array extracted. Every block works there and every row that those
+benches feed holds, with the least stack margin of 59.9 mV at ff_1v62_85.
+doc/crossings.md gives the figures of that run and of the earlier one on the
+schematic.
 
-The last clean-clone CI run, of 0ed7935 (`.ci/run` in a clean clone beside
+The last clean-clone CI run, of 127971d (`.ci/run` in a clean clone beside
 the shared folder, HOME empty, under `/usr/bin/time -v`, nothing else on the
-machine), ran on a machine with `nproc` 8 and an Intel(R) Xeon(R) Processor
-@ 2.00GHz. It took 1,281 s (21.4 minutes) of wall time and 7,623 s
-(127 core-minutes) of user and system time, inside the aims of 30 minutes on
+machine), ran on a machine with `nproc` 8 and an AMD EPYC processor with one
+32 MiB L3 cache. It took 809 s (13.5 minutes) of wall time and 4,936 s
+(82 core-minutes) of user and system time, inside the aims of 30 minutes on
 8 cores and 150 core-minutes, and ended in SIGNOFF PASS for current_array and
-for csdac, exit 0. Every bench's time-out held at least 3.4 times its longest
-run there. The same machine ran the benches before the crossing deck's step
-limit in 1,287 s and 129 core-minutes (1368ffb), with `SIGNOFF_JOBS=6` in
-1,544 s and 138 core-minutes, so sign-off uses every core, and once about
-20 % slower in 1,527 s and 164 core-minutes (49029be). After that run the
-crossing deck's step was limited to 5 ps, and after the run of 0ed7935 the
-time-outs of the tone and the step were raised to 50 and 20 minutes, so that
-they hold three times the longest runs of the slower run too. The runs of
-455a8a4 and cfe294b took 2,142 s and 2,240 s and 224 and 239 core-minutes on
-the same kind of machine, and a run of f205d89 on a slower one 4,522 s and
-457 core-minutes, with five runs past their time-outs. doc/ci.md gives the
-breakdown by bench and what changed. `signoff/pending` lists what is still
-open.
+for csdac, exit 0. Every bench's time-out held at least 5.8 times its longest
+run there (the model, 208 s against 20 minutes). The last run on the
+developers' earlier machine, an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz
+with one 35.8 MiB L3 cache, was of 0ed7935 with the first drawn array: 1,281 s
+and 127 core-minutes, with every time-out at least 3.4 times its longest run.
+The runs of 455a8a4 and cfe294b took 2,142 s and 2,240 s and 224 and 239
+core-minutes on that kind of machine, and a run of f205d89 on a slower one
+4,522 s and 457 core-minutes, with five runs past their time-outs. doc/ci.md
+gives the breakdown by bench and what changed. `signoff/pending` lists what is
+still open.
 
 ## 3. Use
 
@@ -262,12 +282,12 @@ The sources are arranged as follows.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: bias, cascode_bias, unit_source, unit_cascode, switch_pair and its four LSB sizes, cell_flop, switch_driver, clock_buffer |
-| spice/ | levels above the leaves: current_array (the drawn array, written by its floor-plan script), cell_array (flip-flops and drivers), csdac (core and top), the logic's d_cosim view |
+| spice/ | levels above the leaves: current_array (the drawn array's LVS reference, written by layout/floorplan.py), cell_array (flip-flops and drivers), csdac (core and top), the logic's d_cosim view |
 | rtl/ | synthesisable logic, its Icarus wrapper and the real-number model |
 | flow/ | OpenROAD flow of the logic on sky130hd: configuration, constraints, report scripts |
 | benches/ | ngspice testbenches, the shared trim search, the driver of the d_cosim benches, the model bench and the logic bench |
-| measure/ | INL, DNL and spectrum measurements run after the benches |
-| layout/ | Magic script of the drawn current_array and its picture |
+| measure/ | INL, DNL, spectrum and common-source wiring measurements |
+| layout/ | floor plan of the current_array, its Magic script, its gradient figures from the drawn unit positions, and its picture |
 | signoff/ | sign-off configurations of the macro and of current_array, locked limits and the pending list |
 | corners/ | the corner crossings beyond the locked corners, run outside CI |
 | tests/ | unit tests of the measurements and planted faults |
