@@ -169,6 +169,7 @@ run gave the figures below beside the transistor tone.
 The bin-61 figure at ff_1v98_85 is the closest to its row. It follows the
 switches' gate feedthrough, which grows with their size, and with twice the
 first switches' W/L it fell to 49.49 dBc (CI run of e1c9666).
+
 `make model` on 127971d (tt_1v80_27, unit sigma of 0.714 % from the CI run's
 ten static samples at tt_1v80_27) swept every odd bin from 1 to 63, with the
 worst SFDR of 52.91 dBc at bin 61, and drew 1,000 arrays: peak INL 0.0991 LSB
