@@ -21,7 +21,7 @@ The block diagram below shows the signal path.
 
 The transfer is IOUTP = code x ILSB and IOUTN = (255 - code) x ILSB, with ILSB = 2.00 mA / 255 = 7.843 uA at the nominal full scale.
 
-The drawn current array is shown below (130.00 um x 213.48 um). The unit sources and cascodes fill the 16 x 16 grid in the hierarchical switching order inside a ring of dummy units, and the nineteen switch pairs sit in one row along the output edge.
+The drawn current array is shown below (130.00 um x 226.88 um). The unit sources and cascodes fill a 16 x 16 grid of 2 x 2 groups inside a ring of dummy units. Each MSB cell takes four groups at mirrored positions about the grid centre (an orbit), so a linear gradient cancels within the cell, and the four LSB cells share one orbit. The thermometer code steps through the orbits in the mirrored-orbit order (current_array drawn layout, section 1). Every MSB common-source net runs on metal3 tracks of equal length between AVSS shields, AVSS has metal4 straps across the full width of the block, a tap ring surrounds the block and every pin lies on its edge. The nineteen switch pairs sit in one row along the output edge. The MSB switch pair is nfet_01v8_lvt with W = 2.25 um and L = 0.15 um, and the LSB pairs are scaled to their currents.
 
 ![Drawn current array](current_array.png)
 
@@ -56,13 +56,14 @@ A limit is the specification's, and a budget is the architecture's (Architecture
 
 | Run | Command | Commit | Current array |
 |---|---|---|---|
-| CI | clean-clone CI run (`signoff run` on both configurations, empty HOME, 8 cores) | 455a8a4 | extracted |
-| MC | `make mc SAMPLES=30`, static bench, 30 fixed seeds at each corner | 404ba22, benches of b7a97e6 | extracted |
-| Schematic tone | `signoff sim --schematic`, tone bench, three corners (KLU, trim search before its last change) | 4d24865 | schematic |
-| Schematic step | `signoff sim --schematic`, step bench, three corners | 56f28f4 | schematic |
-| Schematic crossing | `signoff sim --schematic`, crossing bench, tt_1v80_27 (KLU) and ss_1v62_m40, ff_1v98_85 | e1c9d3f, c11021c | schematic |
+| CI | clean-clone CI run (`.ci/run`: `signoff run` on both configurations, empty HOME, 8 cores, SIGNOFF PASS on both) | 127971d | extracted |
+| MC | `make mc SAMPLES=30`, static bench, 30 fixed seeds at each corner | e8968ea | extracted |
+| Schematic | `signoff sim --schematic`, tone, step and crossing benches, three corners | e8968ea | schematic |
+| Outcap | `signoff sim signoff/current_array.toml outcap`, three corners | e8968ea | extracted |
 | Ideal | measure/spectrum.py on the tone bench's 128 codes, each held for one clock period (tests/test_ideal_tone.py) | this revision | none |
-| MODEL | `make model`: the model bench at tt_1v80_27, every odd bin from 1 to 63, 1,000 mismatch draws with the unit sigma of the CI run's static samples at tt_1v80_27 | 455a8a4 | extracted |
+| MODEL | `make model`: the model bench at tt_1v80_27, every odd bin from 1 to 63, 1,000 mismatch draws with the unit sigma of the CI run's static samples at tt_1v80_27 | 127971d | extracted |
+
+Commit e8968ea holds the same circuits as 127971d, which adds documents only.
 
 ### 3.2 Dynamic and DC figures
 
@@ -70,26 +71,26 @@ The table gives the figures of the whole macro at each corner. The ideal column 
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Ideal | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|---|
-| SFDR, bin 13 of 128 (dBc) | 58.32 | 58.05 | 58.09 | 58.39 | 58.30 | 58.01 | 58.23 | min 48 | tone |
-| ENOB, bin 13 (bit) | 8.003 | 7.957 | 7.987 | 7.978 | 8.005 | 7.940 | 8.011 | min 7 | tone |
-| Full scale after trim (mA) | 2.0093 | 2.0120 | 2.0104 | 1.9900 | 2.0124 | 1.9854 | - | 1.96 to 2.04 | static, tone |
-| MSB crossing above switch turn-on (mV) | 276.3 | 265.6 | 252.5 | 239.7 | 293.8 | 279.6 | - | min 50 | crossing |
-| Least LSB crossing above its turn-on (mV) | 266.9 | 259.7 | 259.9 | 250.7 | 261.6 | 250.5 | - | min 50 | crossing |
-| Common-source dip (mV) | 21.8 | 5.8 | 15.3 | 4.1 | 28.5 | 7.7 | - | - | crossing |
-| Least stack margin (mV) | 105.5 | 105.7 | 120.3 | 123.8 | 95.4 | 98.7 | - | - | crossing |
+| SFDR, bin 13 of 128 (dBc) | 58.49 | 58.31 | 58.20 | 58.05 | 58.37 | 57.83 | 58.23 | min 48 | tone |
+| ENOB, bin 13 (bit) | 8.002 | 7.948 | 7.992 | 7.936 | 7.999 | 7.928 | 8.011 | min 7 | tone |
+| Full scale after trim (mA) | 2.0095 | 2.0122 | 2.0107 | 1.9903 | 2.0126 | 1.9856 | - | 1.96 to 2.04 | static, tone |
+| MSB crossing above switch turn-on (mV) | 204.9 | 197.9 | 180.9 | 171.7 | 229.3 | 220.2 | - | min 50 | crossing |
+| Least LSB crossing above its turn-on (mV) | 204.4 | 194.7 | 188.6 | 177.8 | 200.0 | 188.0 | - | min 50 | crossing |
+| Common-source dip (mV) | 27.4 | 5.9 | 21.4 | 4.5 | 34.9 | 7.9 | - | - | crossing |
+| Least stack margin (mV) | 106.2 | 106.4 | 122.9 | 125.0 | 96.0 | 99.2 | - | - | crossing |
 
-The schematic columns come from the schematic tone and crossing runs, and the extracted columns from the CI run. The schematic tone ran the logic at a clock-to-output delay of 1.746 ns, the Liberty estimate that the flow's window replaced, and the CI run at the flow's 1.603 ns. Settling is given in section 4 and power in section 6.
+The schematic columns come from the Schematic run and the extracted columns from the CI run. Both ran the logic at the flow's clock-to-output delay of 1.603 ns. Settling is given in section 4 and power in section 6.
 
-The output spectrum of the CI run at tt_1v80_27 is plotted below, with the ideal zero-order hold of the same codes marked on each bin. Every spur of the transistor circuit above -70 dBc lies within 2.2 dB of the ideal hold's spur in the same bin, and the largest (bin 33) is the ideal hold's largest too.
+The output spectrum of the CI run at tt_1v80_27 is plotted below, with the ideal zero-order hold of the same codes marked on each bin. Every spur of the transistor circuit above -70 dBc lies within 2.1 dB of the ideal hold's spur in the same bin, and the largest (bin 33) is the ideal hold's largest too.
 
-![Bin-13 output spectrum, CI run of 455a8a4, extracted array, tt_1v80_27](spectrum.png)
+![Bin-13 output spectrum, CI run of 127971d, extracted array, tt_1v80_27](spectrum.png)
 
 The bias loop holds no part of the array, and its figures from the CI run are given below.
 
 | Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Limit | Bench |
 |---|---|---|---|---|---|
 | Loop phase margin (deg) | 93.04 | 95.93 | 91.15 | min 60 | loop |
-| Start-up to 1 % of full scale after a 1 us supply ramp (us) | 1.501 | 1.501 | 1.384 | max 5 | startup |
+| Start-up to 1 % of full scale after a 1 us supply ramp (us) | 1.501 | 1.501 | 1.385 | max 5 | startup |
 
 ### 3.3 Static linearity
 
@@ -97,42 +98,46 @@ INL and DNL are endpoint figures of the differential output current after offset
 
 | Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Limit |
 |---|---|---|---|---|
-| INL, no mismatch (LSB) | 0.0006 | 0.0016 | 0.0006 | max 0.5 |
-| DNL, no mismatch (LSB) | 0.0006 | 0.0014 | 0.0006 | max 0.3 |
+| INL, no mismatch (LSB) | 0.0006 | 0.0009 | 0.0006 | max 0.5 |
+| DNL, no mismatch (LSB) | 0.0007 | 0.0009 | 0.0007 | max 0.3 |
 
 With mismatch the CI run draws 10 fixed seeds at each corner. Every run finished, and the table gives the worst figures of each corner.
 
 | Corner | Samples finished | Cut | Worst INL (LSB) | Worst DNL (LSB) |
 |---|---|---|---|---|
-| tt_1v80_27 | 10 of 10 | none | 0.1490 | 0.0898 |
-| ss_1v62_m40 | 10 of 10 | none | 0.1787 | 0.1084 |
-| ff_1v98_85 | 10 of 10 | none | 0.1334 | 0.0785 |
+| tt_1v80_27 | 10 of 10 | none | 0.1515 | 0.1270 |
+| ss_1v62_m40 | 10 of 10 | none | 0.1799 | 0.1510 |
+| ff_1v98_85 | 10 of 10 | none | 0.1349 | 0.1122 |
 
-The MC run, made before the restart fix of the static bench with a 10-minute time-out, finished 86 of its 90 sample runs. Its statistics over the finished runs are given below, and every finished run lies inside the 0.5 LSB INL and 0.3 LSB DNL limits. The 0.25 LSB INL stretch row is met by every run of the CI run and every finished run of the MC run.
+The MC run finished all of its 90 sample runs. Its statistics are given below (sigma is the sample standard deviation), and every run lies inside the 0.5 LSB INL and 0.3 LSB DNL limits. The 0.25 LSB INL stretch row is met by every sample run of the CI and MC runs, the largest being 0.2227 LSB (ss_1v62_m40, MC sample 19).
 
 | Corner | Finished | Cut | INL mean (LSB) | INL sigma | INL worst | DNL mean (LSB) | DNL sigma | DNL worst |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 28 | 2 | 0.1049 | 0.0307 | 0.1834 | 0.0726 | 0.0177 | 0.1159 |
-| ss_1v62_m40 | 28 | 2 | 0.1226 | 0.0363 | 0.2167 | 0.0867 | 0.0215 | 0.1372 |
-| ff_1v98_85 | 30 | 0 | 0.0919 | 0.0272 | 0.1630 | 0.0645 | 0.0156 | 0.1032 |
+| tt_1v80_27 | 30 | 0 | 0.1074 | 0.0381 | 0.1874 | 0.0725 | 0.0178 | 0.1270 |
+| ss_1v62_m40 | 30 | 0 | 0.1283 | 0.0456 | 0.2227 | 0.0865 | 0.0211 | 0.1510 |
+| ff_1v98_85 | 30 | 0 | 0.0956 | 0.0339 | 0.1670 | 0.0644 | 0.0158 | 0.1122 |
 
-The transfer bench, which compares a full 256-code sweep with the transfer built from the twenty states at tt_1v80_27, was cut at its 10-minute time-out in the CI run. Run whole by `make transfer` on 455a8a4 (1,374 s), it found the two transfers within 0.0000 LSB of each other, against the 0.02 LSB row, with 0.0006 LSB INL and DNL both ways.
+The transfer bench sweeps code 0, code 255 and both sides of every MSB carry (32 codes) in the same run as the twenty states at tt_1v80_27, and compares the swept transfer with the one built from the states at those codes. In the CI run the two agree within 0.0000 LSB, against the 0.02 LSB row, and the transfer from the states has 0.0006 LSB INL and 0.0007 LSB DNL. The full 256-code sweep (`make transfer`) was not run on this circuit.
 
-The plot below gives INL and DNL against code for the nominal run at tt_1v80_27 and for the sample with the largest INL of the CI run (ss_1v62_m40, sample 5). The steps of the INL at every sixteenth code are the MSB cells' errors.
+The plot below gives INL and DNL against code for the nominal run at tt_1v80_27 and for the sample with the largest INL of the CI run (ss_1v62_m40, sample 6). The steps of the INL at every sixteenth code are the MSB cells' errors.
 
-![INL and DNL against code, CI run of 455a8a4, extracted array](linearity.png)
+![INL and DNL against code, CI run of 127971d, extracted array](linearity.png)
 
 ### 3.4 Drawn current array
 
-The figures of the drawn array alone come from the CI run of the current array's own configuration (SIGNOFF PASS) and from the layout script.
+The figures of the drawn array alone come from the CI run of the current array's own configuration (SIGNOFF PASS), from the Outcap run, and from the log of the layout script in `make gds` on 127971d.
 
 | Figure | Value | Limit or budget |
 |---|---|---|
-| Unit current sigma/mean, 30 seeds, tt / ss / ff | 0.556 % / 0.665 % / 0.498 % | max 1 % |
-| DRC and LVS | no error, 686 devices and 43 ports match | clean |
-| Size | 130.00 um x 213.48 um | - |
-| Worst AVSS drop at 2 mA | 0.154 mV | budget 0.2 mV |
-| Output wiring capacitance, IOUTP / IOUTN at tt | 46.0 fF / 138.0 fF | budget 0.3 pF |
+| Unit current sigma/mean, 30 seeds, tt / ss / ff | 0.713 % / 0.854 % / 0.629 % | max 1 % |
+| DRC, LVS and LEF | no violation, 686 devices and 43 ports match, LEF agrees with the layout | clean |
+| Size | 130.00 um x 226.88 um | - |
+| Endpoint INL, 1 % linear gradient, worst direction | 0.0033 LSB | max 0.02 LSB |
+| INL and DNL, 1 % quadratic gradient from the centre | 0.0425 LSB and 0.0786 LSB | max 0.1 LSB |
+| MSB common-source wiring, least to greatest | 120.3 fF to 125.3 fF (spread 4.17 %) | max 150 fF, spread max 10 % |
+| Worst AVSS drop at 2 mA, typical / high-end resistances | 0.041 mV / 0.058 mV | budget 0.2 mV at high-end |
+| Output wiring capacitance, IOUTP / IOUTN | 37.0 fF / 42.5 fF | - |
+| Output capacitance at 100 MHz, codes 0, 128 and 255 | 252.7 fF at most (IOUTN, code 0, ff_1v98_85) | budget 0.3 pF |
 
 ## 4. Timing
 
@@ -140,17 +145,19 @@ A code sampled at rising edge k of CLK reaches the output after rising edge k + 
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit or budget | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Full-scale step settled to 0.5 LSB (ns) | 1.023 | 1.150 | 1.204 | 1.341 | 0.947 | 1.071 | max 1.5 | step |
-| CLK pin to switch crossing (ns) | 0.346 | 0.349 | 0.504 | 0.508 | 0.276 | 0.279 | budget 0.6 | crossing |
-| Clock buffer delay (ns) | - | 0.099 | - | 0.130 | - | 0.086 | - | crossing |
-| Switch gate fall time (ns) | - | 0.058 | - | 0.066 | - | 0.052 | budget 0.1 at ss | crossing |
-| Output move before the capturing edge (LSB) | - | 0.024 | - | 0.022 | - | 0.026 | 0.5 (bench check) | step |
+| Full-scale step settled to 0.5 LSB (ns) | 1.012 | 1.256 | 1.162 | 1.387 | 0.943 | 1.186 | max 1.5 | step |
+| CLK pin to switch crossing (ns) | 0.348 | 0.352 | 0.508 | 0.513 | 0.278 | 0.281 | budget 0.6 | crossing |
+| Clock buffer delay (ns) | 0.099 | 0.099 | 0.130 | 0.130 | 0.086 | 0.086 | - | crossing |
+| Switch gate fall time (ns) | 0.059 | 0.062 | 0.066 | 0.070 | 0.053 | 0.056 | budget 0.1 at ss | crossing |
+| Output move before the capturing edge (LSB) | 0.021 | 0.034 | 0.022 | 0.031 | 0.029 | 0.036 | 0.5 (bench check) | step |
 
-The schematic columns come from the schematic step and crossing runs, and the extracted columns from the CI run. The step bench runs each step at the least and at the greatest clock-to-output delay of the logic (0.453 ns and 1.603 ns from CLK, the window that the flow reports, section 4.1), and the settling at the two delays differs by 3 ps or less at every corner. The last row is the largest move of the output between the edge before the capturing edge and the capturing edge, which shows that no code races through the cell flip-flops.
+The schematic columns come from the Schematic run, and the extracted columns from the CI run. The step bench runs each step at the least and at the greatest clock-to-output delay of the logic (0.453 ns and 1.603 ns from CLK, the window that the flow reports, section 4.1), and the settling at the two delays differs by 4 ps or less at every corner. The last row is the largest move of the output between the edge before the capturing edge and the capturing edge, which shows that no code races through the cell flip-flops.
 
-The full-scale steps of the CI run at tt_1v80_27 are plotted below at both logic delays, as the differential output and as its error in LSB. The grey band is 0.5 LSB and the dashed line the 1.5 ns limit. The two logic delays give curves that lie on top of each other. Before the transition the output moves about 20 mV against the step while the switch gates swing.
+The extracted array settles 0.22 ns to 0.25 ns later than the schematic array. Its MSB common-source nets carry 120 fF to 125 fF of shielded wiring to AVSS, which is charged through the switch in a full-scale step, and the switches are sized at 1.5 times their first W/L to keep the step inside 1.5 ns at ss_1v62_m40.
 
-![Full-scale step from the CLK edge, CI run of 455a8a4, extracted array, tt_1v80_27](step.png)
+The full-scale steps of the CI run at tt_1v80_27 are plotted below at both logic delays, as the differential output and as its error in LSB. The grey band is 0.5 LSB and the dashed line the 1.5 ns limit. The two logic delays give curves that lie on top of each other. Before the transition the output moves about 30 mV against the step while the switch gates swing.
+
+![Full-scale step from the CLK edge, CI run of 127971d, extracted array, tt_1v80_27](step.png)
 
 ### 4.1 Logic timing at the pins
 
@@ -187,19 +194,19 @@ TRIM[4:0] scales the mirror ratio of the bias loop, and with it the full scale, 
 | Full-scale factor | (60 + code) / 75, 0.800 to 1.213 |
 | Step | 1.33 % of nominal |
 | Nominal code | 15 |
-| Quantisation of the trimmed full scale | 0.67 % or less |
+| Quantisation of the trimmed full scale | half a step: 0.67 % with 2.00 mA at code 15, 0.76 % at ff_1v98_85 |
 
-The range covers the res_high_po corners (-14.8 % and +13.8 %), the resistor's temperature coefficients, its unscaled contact heads and the poly width that follows the transistor corner. The trim search reads the full scale at code 15, predicts the code nearest 2.00 mA from the linear trim, and reads neighbouring codes until two of them bracket 2.00 mA. It picks the code whose full scale lies nearest 2.00 mA. The CI run found the codes below, with the same figures in the static, tone, step and crossing benches.
+The range covers the res_high_po corners (-14.8 % and +13.8 %), the resistor's temperature coefficients, its unscaled contact heads and the poly width that follows the transistor corner. The trim search reads the full scale of every code in one continued DC analysis, with every data line high, and picks the code whose full scale lies nearest 2.00 mA. A reading with a wrong cell state or a switch gate between 10 % and 90 % of AVDD is rejected and read once more. The CI run found the codes below, with the same figures in the static, tone, step and crossing benches.
 
 | Corner | Full scale at code 15 (mA) | Code found | Full scale after trim (mA) | Codes over the samples | Full scale over all runs (mA) |
 |---|---|---|---|---|---|
-| tt_1v80_27 | 2.0120 | 15 | 2.0120 | 13 to 17 | 1.9843 to 2.0120 |
-| ss_1v62_m40 | 1.8005 | 23 | 1.9900 | 22 to 26 | 1.9878 to 2.0093 |
-| ff_1v98_85 | 2.2765 | 5 | 1.9854 | 4 to 7 | 1.9854 to 2.0100 |
+| tt_1v80_27 | 2.0122 | 15 | 2.0122 | 13 to 17 | 1.9858 to 2.0122 |
+| ss_1v62_m40 | 1.8007 | 23 | 1.9903 | 22 to 26 | 1.9890 to 2.0103 |
+| ff_1v98_85 | 2.2768 | 5 | 1.9856 | 4 to 7 | 1.9853 to 2.0100 |
 
-The schematic tone run found codes 15, 24 and 6. The search reads only two or three codes at each corner, so the plot below gives the readings of the CI run's tone bench (dots, the chosen code circled) with a line of (60 + code) / 75 through the reading at code 15. The lines are the trim law, not readings.
+The Schematic run found codes 15, 24 and 6. The plot below gives all 32 readings of the CI run's tone bench at each corner (dots, the chosen code circled) with a line of (60 + code) / 75 through the reading at code 15. The readings lie within 0.7 % of that line at tt_1v80_27 and ss_1v62_m40, and within 1.4 % at ff_1v98_85, where they fall below it towards code 31.
 
-![Full scale against trim code, CI run of 455a8a4, extracted array](trim.png)
+![Full scale against trim code, CI run of 127971d, extracted array](trim.png)
 
 ## 6. Power
 
@@ -207,9 +214,9 @@ The power row counts the transistor circuit alone, because the logic in d_cosim 
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Transistor power with the bin-13 tone (mW) | 4.989 | 5.001 | 4.326 | 4.296 | 5.779 | 5.726 | max 11 at tt | tone |
+| Transistor power with the bin-13 tone (mW) | 4.995 | 5.004 | 4.329 | 4.300 | 5.780 | 5.730 | max 11 at tt | tone |
 
-The schematic columns come from the schematic tone run and the extracted columns from the CI run. The budget at tt_1v80_27 is 5.2 mW, made of 3.6 mW for the full-scale current, 0.54 mW for the bias loop and cascode bias, and 1.0 mW for the clock buffer, flip-flops and drivers.
+The schematic columns come from the Schematic run and the extracted columns from the CI run. The budget at tt_1v80_27 is 5.2 mW, made of 3.6 mW for the full-scale current, 0.54 mW for the bias loop and cascode bias, and 1.0 mW for the clock buffer, flip-flops and drivers.
 
 The logic's power is the flow's own report on the routed netlist with extracted parasitics, at 400 MHz, with every data input toggling on half of the clock periods (activity 0.5, duty 0.5) and RST_N held high. It is drawn from DVDD and is not part of the power row.
 
@@ -225,37 +232,38 @@ The real-number SystemVerilog model (rtl/csdac_model.sv, doc/model.md) is for th
 
 | Figure | tt model | tt extracted | ss model | ss extracted | ff model | ff extracted | Ideal | Limit |
 |---|---|---|---|---|---|---|---|---|
-| SFDR, bin 13 (dBc) | 58.31 | 58.05 | 58.36 | 58.39 | 58.31 | 58.01 | 58.23 | min 48 (model, tt) |
-| ENOB, bin 13 (bit) | 8.010 | 7.957 | 8.004 | 7.978 | 8.001 | 7.940 | 8.011 | - |
-| SFDR, bin 61 (dBc) | 54.17 | - | 52.36 | - | 52.50 | - | - | min 50 (stretch) |
-| Output time constant, IOUTP (ps) | 117.9 | - | 120.1 | - | 116.9 | - | - | - |
-| CLK pin to crossing, MSB cell (ps) | 348.4 | 349 | 507.8 | 508 | 278.2 | 279 | - | - |
+| SFDR, bin 13 (dBc) | 58.32 | 58.31 | 58.38 | 58.05 | 58.30 | 57.83 | 58.23 | min 48 (model, tt) |
+| ENOB, bin 13 (bit) | 7.997 | 7.948 | 8.004 | 7.936 | 7.980 | 7.928 | 8.011 | - |
+| SFDR, bin 61 (dBc) | 52.91 | - | 54.16 | - | 50.37 | - | - | min 50 (stretch) |
+| Output time constant, IOUTP (ps) | 128.2 | - | 122.7 | - | 129.9 | - | - | - |
+| CLK pin to crossing, MSB cell (ps) | 351.8 | 352 | 512.5 | 513 | 281.0 | 281 | - | - |
 
-The model's bin-13 SFDR lies 0.26 dB above the transistor tone at tt_1v80_27 (model_agreement_db, against the 3 dB goal), 0.03 dB below it at ss_1v62_m40 and 0.30 dB above it at ff_1v98_85. The model and transistor columns come from the same CI run.
+The model's bin-13 SFDR lies 0.01 dB above the transistor tone at tt_1v80_27 (model_agreement_db, against the 3 dB goal), 0.33 dB above it at ss_1v62_m40 and 0.47 dB above it at ff_1v98_85. The model and transistor columns come from the same CI run. At ff_1v98_85 the model's bin-61 SFDR clears the 50 dBc stretch row by 0.37 dB. The glitch charge grows with the gate-drain capacitance of the switches, so this row bounds the switch size (design-failure note "Settling with shielded common-source nets").
 
-The model's SFDR over every odd bin from 1 to 63 and the INL and DNL of 1,000 mismatch draws of its cell currents come from `make model` (run MODEL). SFDR stays between 56.9 dBc and 59.9 dBc up to bin 31 and falls to 54.2 dBc at bin 61, the worst bin, where the hold's sinc response lowers the tone.
+The model's SFDR over every odd bin from 1 to 63 and the INL and DNL of 1,000 mismatch draws of its cell currents come from `make model` (run MODEL). SFDR stays between 56.9 dBc and 59.8 dBc up to bin 31 and falls to 52.9 dBc at bin 61, the worst bin, where the hold's sinc response lowers the tone.
 
-![Model SFDR against output frequency, make model, tt_1v80_27](model_sfdr.png)
+![Model SFDR against output frequency, make model on 127971d, tt_1v80_27](model_sfdr.png)
 
-The mismatch draws vary each unit current by the unit sigma of the CI run's ten static samples at tt_1v80_27 (0.646 %). Their peak INL and DNL are given below.
+The mismatch draws vary each unit current by the unit sigma of the CI run's ten static samples at tt_1v80_27 (0.714 %). Their peak INL and DNL are given below.
 
 | Figure | Mean | Sigma | Worst of 1,000 | Limit |
 |---|---|---|---|---|
-| INL (LSB) | 0.0897 | 0.0268 | 0.2323 | max 0.5 |
-| DNL (LSB) | 0.0665 | 0.0186 | 0.1313 | max 0.3 |
+| INL (LSB) | 0.0991 | 0.0297 | 0.2566 | max 0.5 |
+| DNL (LSB) | 0.0735 | 0.0206 | 0.1451 | max 0.3 |
 
-![Peak INL and DNL of 1,000 mismatch draws of the model, tt_1v80_27](model_mismatch.png)
+![Peak INL and DNL of 1,000 mismatch draws of the model, make model on 127971d, tt_1v80_27](model_mismatch.png)
 
 ## 8. Changes from the 40 nm design
 
-csdac takes its architecture from the 8-bit, 12 GS/s current-steering DAC in a 40 nm, 1.1 V process described in "Design of 8 bit Current Steering RF DAC for Direct Digital Synthesis in CMOS Technology" (T.-W. Hong, master's thesis, Dongguk University, 2023, sections 6.2.2 and 6.4). The segmentation, the unit cells with their cascodes, the hierarchical switching order with dummies, and the high crossing point are kept. The changes and their reasons are given below.
+csdac takes its architecture from the 8-bit, 12 GS/s current-steering DAC in a 40 nm, 1.1 V process described in "Design of 8 bit Current Steering RF DAC for Direct Digital Synthesis in CMOS Technology" (T.-W. Hong, master's thesis, Dongguk University, 2023, sections 6.2.2 and 6.4). The segmentation, the unit cells with their cascodes, the dummy units and the high crossing point are kept. The changes and their reasons are given below.
 
 | Item | 40 nm design | csdac | Reason |
 |---|---|---|---|
 | Supply | 1.1 V | 1.62 V to 1.98 V | the 1.8 V devices of SKY130 |
-| Devices | deep-n-well devices in the analog cells | nfet_01v8 in the sources (W = 4 um, L = 4 um) and cascodes, nfet_01v8_lvt in the switches | The unit source is sized by the Pelgrom area equation for 0.8 % sigma, below the 1 % row. Without the deep n-well the switch threshold carries the body effect, which costs the stack about 0.2 V at ss_1v62_m40, so the switches take the low-threshold device. |
+| Devices | deep-n-well devices in the analog cells | nfet_01v8 in the sources (W = 4 um, L = 4 um) and cascodes, nfet_01v8_lvt in the switches (MSB pair W = 2.25 um, L = 0.15 um) | The unit source is sized by the Pelgrom area equation for 0.8 % sigma, below the 1 % row. Without the deep n-well the switch threshold carries the body effect, which costs the stack about 0.2 V at ss_1v62_m40, so the switches take the low-threshold device. |
 | Full scale | 1 mA, 50 mV swing per side | 2.00 mA, 100 mV swing per side into 50 ohm | the specification's full scale |
 | Sample rate | 12 GS/s | 400 MS/s | The specification's rate. The logic runs at the full rate, so the 4-to-1 data interleaving and the pattern memory are left out. |
 | Retiming | high-crossing flip-flops after 2-to-1 multiplexer stages | logic output register, then a rising-edge master-slave flip-flop and a switch driver in every cell, with a latency of two cycles | A cell latch transparent while CLK is low would leave the logic half a period, which the slow Liberty cannot meet. The flip-flop gives the logic a whole period. |
-| Crossing | switch turn-on fitted to the data crossing point | driver delays the falling edge of SWP and SWN, which cross 239.7 mV or more above the switch turn-on in every cell at every corner | Kept as the design's technique. The common-source dip stays under 8 mV on the extracted array. |
+| Switching order | hierarchical switching order | mirrored-orbit order, each MSB cell four 2 x 2 groups mirrored about the grid centre | A linear gradient cancels inside every MSB cell, and the orbit order was searched for the least INL under a quadratic gradient. |
+| Crossing | switch turn-on fitted to the data crossing point | driver delays the falling edge of SWP and SWN, which cross 171.7 mV or more above the switch turn-on in every cell at every corner on the extracted array | Kept as the design's technique. The common-source dip stays under 8 mV on the extracted array. |
 | Full-scale trim | none described | TRIM[4:0], (60 + code) / 75, 0.80 to 1.21 in steps of 1.33 % | The unit current is set by VREF across res_high_po, whose corners and temperature coefficients need 0.82 to 1.19 of the nominal current. |
