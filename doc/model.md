@@ -1,6 +1,6 @@
 # Real-number model
 
-The real-number model (rtl/csdac_model.sv) is the macro's own logic, csdac_logic, followed by nineteen current cells and the two output loads, in SystemVerilog reals for Icarus. Every cell parameter comes from transistor runs of the blocks at one corner, which the model bench (benches/model.py) makes and writes into a parameter file. The model then converts a tone in about a second, where the transistor tone bench takes about 15 minutes, so it serves the SFDR sweep over frequency, the mismatch statistics and the logic bench.
+The real-number model (rtl/csdac_model.sv) is the macro's own logic, csdac_logic, followed by nineteen current cells and the two output loads, in SystemVerilog reals for Icarus. Every cell parameter comes from transistor runs of the blocks at one corner, which the model bench (benches/model.py) makes and writes into a parameter file. The model then converts a tone in under a second, where the transient analysis of the transistor tone bench took 384 s to 387 s a corner in the clean-clone CI run of 127971d, so it serves the SFDR sweep over frequency, the mismatch statistics and the logic bench.
 
 ## 1. Ports
 
@@ -53,65 +53,65 @@ The bench runs the trim search and then the crossing bench in one lane, and the 
 
 ## 4. Results
 
-The figures below come from `make model` on commit 455a8a4, with STATIC_RUNS set to the static runs of the clean-clone CI run of 455a8a4. Its first step is `signoff sim signoff/csdac.toml model --corner tt_1v80_27 --samples 0` (extracted current_array, no mismatch), which gave the same figures as the model bench of that CI run. The transistor SFDR is that of the tone bench in the same CI run.
+The figures below come from `make model` on commit 127971d, with STATIC_RUNS set to the static runs of the clean-clone CI run of 127971d. Its first step is `signoff sim signoff/csdac.toml model --corner tt_1v80_27 --samples 0` (extracted current_array, no mismatch), which wrote the same parameter file and the same figures as the model bench of that CI run. The transistor SFDR is that of the tone bench in the same CI run.
 
 | Figure | Model | Transistors | Limit |
 |---|---|---|---|
-| SFDR, bin 13 (dBc) | 58.31 | 58.05 | min 48 |
-| ENOB, bin 13 (bit) | 8.010 | 7.957 | - |
-| Model against transistors, bin 13 (dB) | 0.26 | - | max 3 |
-| SFDR, bin 61 (dBc) | 54.17 | - | min 50 (stretch) |
-| ENOB, bin 61 (bit) | 7.353 | - | - |
+| SFDR, bin 13 (dBc) | 58.32 | 58.31 | min 48 |
+| ENOB, bin 13 (bit) | 7.997 | 7.948 | - |
+| Model against transistors, bin 13 (dB) | 0.01 | - | max 3 |
+| SFDR, bin 61 (dBc) | 52.91 | - | min 50 (stretch) |
+| ENOB, bin 61 (bit) | 7.308 | - | - |
 
-An ideal zero-order-hold DAC fed the same codes gives 58.23 dBc and 8.01 bit at bin 13, and the model with `+csdac_ideal` gives 58.25 dBc and 8.014 bit. At tt_1v80_27 the cells are close to ideal, so the model's bin-13 figure stays within 0.1 dB of the ideal one. The parameters of the same run are given below.
+An ideal zero-order-hold DAC fed the same codes gives 58.23 dBc and 8.011 bit at bin 13, and the model with `+csdac_ideal` on 127971d gives 58.25 dBc and 8.014 bit. At tt_1v80_27 the model's bin-13 SFDR stays within 0.1 dB of the ideal one. The parameters of the same run are given below.
 
 | Parameter | Value |
 |---|---|
 | Trim code | 15 |
-| MSB cell current, IOUTP / IOUTN | 126.242 uA / 126.240 uA |
-| Array output conductance, every line high | 0.236 uS |
-| Unit gm/I | 7.449 /V |
-| AVSS drop under a cell, least / most | 0.083 mV / 0.146 mV |
-| Output time constant, IOUTP / IOUTN | 117.86 ps / 117.70 ps |
-| Pin capacitance, IOUTP / IOUTN | 2.357 pF / 2.354 pF |
-| CLK to crossing, MSB on / off | 348.4 ps / 348.8 ps |
-| Glitch charge per unit, on: IOUTP / IOUTN | -0.395 fC / 0.348 fC |
-| Glitch charge per unit, off: IOUTP / IOUTN | 0.350 fC / -0.277 fC |
+| MSB cell current, IOUTP / IOUTN | 126.256 uA / 126.254 uA |
+| Array output conductance, every line high | 0.192 uS |
+| Unit gm/I | 7.450 /V |
+| AVSS drop under a cell, least / most | 0.018 mV / 0.041 mV |
+| Output time constant, IOUTP / IOUTN | 128.17 ps / 128.40 ps |
+| Pin capacitance, IOUTP / IOUTN | 2.563 pF / 2.568 pF |
+| CLK to crossing, MSB on / off | 351.8 ps / 352.1 ps |
+| Glitch charge per unit, on: IOUTP / IOUTN | -0.504 fC / 0.426 fC |
+| Glitch charge per unit, off: IOUTP / IOUTN | 0.477 fC / -0.343 fC |
 
-The glitch charges are mostly a lag of the cell current behind its gate crossing, 40 ps to 50 ps of the 7.84 uA unit current, with opposite signs on the two pins.
+The glitch charges have opposite signs on the two pins and equal 44 ps to 64 ps of the 7.84 uA unit current. They grow with the gate-drain capacitance of the switches, which is why the switches were not made larger than 1.5 times their first W/L (design-failure note "Settling with shielded common-source nets").
 
-The model bench of the same CI run gave the figures below at the three locked corners, beside the transistor tone of that run. The lane times are the trim search with the crossing bench, and the DC cell runs with the step bench, with eight runs sharing the machine.
+The model bench of the same CI run gave the figures below at the three locked corners, beside the transistor tone of that run. The lane times are the trim search with the crossing bench, and the DC cell runs with the step bench, with other runs of the CI run sharing the machine.
 
 | Corner | Trim code | SFDR bin 13 (dBc) | Transistor SFDR bin 13 (dBc) | ENOB bin 13 (bit) | SFDR bin 61 (dBc) | Time constant IOUTP (ps) | CLK to crossing (ps) | Lanes (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 15 | 58.31 | 58.05 | 8.010 | 54.17 | 117.86 | 348.4 | 234 / 299 |
-| ss_1v62_m40 | 23 | 58.36 | 58.39 | 8.004 | 52.36 | 120.13 | 507.8 | 331 / 379 |
-| ff_1v98_85 | 5 | 58.31 | 58.01 | 8.001 | 52.50 | 116.87 | 278.2 | 227 / 233 |
+| tt_1v80_27 | 15 | 58.32 | 58.31 | 7.997 | 52.91 | 128.17 | 351.8 | 92 / 129 |
+| ss_1v62_m40 | 23 | 58.38 | 58.05 | 8.004 | 54.16 | 122.67 | 512.5 | 110 / 206 |
+| ff_1v98_85 | 5 | 58.30 | 57.83 | 7.980 | 50.37 | 129.91 | 281.0 | 74 / 128 |
 
-The model's bin-13 figure lies within 0.3 dB of the transistors at every corner. In the earlier CI run of b7a97e6, whose logic delay in the tone bench was the Liberty estimate of 1.746 ns instead of the flow's 1.603 ns, the transistor tone gave 56.74 dBc at ff_1v98_85, 1.6 dB below the model; that difference was not traced.
+The model's bin-13 figure lies within 0.5 dB of the transistors at every corner. The bin-61 figure at ff_1v98_85 is the lowest of the three and clears the 50 dBc stretch row by 0.37 dB.
 
 ### 4.1 SFDR over frequency
 
-The same run swept every odd bin from 1 to 63 (build/model/sfdr_bins.csv). SFDR stays between 56.9 dBc and 59.9 dBc up to bin 31 and falls to 54.2 dBc at bin 61, the worst bin, as the hold's sinc response lowers the tone near the Nyquist frequency. ENOB falls from 8.07 bit to 7.31 bit at bin 63.
+The same run swept every odd bin from 1 to 63 (build/model/sfdr_bins.csv). SFDR stays between 56.9 dBc and 59.8 dBc up to bin 31 and falls to 52.9 dBc at bin 61, the worst bin, as the hold's sinc response lowers the tone near the Nyquist frequency. ENOB falls from 8.03 bit at bin 1 to 7.27 bit at bin 63.
 
 ### 4.2 Mismatch
 
-The same run drew 1,000 arrays (seed 1) with each unit current varied by the unit sigma of 0.646 %, estimated from the ten tt_1v80_27 sample runs of the static bench in the CI run of 455a8a4 (each cell's current over its units against the run's mean unit current). The peak INL and DNL of the draws are given below (build/model/mismatch.csv).
+The same run drew 1,000 arrays (seed 1) with each unit current varied by the unit sigma of 0.714 %, estimated from the ten tt_1v80_27 sample runs of the static bench in the CI run of 127971d (each cell's current over its units against the run's mean unit current). The peak INL and DNL of the draws are given below (build/model/mismatch.csv).
 
 | Figure | Mean | Sigma | 99 % | Worst | Limit |
 |---|---|---|---|---|---|
-| INL (LSB) | 0.0897 | 0.0268 | 0.1645 | 0.2323 | max 0.5 |
-| DNL (LSB) | 0.0665 | 0.0186 | 0.1182 | 0.1313 | max 0.3 |
+| INL (LSB) | 0.0991 | 0.0297 | 0.1817 | 0.2566 | max 0.5 |
+| DNL (LSB) | 0.0735 | 0.0206 | 0.1306 | 0.1451 | max 0.3 |
 
-The 30-seed transistor run of the static bench at tt_1v80_27 gave a mean INL of 0.1049 LSB and a mean DNL of 0.0726 LSB.
+The 30-seed transistor run of the static bench at tt_1v80_27 (`make mc SAMPLES=30` on e8968ea, the circuits of 127971d) gave a mean INL of 0.1074 LSB and a mean DNL of 0.0725 LSB.
 
 ## 5. Planted fault
 
-tests/faults/msb_swapped.patch swaps the switch gates of MSB cell 7 where spice/cell_array.spice connects the drivers to the drawn array, so the cell steers its current into the wrong output. `signoff sim` of the model bench at tt_1v80_27 on a patched copy of commit 67914a8 gave 25.04 dBc at bin 13 and 23.09 dBc at bin 61, against the 48 dBc row.
+tests/faults/msb_swapped.patch swaps the switch gates of MSB cell 7 where spice/cell_array.spice connects the drivers to the drawn array, so the cell steers its current into the wrong output. In the clean-clone CI run of 127971d the fault check ran the model bench on the patched copy, and model_sfdr caught it at 25.03 dBc at bin 13 against the 48 dBc row. That run reports no bin-61 figure of the fault.
 
 ## 6. Run time
 
-In `make model` on 455a8a4 at tt_1v80_27 the first lane (trim search and crossing) took 177 s and the second (DC cell runs and step) 211 s, and the model's two tones 2.2 s, with other simulations sharing the machine. In the CI run of 455a8a4 the model bench took 237 s to 382 s a corner. The odd-bin sweep and the mismatch draws take about 25 s more.
+In `make model` on 127971d at tt_1v80_27, limited to two cores, the first lane (trim search and crossing) took 63 s and the second (DC cell runs and step) 102 s, and the model's two tones 1.5 s. The odd-bin sweep took 23 s and the mismatch draws 1 s. In the CI run of 127971d the lanes took 74 s to 110 s and 128 s to 206 s a corner.
 
 ## 7. Limits of the model
 
