@@ -166,9 +166,9 @@ The logic is synthesised, placed and routed on sky130_fd_sc_hd by the stock Open
 | Constraint | Value | Source |
 |---|---|---|
 | CLK period | 2.5 ns | 400 MS/s |
-| Cell flip-flop clock latency from the CLK pin | 0.086 ns early, 0.130 ns late | clock buffer delay of the crossing bench, ff_1v98_85 and ss_1v62_m40 |
-| Cell flip-flop setup | 0.231 ns (ss_1v62_m40), 0.110 ns (ff_1v98_85) | benches/flop_timing.sp, `make flop_timing` |
-| Cell flip-flop hold | -0.083 ns (ss_1v62_m40), -0.054 ns (ff_1v98_85) | benches/flop_timing.sp, `make flop_timing` |
+| Cell flip-flop clock latency from the CLK pin | 0.086 ns early, 0.130 ns late | clock buffer delay of the crossing bench in the CI run, ff_1v98_85 and ss_1v62_m40 |
+| Cell flip-flop setup | 0.231 ns (ss_1v62_m40), 0.110 ns (ff_1v98_85) | benches/flop_timing.sp, `make flop_timing` on 127971d |
+| Cell flip-flop hold | -0.083 ns (ss_1v62_m40), -0.054 ns (ff_1v98_85) | benches/flop_timing.sp, `make flop_timing` on 127971d |
 | Output load of each line | 20 fF | route and cell flip-flop input |
 | Input delay of D[7:0] and RST_N | 1.0 ns max, 0.2 ns min | stated external source |
 
