@@ -224,7 +224,10 @@ A covering run marked "not built yet" is on the pending list.
        cores, SIGNOFF PASS for both configurations, every time-out at least
        3.4 times its longest run; a run of 49029be on the same machine
        running about 20 % slower took 164 core-minutes, which led to the
-       crossing deck's 5 ps step limit (doc/ci.md)
+       crossing deck's 5 ps step limit (doc/ci.md); clean-clone CI run of
+       127971d with the redrawn array on an 8-core AMD EPYC machine: 809 s
+       and 82 core-minutes, SIGNOFF PASS for both configurations, every
+       time-out at least 5.8 times its longest run
    * - R21
      - The transfer bench needs about 23 minutes for its 256 codes and had a
        10-minute time-out, so cells_transfer_error could never leave the
