@@ -289,8 +289,8 @@ xdut    AVDD 0 CLK
 * the decks skip the direct attempt. They give gminsteps = 1 after every
 * reset, so that dynamic gmin stepping goes first and source stepping
 * follows only where it fails. With source stepping first, the first point
-* of the first analysis failed at ss_1v62_m40 sample 5 and ff_1v98_85
-* sample 9, and ngspice crashed in the transient operating point that it
+* failed in the trim analysis of ss_1v62_m40 sample 5 and in the first
+* analysis of ff_1v98_85 sample 9, and ngspice crashed in the transient operating point that it
 * falls back to with KLU. Dynamic gmin stepping took 7 s there, against
 * about 4 s for source stepping at tt_1v80_27.
 *

@@ -21,7 +21,7 @@ The block diagram below shows the signal path.
 
 The transfer is IOUTP = code x ILSB and IOUTN = (255 - code) x ILSB, with ILSB = 2.00 mA / 255 = 7.843 uA at the nominal full scale.
 
-The drawn current array is shown below (130.00 um x 226.88 um). The unit sources and cascodes fill a 16 x 16 grid of 2 x 2 groups inside a ring of dummy units. Each MSB cell takes four groups at mirrored positions about the grid centre (an orbit), so a linear gradient cancels within the cell, and the four LSB cells share one orbit. The thermometer code steps through the orbits in the mirrored-orbit order (current_array drawn layout, section 1). Every MSB common-source net runs on metal3 tracks of equal length between AVSS shields, AVSS has metal4 straps across the full width of the block, a tap ring surrounds the block and every pin lies on its edge. The nineteen switch pairs sit in one row along the output edge. The MSB switch pair is nfet_01v8_lvt with W = 2.25 um and L = 0.15 um, and the LSB pairs are scaled to their currents.
+The drawn current array is shown below (130.00 um x 226.88 um). The unit sources and cascodes fill a 16 x 16 grid, arranged as 8 x 8 groups of 2 x 2 units, inside a ring of dummy units. Each MSB cell takes four groups at mirrored positions about the grid centre (an orbit), so a linear gradient cancels within the cell, and the four LSB cells share one orbit. The thermometer code steps through the orbits in the mirrored-orbit order (current_array drawn layout, section 1). Every MSB common-source net runs on metal3 tracks of equal length between AVSS shields, AVSS has metal4 straps across the full width of the block, a tap ring surrounds the block and every pin lies on its edge. The nineteen switch pairs sit in one row along the output edge. The MSB switch pair is nfet_01v8_lvt with W = 2.25 um and L = 0.15 um, and the LSB pairs are scaled to their currents.
 
 ![Drawn current array](current_array.png)
 
