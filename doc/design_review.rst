@@ -11,8 +11,9 @@ specification, and a third time after the first circuit and its clean-clone
 sign-off (R11 to R16), and cases met while the model, the logic flow and the
 static bench's run time were closed are added (R17 to R19). R20 and R21 come
 from a clean-clone CI run of f205d89 on a slower machine of the same kind,
-R32 to R35 from a review of the drawn array of f205d89, and R42 from a
-run of `make mc SAMPLES=30` beside the review of the 800 MS/s plan.
+R32 to R35 from a review of the drawn array of f205d89, R42 from a
+run of `make mc SAMPLES=30` beside the review of the 800 MS/s plan, and R43
+from a reading of the datasheet against the transfer and the step bench.
 Each finding below held for the plan as written. The table gives the
 failing case, its severity, the fix now in the design and the bench that covers it.
 A covering run marked "not built yet" is on the pending list.
@@ -299,3 +300,10 @@ A covering run marked "not built yet" is on the pending list.
        and its transient fallback come only after it has failed.
      - `make mc SAMPLES=30` on e8968ea with all 90 runs finished; static
        runs of the clean-clone CI run of 127971d, all 33 finished
+   * - R43
+     - The datasheet called code 128 zero differential and gave the settling
+       band in an undefined LSB.
+     - low
+     - Code 128 is IOUTP one ILSB above IOUTN; the band is 7.84 uA, half the
+       differential code step.
+     - datasheet, sections 2 and 4

@@ -34,7 +34,7 @@ The macro has the pins below. In ngspice the logic runs in d_cosim and draws no 
 | AVDD, AVSS | supply | analog supply, 1.62 V to 1.98 V: bias, array, cell flip-flops, drivers and clock buffer |
 | DVDD, DVSS | supply | logic supply for the sky130_fd_sc_hd cells, same range |
 | CLK | input | 400 MHz sample clock, whose rising edge the logic and the cells act on |
-| RST_N | input | asynchronous reset of the input register, released synchronously, which returns the output to code 128 (zero differential) |
+| RST_N | input | asynchronous reset of the input register, released synchronously, which returns the output to code 128 (IOUTP one ILSB above IOUTN) |
 | D[7:0] | input | unsigned code, sampled on the rising edge of CLK |
 | TRIM[4:0] | input | static full-scale trim code (section 5) |
 | VREF | input | reference voltage, 0.40 V nominal, from a source of 10 kohm or less |
@@ -141,7 +141,7 @@ The figures of the drawn array alone come from the CI run of the current array's
 
 ## 4. Timing
 
-A code sampled at rising edge k of CLK reaches the output after rising edge k + 2. The logic launches it from its output register at edge k + 1, and the cell flip-flops capture it at edge k + 2, so the path from the logic to the cells has a whole clock period. Settling is measured from the rising edge of CLK at the macro pin, crossing half of AVDD, to the last time the differential output leaves a band of 0.5 LSB about its final value. The table gives the timing figures at each corner.
+A code sampled at rising edge k of CLK reaches the output after rising edge k + 2. The logic launches it from its output register at edge k + 1, and the cell flip-flops capture it at edge k + 2, so the path from the logic to the cells has a whole clock period. Settling is measured from the rising edge of CLK at the macro pin, crossing half of AVDD, to the last time the differential output leaves a band of 0.5 LSB of the differential output (7.84 uA, half of its 15.69 uA code step) about its final value. Each output alone, against half of its own LSB, settles later and misses 1.5 ns at ss_1v62_m40. The table gives the timing figures at each corner.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit or budget | Bench |
 |---|---|---|---|---|---|---|---|---|
