@@ -6,13 +6,15 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG     := signoff/csdac.toml
-CONFIGS    := signoff/current_array.toml $(CONFIG)
+CONFIGS    := signoff/current_array.toml $(CONFIG) signoff/csdac_hot.toml
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER     ?= tt_1v80_27
 CORNERS    := tt_1v80_27 ss_1v62_m40 ff_1v98_85
 BENCHES    := static tone step crossing loop startup
 CROSSINGS  := ff_1v62_85 ss_1v62_m40_rclow ff_1v98_85_rchigh
 SHORT      := loop startup trim crossing
+STEP_CROSSINGS := tt_1v62_m40 tt_1v62_85 tt_1v98_m40 tt_1v98_85 ss_1v62_85 \
+                  ss_1v98_m40 ss_1v98_85 ff_1v62_m40 ff_1v62_85 ff_1v98_m40
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SAMPLES    ?= 10
@@ -127,7 +129,9 @@ corners: all
 	test -z "$$failed" || { echo "make corners: failed:$$failed"; exit 1; }
 
 # Shortest bench of each block at the crossings of the specification's
-# ranges, which CI does not run.
+# ranges, and the step bench at every crossing of supply and temperature
+# with each process, which CI does not run (CI runs the step bench at
+# ss_1v62_85 through signoff/csdac_hot.toml).
 crossings: all
 	@mkdir -p build/crossings; failed=""; \
 	for corner in $(CROSSINGS); do \
@@ -136,6 +140,9 @@ crossings: all
 	    test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$bench/$$corner"; \
 	  done; \
 	done; \
+	signoff sim -j $(JOBS) --out build/crossings/step corners/crossings.toml step \
+	  --corner $(subst $(space),$(comma),$(STEP_CROSSINGS)) 2>&1 | tee build/crossings/step.log; \
+	test $${PIPESTATUS[0]} -eq 0 || failed="$$failed step"; \
 	test -z "$$failed" || { echo "make crossings: failed:$$failed"; exit 1; }
 
 mc: all
