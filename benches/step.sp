@@ -62,7 +62,7 @@ xdut    AVDD 0 DVDD 0 CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0
 .include $ROOT/benches/cells_off.inc
 
 * saved vectors
-.save v(AVDD) v(CLK) v(IOUTP) v(IOUTN)
+.save v(AVDD) v(CLK) v(IOUTP) v(IOUTN) i(vloadp) i(vloadn)
 
 * ----------------------------------------------------------------------------
 * Steps
@@ -118,6 +118,53 @@ let settle_up = 1e9 * (cross_up - edge_up)
 let settle_down = 1e9 * (cross_down - edge_down)
 echo "settle_up_ns = $&settle_up"
 echo "settle_down_ns = $&settle_down"
+
+* each output alone, against half of its own code step: the last crossing
+* of that band after each edge, the latest of the four
+let ipos = i(vloadp)
+let ineg = i(vloadn)
+let ipos_high = 1e9
+let ipos_low = 1e9
+let ineg_high = 1e9
+let ineg_low = 1e9
+meas tran ipos_high find ipos at=29.9n
+meas tran ipos_low find ipos at=34.9n
+meas tran ineg_high find ineg at=29.9n
+meas tran ineg_low find ineg at=34.9n
+if ipos_high > 1e8 | ipos_low > 1e8 | ineg_high > 1e8 | ineg_low > 1e8
+  echo "error: an output current was not found"
+  quit 1
+end
+let half_pos = 0.5 * abs(ipos_high - ipos_low) / 255
+let half_neg = 0.5 * abs(ineg_high - ineg_low) / 255
+let error_pos_up = abs(ipos - ipos_high)
+let error_pos_down = abs(ipos - ipos_low)
+let error_neg_up = abs(ineg - ineg_high)
+let error_neg_down = abs(ineg - ineg_low)
+let cross_pos_up = -1
+let cross_pos_down = -1
+let cross_neg_up = -1
+let cross_neg_down = -1
+meas tran cross_pos_up when error_pos_up=half_pos cross=last from=$&edge_up to=29.9n
+meas tran cross_pos_down when error_pos_down=half_pos cross=last from=$&edge_down to=34.9n
+meas tran cross_neg_up when error_neg_up=half_neg cross=last from=$&edge_up to=29.9n
+meas tran cross_neg_down when error_neg_down=half_neg cross=last from=$&edge_down to=34.9n
+if cross_pos_up < 0 | cross_pos_down < 0 | cross_neg_up < 0 | cross_neg_down < 0
+  echo "error: an output never left or never reached its half-LSB band"
+  quit 1
+end
+let settle_outputs = cross_pos_up - edge_up
+if cross_neg_up - edge_up > settle_outputs
+  let settle_outputs = cross_neg_up - edge_up
+end
+if cross_pos_down - edge_down > settle_outputs
+  let settle_outputs = cross_pos_down - edge_down
+end
+if cross_neg_down - edge_down > settle_outputs
+  let settle_outputs = cross_neg_down - edge_down
+end
+let settle_outputs = 1e9 * settle_outputs
+echo "settle_outputs_ns = $&settle_outputs"
 
 * the output must hold its old code until the capturing edge
 let window_early = (time ge edge_before) * (time le edge_up)

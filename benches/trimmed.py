@@ -134,6 +134,7 @@ def keep_waveform(run):
 
 def step(code):
     worst = None
+    worst_alone = None
     for end in ("min", "max"):
         run = f"step_delay_{end}"
         figures = simulate("step", run, {"trim_code": code, "logic_delay": f"{{logic_delay_{end}}}"})
@@ -141,12 +142,16 @@ def step(code):
         up = need(figures, "settle_up_ns", run)
         down = need(figures, "settle_down_ns", run)
         early = need(figures, "early_move_lsb", run)
+        alone = need(figures, "settle_outputs_ns", run)
         print(f"settle_{end}_delay_ns = {max(up, down):.4g}")
+        print(f"settle_outputs_{end}_delay_ns = {alone:.4g}")
         print(f"early_move_{end}_delay_lsb = {early:.4g}")
         if early > 0.5:
             fail(f"{run}: the output moved {early:.2f} LSB before the capturing edge")
         worst = max(up, down) if worst is None else max(worst, up, down)
+        worst_alone = alone if worst_alone is None else max(worst_alone, alone)
     print(f"settle_ns = {worst:.4g}")
+    print(f"settle_outputs_ns = {worst_alone:.4g}")
 
 
 def crossing(code):

@@ -77,14 +77,14 @@ T {W=3: SWP rises as soon as QB falls;
 this edge starts the crossing} 1260 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MP_PB
 L=0.15
-W=0.42
+W=1.0
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -93,8 +93,10 @@ C {lab_pin.sym} 1700 30 0 1 {name=l13 lab=SWP}
 C {lab_pin.sym} 1660 0 0 0 {name=l14 lab=SWND}
 C {lab_pin.sym} 1700 -30 0 1 {name=l15 lab=AVDD}
 C {lab_pin.sym} 1700 0 0 1 {name=l16 lab=AVDD}
-T {min size: only holds the output high
-while both switches conduct} 1820 -25 0 0 0.2 0.2 {}
+T {W=1: holds the conducting switch's gate at
+AVDD against the kick of the input edge through
+the other pull-up, which would lift the common-
+source node and slow the full-scale step} 1820 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN_PD1
 L=0.15
 W=0.84
@@ -233,14 +235,14 @@ T {W=3: SWN rises as soon as Q falls;
 this edge starts the crossing} 1260 415 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 440 0 0 {name=MP_NB
 L=0.15
-W=0.42
+W=1.0
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -249,8 +251,10 @@ C {lab_pin.sym} 1700 470 0 1 {name=l45 lab=SWN}
 C {lab_pin.sym} 1660 440 0 0 {name=l46 lab=SWPD}
 C {lab_pin.sym} 1700 410 0 1 {name=l47 lab=AVDD}
 C {lab_pin.sym} 1700 440 0 1 {name=l48 lab=AVDD}
-T {min size: only holds the output high
-while both switches conduct} 1820 415 0 0 0.2 0.2 {}
+T {W=1: holds the conducting switch's gate at
+AVDD against the kick of the input edge through
+the other pull-up, which would lift the common-
+source node and slow the full-scale step} 1820 415 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MN_ND1
 L=0.15
 W=0.84
