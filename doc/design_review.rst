@@ -12,8 +12,9 @@ sign-off (R11 to R16), and cases met while the model, the logic flow and the
 static bench's run time were closed are added (R17 to R19). R20 and R21 come
 from a clean-clone CI run of f205d89 on a slower machine of the same kind,
 R32 to R35 from a review of the drawn array of f205d89, R42 from a
-run of `make mc SAMPLES=30` beside the review of the 800 MS/s plan, and R43
-from a reading of the datasheet against the transfer and the step bench.
+run of `make mc SAMPLES=30` beside the review of the 800 MS/s plan, R43
+from a reading of the datasheet against the transfer and the step bench, and
+R44 from the step bench at the crossings of supply and temperature.
 Each finding below held for the plan as written. The table gives the
 failing case, its severity, the fix now in the design and the bench that covers it.
 A covering run marked "not built yet" is on the pending list.
@@ -307,3 +308,9 @@ A covering run marked "not built yet" is on the pending list.
      - Code 128 is IOUTP one ILSB above IOUTN; the band is 7.84 uA, half the
        differential code step.
      - datasheet, sections 2 and 4
+   * - R44
+     - At ss, 1.62 V, 85 C the step settled in 1.551 ns: a 0.42 um keeper
+       let the conducting gate kick above AVDD.
+     - medium
+     - Keepers of 1.0 um.
+     - settling_ss_1v62_85 row of csdac_hot

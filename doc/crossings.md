@@ -63,7 +63,7 @@ At ff_1v62_85 the unit source keeps 58.6 mV above its saturation voltage during 
 
 ## 4. Redrawn array
 
-The four benches were run again at the three crossings on e8968ea, whose circuits are those of the clean-clone CI run of 127971d, with the redrawn current_array extracted and switches of 1.5 times their first W/L (`signoff sim -j 3 corners/crossings.toml BENCH --corner ff_1v62_85,ss_1v62_m40_rclow,ff_1v98_85_rchigh` for each bench). Every block works there and every row that these benches feed holds, the trim bench included. The figures are given below.
+The four benches were run again at the three crossings by `make crossings` on 2e4c5ba, with the redrawn current_array extracted, switches of 1.5 times their first W/L and switch-driver keepers of 1.0 um (design-failure note "Full-scale step late at slow transistors, 1.62 V and 85 C"). Every block works there and every row that these benches feed holds, the trim bench included. The figures are given below.
 
 | Figure | ff_1v62_85 | ss_1v62_m40_rclow | ff_1v98_85_rchigh | Limit | Bench |
 |---|---|---|---|---|---|
@@ -71,10 +71,29 @@ The four benches were run again at the three crossings on e8968ea, whose circuit
 | Start-up to 1 % (us) | 1.522 | 1.501 | 1.660 | max 5 | startup |
 | Trim code | 18 | 2 | 28 | 0 to 31 | trim |
 | Full scale after trim (mA) | 2.0089 | 1.9911 | 2.0005 | 1.96 to 2.04 | trim |
-| MSB crossing above switch turn-on (mV) | 257.8 | 171.7 | 221.2 | min 50 | crossing |
-| Least LSB crossing above its turn-on (mV) | 222.7 | 177.8 | 189.2 | min 50 | crossing |
-| Common-source dip (mV) | 8.0 | 4.5 | 7.9 | - | crossing |
+| MSB crossing above switch turn-on (mV) | 261.7 | 175.0 | 225.0 | min 50 | crossing |
+| Least LSB crossing above its turn-on (mV) | 227.7 | 181.1 | 195.3 | min 50 | crossing |
+| Common-source dip (mV) | 8.1 | 5.3 | 7.9 | - | crossing |
 | Least stack margin (mV) | 59.9 | 139.8 | 76.3 | - | crossing |
-| CLK pin to crossing (ns) | 0.371 | 0.513 | 0.281 | 0.6 or less | crossing |
+| CLK pin to crossing (ns) | 0.375 | 0.519 | 0.284 | 0.6 or less | crossing |
 
-The least stack margin is again at ff_1v62_85, 59.9 mV against 58.6 mV on the first array, and the MSB crossing margin falls by about 70 mV to 80 mV at every crossing, because the wider switches run at a lower overdrive and so turn on at a higher gate voltage.
+The least stack margin is again at ff_1v62_85, 59.9 mV against 58.6 mV on the first array, and the MSB crossing margin is 65 mV to 75 mV below the first array's at every crossing, because the wider switches run at a lower overdrive and so turn on at a higher gate voltage.
+
+## 5. Settling at the crossings of supply and temperature
+
+The locked corners pair slow transistors with -40 C, and the full-scale step is slowest where the switches' drive is least, which is slow and hot at low supply. The step bench was therefore run on the extracted array at every crossing of 1.62 V and 1.98 V with -40 C and 85 C for each process, the slow corners with high resistors and capacitors and the fast ones with low, as the locked corners pair them (ff_1v62_85 keeps the typical ones of section 1). `make crossings` runs them through `signoff sim -j 3 corners/crossings.toml step`, and CI holds ss_1v62_85 to the 1.5 ns settling limit in the row settling_ss_1v62_85 of signoff/csdac_hot.toml. The figures below are from `make crossings` on 2e4c5ba, with 04414fe, which had 0.42 um driver keepers, beside them.
+
+| Corner | Resistors, capacitors | Settling, 2e4c5ba (ns) | Each output alone, 2e4c5ba (ns) | Settling, 04414fe (ns) | Limit |
+|---|---|---|---|---|---|
+| tt_1v62_m40 | typical | 1.174 | 1.244 | 1.276 | max 1.5 (settling) |
+| tt_1v62_85 | typical | 1.273 | 1.411 | 1.406 | max 1.5 (settling) |
+| tt_1v98_m40 | typical | 1.059 | 1.134 | 1.147 | max 1.5 (settling) |
+| tt_1v98_85 | typical | 1.123 | 1.236 | 1.253 | max 1.5 (settling) |
+| ss_1v62_85 | high | 1.380 | 1.571 | 1.551 | max 1.5 (settling) |
+| ss_1v98_m40 | high | 1.088 | 1.158 | 1.208 | max 1.5 (settling) |
+| ss_1v98_85 | high | 1.175 | 1.302 | 1.328 | max 1.5 (settling) |
+| ff_1v62_m40 | low | 1.117 | 1.190 | 1.200 | max 1.5 (settling) |
+| ff_1v62_85 | typical | 1.188 | 1.311 | 1.299 | max 1.5 (settling) |
+| ff_1v98_m40 | low | 1.017 | 1.087 | 1.110 | max 1.5 (settling) |
+
+Settling is the bench's own figure: the differential output against half of its code step, the later of the two logic delays. The column of each output alone gives the latest of IOUTP and IOUTN, each against half of its own code step (settle_outputs_ns), which no row bounds. Slow and hot at low supply is the worst corner, 1.380 ns against 1.264 ns at ss_1v62_m40 in the same design, and every crossing holds the settling limit. Each output alone settles in 1.571 ns at ss_1v62_85, later than the differential output, because the output that takes the current carries the tail of the common-source nodes while the other is already settled.
