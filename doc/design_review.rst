@@ -313,4 +313,5 @@ A covering run marked "not built yet" is on the pending list.
        let the conducting gate kick above AVDD.
      - medium
      - Keepers of 1.0 um.
-     - settling_ss_1v62_85 row of csdac_hot
+     - settling_ss_1v62_85 row of csdac_hot, 1.380 ns in the clean-clone
+       CI run of b059b55; step bench at the ten crossings on 2e4c5ba

@@ -32,40 +32,50 @@ nominal.
 The drawn current_array is simulated from its capacitance-only extraction in
 every bench that holds it, and the other blocks from their schematics with
 estimated wire loads. The extracted columns below come from `signoff run
-signoff/csdac.toml` in the clean-clone CI run of 127971d (`.ci/run` with an
+signoff/csdac.toml` in the clean-clone CI run of b059b55 (`.ci/run` with an
 empty HOME on 2026-12-22, 8 cores). The schematic columns come from
 `signoff sim --schematic` of the tone, step and crossing benches over the
-three corners on e8968ea, whose circuits are those of 127971d, where the
+three corners on 2e4c5ba, whose circuits are those of b059b55, where the
 array is its SPICE netlist without wire loads. The current_array was redrawn
 at 93645d9 (doc/layout.md), and its switches have had 1.5 times their first
 W/L since e8968ea, so that the step settles with the shielded common-source
-nets (doc/failures/layout-shielded-cs-settling.md). The tone at ss_1v62_m40
+nets (doc/failures/layout-shielded-cs-settling.md). Since 2e4c5ba each switch
+driver's keepers are 1.0 um wide, so that the step settles at slow
+transistors, 1.62 V and 85 C too
+(doc/failures/switching-keeper-hot-settling.md). The tone at ss_1v62_m40
 carries about 0.05 bit of ENOB of scatter from the time steps through the
 switching edges.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| SFDR, bin 13 (dBc) | 58.49 | 58.31 | 58.20 | 58.05 | 58.37 | 57.83 | min 48 | tone |
-| ENOB, bin 13 (bit) | 8.002 | 7.948 | 7.992 | 7.936 | 7.999 | 7.928 | min 7 | tone |
-| Power, transistor circuit (mW) | 4.995 | 5.004 | 4.329 | 4.300 | 5.780 | 5.730 | max 11 at tt | tone |
-| Full-scale settling (ns) | 1.012 | 1.256 | 1.162 | 1.387 | 0.943 | 1.186 | max 1.5 | step |
+| SFDR, bin 13 (dBc) | 58.41 | 58.16 | 57.95 | 58.38 | 58.27 | 58.08 | min 48 | tone |
+| ENOB, bin 13 (bit) | 8.010 | 7.974 | 7.985 | 7.978 | 8.006 | 7.937 | min 7 | tone |
+| Power, transistor circuit (mW) | 4.998 | 5.009 | 4.333 | 4.304 | 5.787 | 5.738 | max 11 at tt | tone |
+| Full-scale settling (ns) | 0.996 | 1.140 | 1.146 | 1.264 | 0.928 | 1.070 | max 1.5 | step |
 | Trim code | 15 | 15 | 24 | 23 | 6 | 5 | 0 to 31 | tone, static |
 | Full scale after trim (mA) | 2.0095 | 2.0122 | 2.0107 | 1.9903 | 2.0126 | 1.9856 | 1.96 to 2.04 | tone, static |
-| MSB crossing above switch turn-on (mV) | 204.9 | 197.9 | 180.9 | 171.7 | 229.3 | 220.2 | min 50 | crossing |
-| Least LSB crossing above its turn-on (mV) | 204.4 | 194.7 | 188.6 | 177.8 | 200.0 | 188.0 | min 50 | crossing |
-| Common-source dip (mV) | 27.4 | 5.9 | 21.4 | 4.5 | 34.9 | 7.9 | - | crossing |
+| MSB crossing above switch turn-on (mV) | 210.9 | 201.1 | 185.4 | 175.0 | 235.9 | 224.0 | min 50 | crossing |
+| Least LSB crossing above its turn-on (mV) | 209.3 | 199.2 | 192.3 | 181.0 | 205.8 | 194.1 | min 50 | crossing |
+| Common-source dip (mV) | 32.6 | 6.0 | 25.3 | 5.3 | 41.5 | 7.9 | - | crossing |
 | Least stack margin (mV) | 106.2 | 106.4 | 122.9 | 125.0 | 96.0 | 99.2 | - | crossing |
-| CLK pin to crossing (ns) | 0.348 | 0.352 | 0.508 | 0.513 | 0.278 | 0.281 | 0.6 or less (plan) | crossing |
+| CLK pin to crossing (ns) | 0.352 | 0.355 | 0.514 | 0.519 | 0.281 | 0.284 | 0.6 or less (plan) | crossing |
 
 An ideal zero-order-hold DAC fed the same 128 codes gives 58.23 dBc and
 8.011 bit on the same measure (tests/test_ideal_tone.py). The power row
 counts the transistor circuit only, because the logic runs in d_cosim and
 draws no current; the logic's own power from the flow is 1.84 mW at most
-(section 2.4). The extracted step settles 0.22 ns to 0.25 ns later than the
+(section 2.4). The extracted step settles 0.12 ns to 0.14 ns later than the
 schematic one, because behind the AVSS shields each MSB cell's 120 fF to
-125 fF of common-source wiring is charged in a full-scale step. The first
-drawn array settled in 1.150, 1.341 and 1.071 ns (CI run of 0ed7935), with
-common-source wiring of 66 fF to 161 fF that lay mostly between cells.
+125 fF of common-source wiring moves with its common-source node in a
+full-scale step. The first drawn array settled in 1.150, 1.341 and 1.071 ns
+(CI run of 0ed7935), with common-source wiring of 66 fF to 161 fF that lay
+mostly between cells.
+
+The same CI run holds the settling row at ss_1v62_85 (ss, 1.62 V, 85 C, high
+resistors and capacitors), the slowest crossing of supply and temperature,
+through `signoff run signoff/csdac_hot.toml` (SIGNOFF PASS): the extracted
+step settles in 1.380 ns there, against 1.551 ns with the 0.42 um keepers of
+04414fe.
 
 The bias loop holds no part of the array, and its figures from the same CI
 run are given below.
@@ -80,7 +90,7 @@ run are given below.
 The static bench sets each cell's slave latch in DC and sweeps the twenty cell
 states in one continued DC sweep, then builds the 256 codes from them
 (doc/static.md). The table gives the worst INL and DNL of every static run of
-the clean-clone CI run of 127971d, on the extracted array. Every run finished
+the clean-clone CI run of b059b55, on the extracted array. Every run finished
 and every cell of every run was read at a rail.
 
 | Corner | Nominal | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
@@ -91,7 +101,7 @@ and every cell of every run was read at a rail.
 
 All 33 runs lie well inside the 0.5 LSB INL and 0.3 LSB DNL rows and the
 0.25 LSB INL stretch row (worst 0.1799 LSB INL and 0.1510 LSB DNL, both at
-ss_1v62_m40). The 33 runs took 30 s to 121 s each in that run (doc/ci.md).
+ss_1v62_m40). The 33 runs took 27 s to 115 s each in that run (doc/ci.md).
 The full-scale row is met at every corner (2.0122, 1.9903 and 1.9856 mA
 nominal, codes 15, 23 and 5), and every sample trimmed to between 1.9853 and
 2.0122 mA. Since 1446428 the static decks start every analysis with dynamic
@@ -99,11 +109,13 @@ gmin stepping at every supply. Before that, ff_1v98_85 sample 9 crashed in
 the CI run of e1c9666 after source stepping failed at its first point, the
 case of design review R42.
 
-The 30-seed run of `make mc SAMPLES=30` on e8968ea (one `signoff sim -j 5` of
-the static bench over the three corners, extracted array, 14.3 minutes on the
-8-core machine of section 2.5 beside three schematic runs) finished all 90
-sample runs and the three nominal runs, and every one of them lies inside the
-INL and DNL rows and the INL stretch row.
+The 30-seed run of `make mc SAMPLES=30` on e8968ea (one `signoff sim -j 5`
+of the static bench over the three corners, extracted array, 14.3 minutes on
+the 8-core machine of section 2.5 beside three schematic runs) finished all
+90 sample runs and the three nominal runs, and every one of them lies inside
+the INL and DNL rows and the INL stretch row. Its circuits differ from
+b059b55 only in the switch drivers' keepers, and the static bench holds every
+switch gate at a rail; the 30-seed run was not repeated on b059b55.
 
 | Corner | Finished | INL mean (LSB) | INL sigma | INL worst | DNL mean (LSB) | DNL sigma | DNL worst |
 |---|---|---|---|---|---|---|---|
@@ -119,7 +131,7 @@ extracted devices are numbered differently. The placement's gain is against
 gradients, which no bench with the kit's models sees (section 2.2).
 
 The transfer bench sweeps the twenty states, codes 0 and 255 and both sides
-of every MSB carry (32 codes) at tt_1v80_27. In the CI run of 127971d the
+of every MSB carry (32 codes) at tt_1v80_27. In the CI run of b059b55 the
 swept codes and the sum of the twenty cell states differ by 0.0000 LSB (row
 limit 0.02 LSB). `make transfer` on daa4e32, on the first drawn array, swept
 all 256 codes in 668 s: the swept transfer and the sum of the states differ by
@@ -160,19 +172,22 @@ run gave the figures below beside the transistor tone.
 
 | Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | Limit |
 |---|---|---|---|---|
-| Model SFDR, bin 13 (dBc) | 58.32 | 58.38 | 58.30 | min 48 at tt |
-| Transistor SFDR, bin 13, extracted (dBc) | 58.31 | 58.05 | 57.83 | - |
-| Model against transistors (dB) | 0.01 | 0.33 | 0.47 | max 3 at tt (goal) |
-| Model ENOB, bin 13 (bit) | 7.997 | 8.004 | 7.980 | - |
-| Model SFDR, bin 61 (dBc) | 52.91 | 54.16 | 50.37 | min 50 (stretch) |
+| Model SFDR, bin 13 (dBc) | 58.31 | 58.37 | 58.31 | min 48 at tt |
+| Transistor SFDR, bin 13, extracted (dBc) | 58.16 | 58.38 | 58.08 | - |
+| Model against transistors (dB) | 0.15 | -0.01 | 0.23 | max 3 at tt (goal) |
+| Model ENOB, bin 13 (bit) | 7.993 | 8.004 | 7.987 | - |
+| Model SFDR, bin 61 (dBc) | 52.16 | 54.18 | 51.34 | min 50 (stretch) |
 
 The bin-61 figure at ff_1v98_85 is the closest to its row. It follows the
 switches' gate feedthrough, which grows with their size, and with twice the
-first switches' W/L it fell to 49.49 dBc (CI run of e1c9666).
+first switches' W/L it fell to 49.49 dBc (CI run of e1c9666). It moves with
+the switch drivers' keepers too: 50.37 dBc with 0.42 um keepers (CI run of
+127971d), 49.53 dBc with 1.5 um (`signoff sim` of the model bench) and
+51.34 dBc with the 1.0 um of this design.
 
-`make model` on 127971d (tt_1v80_27, unit sigma of 0.714 % from the CI run's
+`make model` on b059b55 (tt_1v80_27, unit sigma of 0.714 % from the CI run's
 ten static samples at tt_1v80_27) swept every odd bin from 1 to 63, with the
-worst SFDR of 52.91 dBc at bin 61, and drew 1,000 arrays: peak INL 0.0991 LSB
+worst SFDR of 52.16 dBc at bin 61, and drew 1,000 arrays: peak INL 0.0991 LSB
 mean and 0.2566 LSB worst, peak DNL 0.0735 LSB mean and 0.1451 LSB worst.
 The datasheet (doc/datasheet.md, section 7) plots both.
 
@@ -193,7 +208,7 @@ unchanged since the CI run of 455a8a4, and so are its figures.
 | Logic power at 400 MHz, activity 0.5, greatest corner (mW) | 1.84 | 2.0 (plan) |
 
 The step bench runs at both ends of the clock-to-output window and settles
-within 4 ps at both (1.256, 1.387 and 1.186 ns at the greatest delay).
+within 4 ps at both (1.140, 1.264 and 1.070 ns at the greatest delay).
 The three planted faults (an open Miller capacitor, an MSB cell with its
 outputs swapped, a stuck decoder line) were each caught by their rows in the
 same CI run, and so was the array's (a unit drawn with the wrong width,
@@ -207,16 +222,20 @@ with low resistors, fast and hot with high resistors), on e8968ea with the
 redrawn array extracted. Every block works there and every row that those
 benches feed holds, with the least stack margin of 59.9 mV at ff_1v62_85.
 doc/crossings.md gives the figures of that run and of the earlier one on the
-schematic.
+schematic. On 2e4c5ba the same four benches were run again at those three
+corners, and the step bench at every crossing of 1.62 V and 1.98 V with
+-40 C and 85 C for each process: slow transistors at 1.62 V and 85 C are the
+slowest, 1.380 ns against the 1.5 ns row, and every crossing holds it
+(doc/crossings.md, sections 4 and 5).
 
-The last clean-clone CI run, of 127971d (`.ci/run` in a clean clone beside
+The last clean-clone CI run, of b059b55 (`.ci/run` in a clean clone beside
 the shared folder, HOME empty, under `/usr/bin/time -v`, nothing else on the
 machine), ran on a machine with `nproc` 8 and an AMD EPYC processor with one
-32 MiB L3 cache. It took 809 s (13.5 minutes) of wall time and 4,936 s
-(82 core-minutes) of user and system time, inside the aims of 30 minutes on
-8 cores and 150 core-minutes, and ended in SIGNOFF PASS for current_array and
-for csdac, exit 0. Every bench's time-out held at least 5.8 times its longest
-run there (the model, 208 s against 20 minutes). The last run on the
+32 MiB L3 cache. It took 860 s (14.3 minutes) of wall time and 4,669 s
+(78 core-minutes) of user and system time, inside the aims of 30 minutes on
+8 cores and 150 core-minutes, and ended in SIGNOFF PASS for current_array,
+csdac and csdac_hot, exit 0. Every bench's time-out held at least 6.1 times
+its longest run there (the model, 197 s against 20 minutes). The last run on the
 developers' earlier machine, an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz
 with one 35.8 MiB L3 cache, was of 0ed7935 with the first drawn array: 1,281 s
 and 127 core-minutes, with every time-out at least 3.4 times its longest run.
@@ -232,7 +251,7 @@ Two commands set up and run the design from a clone:
 
 ```
 make sch     # leaf netlists, logic, stimuli and array layout, then the static and tone benches at tt_1v80_27
-make test    # unit tests, signoff run on signoff/current_array.toml and signoff/csdac.toml, then the pending list
+make test    # unit tests, signoff run on signoff/current_array.toml, signoff/csdac.toml and signoff/csdac_hot.toml, then the pending list
 ```
 
 `signoff run` uses every core of the machine; `make test SIGNOFF_JOBS=N`
@@ -248,7 +267,7 @@ are recorded in the README and in doc/, failures too.
 | `make trim CORNER=ss_1v62_m40` | the trim search at one corner |
 | `make transfer` | the full 256-code DC sweep against the twenty-state transfer at tt_1v80_27 |
 | `make layout` | the array script, `signoff run` of current_array, its picture, then tone and step on the extracted array |
-| `make crossings` | the shortest bench of each block at the corners that the ranges allow beyond the locked three (corners/crossings.toml, outside CI) |
+| `make crossings` | the shortest bench of each block at the corners that the ranges allow beyond the locked three, and the step bench at every crossing of supply and temperature (corners/crossings.toml, outside CI) |
 
 The logic and its flow have targets of their own, listed below.
 
@@ -289,7 +308,7 @@ The sources are arranged as follows.
 | benches/ | ngspice testbenches, the shared trim search, the driver of the d_cosim benches, the model bench and the logic bench |
 | measure/ | INL, DNL, spectrum and common-source wiring measurements |
 | layout/ | floor plan of the current_array, its Magic script, its gradient figures from the drawn unit positions, and its picture |
-| signoff/ | sign-off configurations of the macro and of current_array, locked limits and the pending list |
+| signoff/ | sign-off configurations of the macro, of its settling at slow transistors, 1.62 V and 85 C (csdac_hot), and of current_array, locked limits and the pending list |
 | corners/ | the corner crossings beyond the locked corners, run outside CI |
 | tests/ | unit tests of the measurements and planted faults |
 | doc/ | datasheet with its plots and their script, design review, static method, model, logic, layout, transient settings, crossings, CI and design-failure notes |

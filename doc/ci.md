@@ -1,22 +1,24 @@
 # Continuous integration
 
-`.ci/run` installs make, patch, rsync, time, numpy and pytest, checks that ngspice, xschem, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD, signoff, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the sky130A PDK are present, and runs `make test`. That builds the leaf netlists, the logic, the stimuli and the array layout, runs the unit tests of the measurement code, `signoff run` on signoff/current_array.toml and on signoff/csdac.toml, and prints the pending list. Its last line but one is its own wall time (`ci wall time`). `signoff run` uses SIGNOFF_JOBS cores, by default every core of the machine (`nproc`).
+`.ci/run` installs make, patch, rsync, time, numpy and pytest, checks that ngspice, xschem, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD, signoff, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the sky130A PDK are present, and runs `make test`. That builds the leaf netlists, the logic, the stimuli and the array layout, runs the unit tests of the measurement code, `signoff run` on signoff/current_array.toml, signoff/csdac.toml and signoff/csdac_hot.toml (the settling row at slow transistors, 1.62 V and 85 C), and prints the pending list. Its last line but one is its own wall time (`ci wall time`). `signoff run` uses SIGNOFF_JOBS cores, by default every core of the machine (`nproc`).
 
 CI must end within 30 minutes on 8 cores and within 150 core-minutes (user and system time of `/usr/bin/time -v` around `.ci/run`), and every bench's time-out must hold at least three times its longest run, so that a machine twice as slow still passes.
 
 ## 1. Last clean-clone run
 
-`.ci/run` was run in a clean clone of 127971d beside the shared folder, with an empty HOME, under `/usr/bin/time -v`, on 2026-12-22, with nothing else on the machine. Both configurations ended in SIGNOFF PASS and the run exited 0. The machine and the figures are given below.
+`.ci/run` was run in a clean clone of b059b55 beside the shared folder, with an empty HOME, under `/usr/bin/time -v`, on 2026-12-22, with nothing else on the machine. All three configurations ended in SIGNOFF PASS and the run exited 0. The machine and the figures are given below.
 
 | Measure | Value | Aim |
 |---|---|---|
 | Machine | `nproc` 8, AMD EPYC, one 32 MiB L3 cache | - |
-| Wall time | 809 s (13.5 minutes; `ci wall time` 810 s) | 30 minutes or less |
-| User and system time | 4,936 s (82 core-minutes) | 150 core-minutes or less |
+| Wall time | 860 s (14.3 minutes; `ci wall time` 860 s) | 30 minutes or less |
+| User and system time | 4,669 s (78 core-minutes) | 150 core-minutes or less |
 | Largest resident set | 1.3 GB | - |
-| Longest run against its time-out | 5.8 times or more for every bench (least for the model, 208 s against 20 minutes) | 3 times or more |
+| Longest run against its time-out | 6.1 times or more for every bench (least for the model, 197 s against 20 minutes) | 3 times or more |
 
-The run before it, of e1c9666 on the same machine, took 723 s and 71 core-minutes and ended in SIGNOFF FAIL, because ff_1v98_85 sample 9 of the static bench crashed (design review R42). That run had switches of twice the first W/L, and its other binding rows were met. The runs of 0ed7935 on an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz with one 35.8 MiB L3 cache took 1,281 s and 127 core-minutes (section 5), so this run took about 35 % less core time. The redrawn array holds the same devices as the first one and its extraction about 4 % more capacitors, and the transient iterations of each bench moved by 1 % or less, except the startup bench's by up to 5 %. How much of the difference is the machine was not measured on one machine with both commits.
+The run before it, of 127971d on the same machine, took 809 s and 82 core-minutes and ended in SIGNOFF PASS for current_array and csdac; it had no csdac_hot configuration, whose one step run took 131 s in the run of b059b55, and switch-driver keepers of 0.42 um.
+
+Before that, the run of e1c9666 on the same machine took 723 s and 71 core-minutes and ended in SIGNOFF FAIL, because ff_1v98_85 sample 9 of the static bench crashed (design review R42). That run had switches of twice the first W/L, and its other binding rows were met. The runs of 0ed7935 on an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz with one 35.8 MiB L3 cache took 1,281 s and 127 core-minutes (section 5), so the run of 127971d took about 35 % less core time. The redrawn array holds the same devices as the first one and its extraction about 4 % more capacitors, and the transient iterations of each bench moved by 1 % or less, except the startup bench's by up to 5 %. How much of the difference is the machine was not measured on one machine with both commits.
 
 ## 2. Where the time goes
 

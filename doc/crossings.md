@@ -81,7 +81,7 @@ The least stack margin is again at ff_1v62_85, 59.9 mV against 58.6 mV on the fi
 
 ## 5. Settling at the crossings of supply and temperature
 
-The locked corners pair slow transistors with -40 C, and the full-scale step is slowest where the switches' drive is least, which is slow and hot at low supply. The step bench was therefore run on the extracted array at every crossing of 1.62 V and 1.98 V with -40 C and 85 C for each process, the slow corners with high resistors and capacitors and the fast ones with low, as the locked corners pair them (ff_1v62_85 keeps the typical ones of section 1). `make crossings` runs them through `signoff sim -j 3 corners/crossings.toml step`, and CI holds ss_1v62_85 to the 1.5 ns settling limit in the row settling_ss_1v62_85 of signoff/csdac_hot.toml. The figures below are from `make crossings` on 2e4c5ba, with 04414fe, which had 0.42 um driver keepers, beside them.
+The locked corners pair slow transistors with -40 C, and the full-scale step is slowest where the switches' drive is least, which is slow and hot at low supply. The step bench was therefore run on the extracted array at every crossing of 1.62 V and 1.98 V with -40 C and 85 C for each process, the slow corners with high resistors and capacitors and the fast ones with low, as the locked corners pair them (ff_1v62_85 keeps the typical ones of section 1). `make crossings` runs them through one `signoff sim` of corners/crossings.toml's step bench over those ten corners, and CI holds ss_1v62_85 to the 1.5 ns settling limit in the row settling_ss_1v62_85 of signoff/csdac_hot.toml. The figures below are from `make crossings` on 2e4c5ba, with 04414fe, which had 0.42 um driver keepers, beside them.
 
 | Corner | Resistors, capacitors | Settling, 2e4c5ba (ns) | Each output alone, 2e4c5ba (ns) | Settling, 04414fe (ns) | Limit |
 |---|---|---|---|---|---|
@@ -96,4 +96,4 @@ The locked corners pair slow transistors with -40 C, and the full-scale step is 
 | ff_1v62_85 | typical | 1.188 | 1.311 | 1.299 | max 1.5 (settling) |
 | ff_1v98_m40 | low | 1.017 | 1.087 | 1.110 | max 1.5 (settling) |
 
-Settling is the bench's own figure: the differential output against half of its code step, the later of the two logic delays. The column of each output alone gives the latest of IOUTP and IOUTN, each against half of its own code step (settle_outputs_ns), which no row bounds. Slow and hot at low supply is the worst corner, 1.380 ns against 1.264 ns at ss_1v62_m40 in the same design, and every crossing holds the settling limit. Each output alone settles in 1.571 ns at ss_1v62_85, later than the differential output, because the output that takes the current carries the tail of the common-source nodes while the other is already settled.
+Settling is the bench's own figure: the differential output against half of its code step, the later of the two logic delays. The column of each output alone gives the latest of IOUTP and IOUTN, each against half of its own code step (settle_outputs_ns), which no row bounds. Slow and hot at low supply is the worst corner, 1.380 ns against 1.264 ns at ss_1v62_m40 (both in the clean-clone CI run of b059b55, which gives the same 1.380 ns as the run above), and every crossing holds the settling limit. Each output alone settles in 1.571 ns at ss_1v62_85, later than the differential output, because the output that takes the current carries the tail of the common-source nodes while the other is already settled.

@@ -56,14 +56,14 @@ A limit is the specification's, and a budget is the architecture's (Architecture
 
 | Run | Command | Commit | Current array |
 |---|---|---|---|
-| CI | clean-clone CI run (`.ci/run`: `signoff run` on both configurations, empty HOME, 8 cores, SIGNOFF PASS on both) | 127971d | extracted |
+| CI | clean-clone CI run (`.ci/run`: `signoff run` on signoff/current_array.toml, signoff/csdac.toml and signoff/csdac_hot.toml, empty HOME, 8 cores, SIGNOFF PASS on all three) | b059b55 | extracted |
 | MC | `make mc SAMPLES=30`, static bench, 30 fixed seeds at each corner | e8968ea | extracted |
-| Schematic | `signoff sim --schematic`, tone, step and crossing benches, three corners | e8968ea | schematic |
+| Schematic | `signoff sim --schematic`, tone, step and crossing benches, three corners | 2e4c5ba | schematic |
 | Outcap | `signoff sim signoff/current_array.toml outcap`, three corners | e8968ea | extracted |
 | Ideal | measure/spectrum.py on the tone bench's 128 codes, each held for one clock period (tests/test_ideal_tone.py) | this revision | none |
-| MODEL | `make model`: the model bench at tt_1v80_27, every odd bin from 1 to 63, 1,000 mismatch draws with the unit sigma of the CI run's static samples at tt_1v80_27 | 127971d | extracted |
+| MODEL | `make model`: the model bench at tt_1v80_27, every odd bin from 1 to 63, 1,000 mismatch draws with the unit sigma of the CI run's static samples at tt_1v80_27 | b059b55 | extracted |
 
-Commit e8968ea holds the same circuits as 127971d, which adds documents only.
+Commit b059b55 holds the same circuits as 2e4c5ba and adds documents only. The MC and Outcap runs are from e8968ea, whose circuits differ from those of b059b55 only in the two keepers of each switch driver (0.42 um then, 1.0 um now); they were not repeated. Both benches hold every switch gate at a rail, and the ten static samples a corner of the CI run give the same INL and DNL, to the fourth decimal, as the CI run of 127971d on the circuits of e8968ea.
 
 ### 3.2 Dynamic and DC figures
 
@@ -71,19 +71,19 @@ The table gives the figures of the whole macro at each corner. The ideal column 
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Ideal | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|---|
-| SFDR, bin 13 of 128 (dBc) | 58.49 | 58.31 | 58.20 | 58.05 | 58.37 | 57.83 | 58.23 | min 48 | tone |
-| ENOB, bin 13 (bit) | 8.002 | 7.948 | 7.992 | 7.936 | 7.999 | 7.928 | 8.011 | min 7 | tone |
+| SFDR, bin 13 of 128 (dBc) | 58.41 | 58.16 | 57.95 | 58.38 | 58.27 | 58.08 | 58.23 | min 48 | tone |
+| ENOB, bin 13 (bit) | 8.010 | 7.974 | 7.985 | 7.978 | 8.006 | 7.937 | 8.011 | min 7 | tone |
 | Full scale after trim (mA) | 2.0095 | 2.0122 | 2.0107 | 1.9903 | 2.0126 | 1.9856 | - | 1.96 to 2.04 | static, tone |
-| MSB crossing above switch turn-on (mV) | 204.9 | 197.9 | 180.9 | 171.7 | 229.3 | 220.2 | - | min 50 | crossing |
-| Least LSB crossing above its turn-on (mV) | 204.4 | 194.7 | 188.6 | 177.8 | 200.0 | 188.0 | - | min 50 | crossing |
-| Common-source dip (mV) | 27.4 | 5.9 | 21.4 | 4.5 | 34.9 | 7.9 | - | - | crossing |
+| MSB crossing above switch turn-on (mV) | 210.9 | 201.1 | 185.4 | 175.0 | 235.9 | 224.0 | - | min 50 | crossing |
+| Least LSB crossing above its turn-on (mV) | 209.3 | 199.2 | 192.3 | 181.0 | 205.8 | 194.1 | - | min 50 | crossing |
+| Common-source dip (mV) | 32.6 | 6.0 | 25.3 | 5.3 | 41.5 | 7.9 | - | - | crossing |
 | Least stack margin (mV) | 106.2 | 106.4 | 122.9 | 125.0 | 96.0 | 99.2 | - | - | crossing |
 
 The schematic columns come from the Schematic run and the extracted columns from the CI run. Both ran the logic at the flow's clock-to-output delay of 1.603 ns. Settling is given in section 4 and power in section 6.
 
-The output spectrum of the CI run at tt_1v80_27 is plotted below, with the ideal zero-order hold of the same codes marked on each bin. Every spur of the transistor circuit above -70 dBc lies within 2.1 dB of the ideal hold's spur in the same bin, and the largest (bin 33) is the ideal hold's largest too.
+The output spectrum of the CI run at tt_1v80_27 is plotted below, with the ideal zero-order hold of the same codes marked on each bin. Every spur of the transistor circuit above -70 dBc lies within 1.7 dB of the ideal hold's spur in the same bin, and the largest (bin 33) is the ideal hold's largest too.
 
-![Bin-13 output spectrum, CI run of 127971d, extracted array, tt_1v80_27](spectrum.png)
+![Bin-13 output spectrum, CI run of b059b55, extracted array, tt_1v80_27](spectrum.png)
 
 The bias loop holds no part of the array, and its figures from the CI run are given below.
 
@@ -121,11 +121,11 @@ The transfer bench sweeps code 0, code 255 and both sides of every MSB carry (32
 
 The plot below gives INL and DNL against code for the nominal run at tt_1v80_27 and for the sample with the largest INL of the CI run (ss_1v62_m40, sample 6). The steps of the INL at every sixteenth code are the MSB cells' errors.
 
-![INL and DNL against code, CI run of 127971d, extracted array](linearity.png)
+![INL and DNL against code, CI run of b059b55, extracted array](linearity.png)
 
 ### 3.4 Drawn current array
 
-The figures of the drawn array alone come from the CI run of the current array's own configuration (SIGNOFF PASS), from the Outcap run, and from the log of the layout script in `make gds` on 127971d.
+The figures of the drawn array alone come from the CI run of the current array's own configuration (SIGNOFF PASS), from the Outcap run, and from the log of the layout script, which `make test` runs through `make gds`, in the CI run of b059b55.
 
 | Figure | Value | Limit or budget |
 |---|---|---|
@@ -141,23 +141,26 @@ The figures of the drawn array alone come from the CI run of the current array's
 
 ## 4. Timing
 
-A code sampled at rising edge k of CLK reaches the output after rising edge k + 2. The logic launches it from its output register at edge k + 1, and the cell flip-flops capture it at edge k + 2, so the path from the logic to the cells has a whole clock period. Settling is measured from the rising edge of CLK at the macro pin, crossing half of AVDD, to the last time the differential output leaves a band of 0.5 LSB of the differential output (7.84 uA, half of its 15.69 uA code step) about its final value. Each output alone, against half of its own LSB, settles later and misses 1.5 ns at ss_1v62_m40. The table gives the timing figures at each corner.
+A code sampled at rising edge k of CLK reaches the output after rising edge k + 2. The logic launches it from its output register at edge k + 1, and the cell flip-flops capture it at edge k + 2, so the path from the logic to the cells has a whole clock period. Settling is measured from the rising edge of CLK at the macro pin, crossing half of AVDD, to the last time the differential output leaves a band of 0.5 LSB of the differential output (7.84 uA, half of its 15.69 uA code step) about its final value. Each output alone, against half of its own LSB (3.92 uA), settles later, as the second row of the table gives. The table gives the timing figures at each corner.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit or budget | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Full-scale step settled to 0.5 LSB (ns) | 1.012 | 1.256 | 1.162 | 1.387 | 0.943 | 1.186 | max 1.5 | step |
-| CLK pin to switch crossing (ns) | 0.348 | 0.352 | 0.508 | 0.513 | 0.278 | 0.281 | budget 0.6 | crossing |
+| Full-scale step settled to 0.5 LSB (ns) | 0.996 | 1.140 | 1.146 | 1.264 | 0.928 | 1.070 | max 1.5 | step |
+| Each output alone settled to half of its own LSB (ns) | 1.001 | 1.237 | 1.150 | 1.343 | 0.934 | 1.169 | - | step |
+| CLK pin to switch crossing (ns) | 0.352 | 0.355 | 0.514 | 0.519 | 0.281 | 0.284 | budget 0.6 | crossing |
 | Clock buffer delay (ns) | 0.099 | 0.099 | 0.130 | 0.130 | 0.086 | 0.086 | - | crossing |
-| Switch gate fall time (ns) | 0.059 | 0.062 | 0.066 | 0.070 | 0.053 | 0.056 | budget 0.1 at ss | crossing |
-| Output move before the capturing edge (LSB) | 0.021 | 0.034 | 0.022 | 0.031 | 0.029 | 0.036 | 0.5 (bench check) | step |
+| Switch gate fall time (ns) | 0.061 | 0.064 | 0.068 | 0.072 | 0.054 | 0.057 | budget 0.1 at ss | crossing |
+| Output move before the capturing edge (LSB) | 0.019 | 0.030 | 0.019 | 0.028 | 0.027 | 0.032 | 0.5 (bench check) | step |
 
-The schematic columns come from the Schematic run, and the extracted columns from the CI run. The step bench runs each step at the least and at the greatest clock-to-output delay of the logic (0.453 ns and 1.603 ns from CLK, the window that the flow reports, section 4.1), and the settling at the two delays differs by 4 ps or less at every corner. The last row is the largest move of the output between the edge before the capturing edge and the capturing edge, which shows that no code races through the cell flip-flops.
+The schematic columns come from the Schematic run, and the extracted columns from the CI run. The step bench runs each step at the least and at the greatest clock-to-output delay of the logic (0.453 ns and 1.603 ns from CLK, the window that the flow reports, section 4.1), and the settling at the two delays differs by 4 ps or less at every corner (1 ps or less in the CI run). The last row is the largest move of the output between the edge before the capturing edge and the capturing edge, which shows that no code races through the cell flip-flops.
 
-The extracted array settles 0.22 ns to 0.25 ns later than the schematic array. Its MSB common-source nets carry 120 fF to 125 fF of shielded wiring to AVSS, which is charged through the switch in a full-scale step, and the switches are sized at 1.5 times their first W/L to keep the step inside 1.5 ns at ss_1v62_m40.
+The extracted array settles 0.12 ns to 0.14 ns later than the schematic array. Its MSB common-source nets carry 120 fF to 125 fF of shielded wiring to AVSS, which moves with the common-source node in a full-scale step and couples to VBC, and the output that takes the current carries the tail. The switches have 1.5 times their first W/L, and in each switch driver a 1.0 um keeper holds the gate of the conducting switch at AVDD against the kick of the clocked edge, which would otherwise lift the common-source node (design-failure note "Full-scale step late at slow transistors, 1.62 V and 85 C").
 
-The full-scale steps of the CI run at tt_1v80_27 are plotted below at both logic delays, as the differential output and as its error in LSB. The grey band is 0.5 LSB and the dashed line the 1.5 ns limit. The two logic delays give curves that lie on top of each other. Before the transition the output moves about 30 mV against the step while the switch gates swing.
+The switches' drive is least at slow transistors, low supply and 85 C, a crossing of the specification's ranges that the locked corners do not hold. At ss_1v62_85 (ss, 1.62 V, 85 C, high resistors and capacitors) the CI run holds the extracted step to the same 1.5 ns limit (row settling_ss_1v62_85 of signoff/csdac_hot.toml): it settles in 1.380 ns, and each output alone in 1.571 ns. The step bench at every other crossing of supply and temperature with tt, ss and ff settles in 1.017 ns to 1.273 ns (`make crossings` on 2e4c5ba, doc/crossings.md, section 5).
 
-![Full-scale step from the CLK edge, CI run of 127971d, extracted array, tt_1v80_27](step.png)
+The full-scale steps of the CI run at tt_1v80_27 are plotted below at both logic delays, as the differential output and as its error in LSB. The grey band is 0.5 LSB and the dashed line the 1.5 ns limit. The two logic delays give curves that lie on top of each other. Before the transition the output moves about 19 mV against the step while the switch gates swing.
+
+![Full-scale step from the CLK edge, CI run of b059b55, extracted array, tt_1v80_27](step.png)
 
 ### 4.1 Logic timing at the pins
 
@@ -206,7 +209,7 @@ The range covers the res_high_po corners (-14.8 % and +13.8 %), the resistor's t
 
 The Schematic run found codes 15, 24 and 6. The plot below gives all 32 readings of the CI run's tone bench at each corner (dots, the chosen code circled) with a line of (60 + code) / 75 through the reading at code 15. The readings lie within 0.7 % of that line at tt_1v80_27 and ss_1v62_m40, and within 1.4 % at ff_1v98_85, where they fall below it towards code 31.
 
-![Full scale against trim code, CI run of 127971d, extracted array](trim.png)
+![Full scale against trim code, CI run of b059b55, extracted array](trim.png)
 
 ## 6. Power
 
@@ -214,7 +217,7 @@ The power row counts the transistor circuit alone, because the logic in d_cosim 
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Transistor power with the bin-13 tone (mW) | 4.995 | 5.004 | 4.329 | 4.300 | 5.780 | 5.730 | max 11 at tt | tone |
+| Transistor power with the bin-13 tone (mW) | 4.998 | 5.009 | 4.333 | 4.304 | 5.787 | 5.738 | max 11 at tt | tone |
 
 The schematic columns come from the Schematic run and the extracted columns from the CI run. The budget at tt_1v80_27 is 5.2 mW, made of 3.6 mW for the full-scale current, 0.54 mW for the bias loop and cascode bias, and 1.0 mW for the clock buffer, flip-flops and drivers.
 
@@ -232,17 +235,17 @@ The real-number SystemVerilog model (rtl/csdac_model.sv, doc/model.md) is for th
 
 | Figure | tt model | tt extracted | ss model | ss extracted | ff model | ff extracted | Ideal | Limit |
 |---|---|---|---|---|---|---|---|---|
-| SFDR, bin 13 (dBc) | 58.32 | 58.31 | 58.38 | 58.05 | 58.30 | 57.83 | 58.23 | min 48 (model, tt) |
-| ENOB, bin 13 (bit) | 7.997 | 7.948 | 8.004 | 7.936 | 7.980 | 7.928 | 8.011 | - |
-| SFDR, bin 61 (dBc) | 52.91 | - | 54.16 | - | 50.37 | - | - | min 50 (stretch) |
-| Output time constant, IOUTP (ps) | 128.2 | - | 122.7 | - | 129.9 | - | - | - |
-| CLK pin to crossing, MSB cell (ps) | 351.8 | 352 | 512.5 | 513 | 281.0 | 281 | - | - |
+| SFDR, bin 13 (dBc) | 58.31 | 58.16 | 58.37 | 58.38 | 58.31 | 58.08 | 58.23 | min 48 (model, tt) |
+| ENOB, bin 13 (bit) | 7.993 | 7.974 | 8.004 | 7.978 | 7.987 | 7.937 | 8.011 | - |
+| SFDR, bin 61 (dBc) | 52.16 | - | 54.18 | - | 51.34 | - | - | min 50 (stretch) |
+| Output time constant, IOUTP (ps) | 113.1 | - | 104.8 | - | 114.4 | - | - | - |
+| CLK pin to crossing, MSB cell (ps) | 355.1 | 355 | 518.2 | 519 | 283.5 | 284 | - | - |
 
-The model's bin-13 SFDR lies 0.01 dB above the transistor tone at tt_1v80_27 (model_agreement_db, against the 3 dB goal), 0.33 dB above it at ss_1v62_m40 and 0.47 dB above it at ff_1v98_85. The model and transistor columns come from the same CI run. At ff_1v98_85 the model's bin-61 SFDR clears the 50 dBc stretch row by 0.37 dB. The glitch charge grows with the gate-drain capacitance of the switches, so this row bounds the switch size (design-failure note "Settling with shielded common-source nets").
+The model's bin-13 SFDR lies 0.15 dB above the transistor tone at tt_1v80_27 (model_agreement_db, against the 3 dB goal), 0.01 dB below it at ss_1v62_m40 and 0.23 dB above it at ff_1v98_85. The model and transistor columns come from the same CI run. At ff_1v98_85 the model's bin-61 SFDR clears the 50 dBc stretch row by 1.34 dB. The glitch charge grows with the gate-drain capacitance of the switches, so this row bounds the switch size (design-failure note "Settling with shielded common-source nets"), and it moves with the driver's keepers too: with keepers of 1.5 um it fell to 49.53 dBc at ff_1v98_85 (design-failure note "Full-scale step late at slow transistors, 1.62 V and 85 C").
 
-The model's SFDR over every odd bin from 1 to 63 and the INL and DNL of 1,000 mismatch draws of its cell currents come from `make model` (run MODEL). SFDR stays between 56.9 dBc and 59.8 dBc up to bin 31 and falls to 52.9 dBc at bin 61, the worst bin, where the hold's sinc response lowers the tone.
+The model's SFDR over every odd bin from 1 to 63 and the INL and DNL of 1,000 mismatch draws of its cell currents come from `make model` (run MODEL). SFDR stays between 56.9 dBc and 59.8 dBc up to bin 31 and falls to 52.2 dBc at bin 61, the worst bin, where the hold's sinc response lowers the tone.
 
-![Model SFDR against output frequency, make model on 127971d, tt_1v80_27](model_sfdr.png)
+![Model SFDR against output frequency, make model on b059b55, tt_1v80_27](model_sfdr.png)
 
 The mismatch draws vary each unit current by the unit sigma of the CI run's ten static samples at tt_1v80_27 (0.714 %). Their peak INL and DNL are given below.
 
@@ -251,7 +254,7 @@ The mismatch draws vary each unit current by the unit sigma of the CI run's ten 
 | INL (LSB) | 0.0991 | 0.0297 | 0.2566 | max 0.5 |
 | DNL (LSB) | 0.0735 | 0.0206 | 0.1451 | max 0.3 |
 
-![Peak INL and DNL of 1,000 mismatch draws of the model, make model on 127971d, tt_1v80_27](model_mismatch.png)
+![Peak INL and DNL of 1,000 mismatch draws of the model, make model on b059b55, tt_1v80_27](model_mismatch.png)
 
 ## 8. Changes from the 40 nm design
 

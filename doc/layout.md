@@ -121,7 +121,7 @@ of the solution, which can only raise the drop. It runs once with the typical
 and once with the high-end sheet and via resistances of the PDK's Magic
 technology file, and prints both sets. `make gds` stops without a GDS when the
 worst drop at the high-end values exceeds 0.2 mV. The drops in the layout log
-of the clean-clone CI run of 127971d are given below.
+of the clean-clone CI run of b059b55 are given below.
 
 | Resistances | met1, met2 | met3, met4 | via1, via2, via3 a cut | Worst drop |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ LEF, so sign-off checks it against the layout.
 DRC, LVS, the LEF check and extraction are run by `signoff run
 signoff/current_array.toml` on the GDS, and the unit, gradient and wiring
 benches run there too. The figures below come from that command in the
-clean-clone CI run of 127971d.
+clean-clone CI run of b059b55.
 
 | Check or figure | Result | Limit |
 |---|---|---|
@@ -187,7 +187,7 @@ alone to IOUTP.
 
 The capacitance seen at each output at 100 MHz, one output driven at a time,
 is given below for three codes (`signoff sim signoff/current_array.toml outcap`
-at each corner on e8968ea, whose circuits are those of 127971d). It includes the switch drains and, through the
+at each corner on e8968ea, whose current_array is that of b059b55). It includes the switch drains and, through the
 switches that are on, the common-source nodes of those cells, so it follows
 the code. It stays inside the 0.3 pF budget of the plan at every corner.
 
@@ -215,15 +215,17 @@ the schematic array.
 | MSB common-source wiring | 66.2 fF to 161.1 fF | 120.3 fF to 125.3 fF |
 | Wiring between common-source nets | 588.6 fF | 102.9 fF |
 | Worst AVSS drop, typical resistances | 0.154 mV, trunks fed at mid-height | 0.041 mV, pins held along both trunks |
-| Settling, extracted, tt / ss / ff | 1.150 / 1.341 / 1.071 ns | 1.256 / 1.387 / 1.186 ns |
-| Settling, schematic, tt / ss / ff | 1.023 / 1.204 / 0.947 ns | 1.012 / 1.162 / 0.943 ns |
+| Settling, extracted, tt / ss / ff | 1.150 / 1.341 / 1.071 ns | 1.140 / 1.264 / 1.070 ns |
+| Settling, schematic, tt / ss / ff | 1.023 / 1.204 / 0.947 ns | 0.996 / 1.146 / 0.928 ns |
 
 The first array's figures come from the gradient and wiring benches run on
 its GDS, from its layout log, and from the clean-clone CI run of 0ed7935 and
 `signoff sim --schematic` of the step bench on 56f28f4. The redrawn array's
-come from the clean-clone CI run of 127971d and `signoff sim --schematic` of
-the step bench on e8968ea. The redrawn array's
-switches have 1.5 times the W/L of the first array's. Behind the AVSS shields the
+come from the clean-clone CI run of b059b55 and `signoff sim --schematic` of
+the step bench on 2e4c5ba. The redrawn array's
+switches have 1.5 times the W/L of the first array's, and its switch drivers
+have keepers of 1.0 um where the first had 0.42 um (design-failure note "Full-scale
+step late at slow transistors, 1.62 V and 85 C"). Behind the AVSS shields the
 common-source capacitance is charged in a full-scale step, where most of the
 first array's lay between cells that moved together, and the first switches
 left the step at 1.629 ns at ss_1v62_m40 (doc/failures/layout-shielded-cs-settling.md).

@@ -1,6 +1,6 @@
 # Real-number model
 
-The real-number model (rtl/csdac_model.sv) is the macro's own logic, csdac_logic, followed by nineteen current cells and the two output loads, in SystemVerilog reals for Icarus. Every cell parameter comes from transistor runs of the blocks at one corner, which the model bench (benches/model.py) makes and writes into a parameter file. The model then converts a tone in under a second, where the transient analysis of the transistor tone bench took 384 s to 387 s a corner in the clean-clone CI run of 127971d, so it serves the SFDR sweep over frequency, the mismatch statistics and the logic bench.
+The real-number model (rtl/csdac_model.sv) is the macro's own logic, csdac_logic, followed by nineteen current cells and the two output loads, in SystemVerilog reals for Icarus. Every cell parameter comes from transistor runs of the blocks at one corner, which the model bench (benches/model.py) makes and writes into a parameter file. The model then converts a tone in under a second, where the transistor tone bench took 371 s to 374 s a corner, trim search included, in the clean-clone CI run of b059b55, so it serves the SFDR sweep over frequency, the mismatch statistics and the logic bench.
 
 ## 1. Ports
 
@@ -53,15 +53,15 @@ The bench runs the trim search and then the crossing bench in one lane, and the 
 
 ## 4. Results
 
-The figures below come from `make model` on commit 127971d, with STATIC_RUNS set to the static runs of the clean-clone CI run of 127971d. Its first step is `signoff sim signoff/csdac.toml model --corner tt_1v80_27 --samples 0` (extracted current_array, no mismatch), which wrote the same parameter file and the same figures as the model bench of that CI run. The transistor SFDR is that of the tone bench in the same CI run.
+The figures below come from `make model` on commit b059b55 in the clone of its clean-clone CI run, with STATIC_RUNS set to the static runs of that CI run. Its first step is `signoff sim signoff/csdac.toml model --corner tt_1v80_27 --samples 0` (extracted current_array, no mismatch), which wrote the same parameter file and the same figures as the model bench of that CI run. The transistor SFDR is that of the tone bench in the same CI run.
 
 | Figure | Model | Transistors | Limit |
 |---|---|---|---|
-| SFDR, bin 13 (dBc) | 58.32 | 58.31 | min 48 |
-| ENOB, bin 13 (bit) | 7.997 | 7.948 | - |
-| Model against transistors, bin 13 (dB) | 0.01 | - | max 3 |
-| SFDR, bin 61 (dBc) | 52.91 | - | min 50 (stretch) |
-| ENOB, bin 61 (bit) | 7.308 | - | - |
+| SFDR, bin 13 (dBc) | 58.31 | 58.16 | min 48 |
+| ENOB, bin 13 (bit) | 7.993 | 7.974 | - |
+| Model against transistors, bin 13 (dB) | 0.15 | - | max 3 |
+| SFDR, bin 61 (dBc) | 52.16 | - | min 50 (stretch) |
+| ENOB, bin 61 (bit) | 7.281 | - | - |
 
 An ideal zero-order-hold DAC fed the same codes gives 58.23 dBc and 8.011 bit at bin 13, and the model with `+csdac_ideal` on 127971d gives 58.25 dBc and 8.014 bit. At tt_1v80_27 the model's bin-13 SFDR stays within 0.1 dB of the ideal one. The parameters of the same run are given below.
 
@@ -72,46 +72,46 @@ An ideal zero-order-hold DAC fed the same codes gives 58.23 dBc and 8.011 bit at
 | Array output conductance, every line high | 0.192 uS |
 | Unit gm/I | 7.450 /V |
 | AVSS drop under a cell, least / most | 0.018 mV / 0.041 mV |
-| Output time constant, IOUTP / IOUTN | 128.17 ps / 128.40 ps |
-| Pin capacitance, IOUTP / IOUTN | 2.563 pF / 2.568 pF |
-| CLK to crossing, MSB on / off | 351.8 ps / 352.1 ps |
-| Glitch charge per unit, on: IOUTP / IOUTN | -0.504 fC / 0.426 fC |
-| Glitch charge per unit, off: IOUTP / IOUTN | 0.477 fC / -0.343 fC |
+| Output time constant, IOUTP / IOUTN | 113.05 ps / 113.39 ps |
+| Pin capacitance, IOUTP / IOUTN | 2.261 pF / 2.268 pF |
+| CLK to crossing, MSB on / off | 355.1 ps / 355.4 ps |
+| Glitch charge per unit, on: IOUTP / IOUTN | -0.407 fC / 0.315 fC |
+| Glitch charge per unit, off: IOUTP / IOUTN | 0.365 fC / -0.242 fC |
 
-The glitch charges have opposite signs on the two pins and equal 44 ps to 64 ps of the 7.84 uA unit current. They grow with the gate-drain capacitance of the switches, which is why the switches were not made larger than 1.5 times their first W/L (design-failure note "Settling with shielded common-source nets").
+The glitch charges have opposite signs on the two pins and equal 31 ps to 52 ps of the 7.84 uA unit current. They grow with the gate-drain capacitance of the switches, which is why the switches were not made larger than 1.5 times their first W/L (design-failure note "Settling with shielded common-source nets"). The output time constant is fitted to the step, so it holds the common-source tail too; the switch driver's 1.0 um keepers shortened that tail (design-failure note "Full-scale step late at slow transistors, 1.62 V and 85 C").
 
 The model bench of the same CI run gave the figures below at the three locked corners, beside the transistor tone of that run. The lane times are the trim search with the crossing bench, and the DC cell runs with the step bench, with other runs of the CI run sharing the machine.
 
 | Corner | Trim code | SFDR bin 13 (dBc) | Transistor SFDR bin 13 (dBc) | ENOB bin 13 (bit) | SFDR bin 61 (dBc) | Time constant IOUTP (ps) | CLK to crossing (ps) | Lanes (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 15 | 58.32 | 58.31 | 7.997 | 52.91 | 128.17 | 351.8 | 92 / 129 |
-| ss_1v62_m40 | 23 | 58.38 | 58.05 | 8.004 | 54.16 | 122.67 | 512.5 | 110 / 206 |
-| ff_1v98_85 | 5 | 58.30 | 57.83 | 7.980 | 50.37 | 129.91 | 281.0 | 74 / 128 |
+| tt_1v80_27 | 15 | 58.31 | 58.16 | 7.993 | 52.16 | 113.05 | 355.1 | 95 / 121 |
+| ss_1v62_m40 | 23 | 58.37 | 58.38 | 8.004 | 54.18 | 104.81 | 518.2 | 94 / 195 |
+| ff_1v98_85 | 5 | 58.31 | 58.08 | 7.987 | 51.34 | 114.37 | 283.5 | 87 / 111 |
 
-The model's bin-13 figure lies within 0.5 dB of the transistors at every corner. The bin-61 figure at ff_1v98_85 is the lowest of the three and clears the 50 dBc stretch row by 0.37 dB.
+The model's bin-13 figure lies within 0.25 dB of the transistors at every corner. The bin-61 figure at ff_1v98_85 is the lowest of the three and clears the 50 dBc stretch row by 1.34 dB.
 
 ### 4.1 SFDR over frequency
 
-The same run swept every odd bin from 1 to 63 (build/model/sfdr_bins.csv). SFDR stays between 56.9 dBc and 59.8 dBc up to bin 31 and falls to 52.9 dBc at bin 61, the worst bin, as the hold's sinc response lowers the tone near the Nyquist frequency. ENOB falls from 8.03 bit at bin 1 to 7.27 bit at bin 63.
+The same run swept every odd bin from 1 to 63 (build/model/sfdr_bins.csv). SFDR stays between 56.9 dBc and 59.8 dBc up to bin 31 and falls to 52.2 dBc at bin 61, the worst bin, as the hold's sinc response lowers the tone near the Nyquist frequency. ENOB falls from 8.03 bit at bin 1 to 7.24 bit at bin 63.
 
 ### 4.2 Mismatch
 
-The same run drew 1,000 arrays (seed 1) with each unit current varied by the unit sigma of 0.714 %, estimated from the ten tt_1v80_27 sample runs of the static bench in the CI run of 127971d (each cell's current over its units against the run's mean unit current). The peak INL and DNL of the draws are given below (build/model/mismatch.csv).
+The same run drew 1,000 arrays (seed 1) with each unit current varied by the unit sigma of 0.714 %, estimated from the ten tt_1v80_27 sample runs of the static bench in the CI run of b059b55 (each cell's current over its units against the run's mean unit current). The peak INL and DNL of the draws are given below (build/model/mismatch.csv).
 
 | Figure | Mean | Sigma | 99 % | Worst | Limit |
 |---|---|---|---|---|---|
 | INL (LSB) | 0.0991 | 0.0297 | 0.1817 | 0.2566 | max 0.5 |
 | DNL (LSB) | 0.0735 | 0.0206 | 0.1306 | 0.1451 | max 0.3 |
 
-The 30-seed transistor run of the static bench at tt_1v80_27 (`make mc SAMPLES=30` on e8968ea, the circuits of 127971d) gave a mean INL of 0.1074 LSB and a mean DNL of 0.0725 LSB.
+The 30-seed transistor run of the static bench at tt_1v80_27 (`make mc SAMPLES=30` on e8968ea, whose circuits differ from those of b059b55 only in the switch drivers' keepers; the static bench holds every switch gate at a rail) gave a mean INL of 0.1074 LSB and a mean DNL of 0.0725 LSB.
 
 ## 5. Planted fault
 
-tests/faults/msb_swapped.patch swaps the switch gates of MSB cell 7 where spice/cell_array.spice connects the drivers to the drawn array, so the cell steers its current into the wrong output. In the clean-clone CI run of 127971d the fault check ran the model bench on the patched copy, and model_sfdr caught it at 25.03 dBc at bin 13 against the 48 dBc row. That run reports no bin-61 figure of the fault.
+tests/faults/msb_swapped.patch swaps the switch gates of MSB cell 7 where spice/cell_array.spice connects the drivers to the drawn array, so the cell steers its current into the wrong output. In the clean-clone CI run of b059b55 the fault check ran the model bench on the patched copy, and model_sfdr caught it at 25.02 dBc at bin 13 against the 48 dBc row. That run reports no bin-61 figure of the fault.
 
 ## 6. Run time
 
-In `make model` on 127971d at tt_1v80_27, limited to two cores, the first lane (trim search and crossing) took 63 s and the second (DC cell runs and step) 102 s, and the model's two tones 1.5 s. The odd-bin sweep took 23 s and the mismatch draws 1 s. In the CI run of 127971d the lanes took 74 s to 110 s and 128 s to 206 s a corner.
+In `make model` on b059b55 at tt_1v80_27, with nothing else on the machine, the first lane (trim search and crossing) took 69 s and the second (DC cell runs and step) 107 s, and the model's two tones 2.1 s; the odd-bin sweep and the mismatch draws were not timed. In the CI run of b059b55 the lanes took 87 s to 95 s and 111 s to 195 s a corner.
 
 ## 7. Limits of the model
 
