@@ -153,17 +153,12 @@ if cross_pos_up < 0 | cross_pos_down < 0 | cross_neg_up < 0 | cross_neg_down < 0
   echo "error: an output never left or never reached its half-LSB band"
   quit 1
 end
-let settle_outputs = cross_pos_up - edge_up
-if cross_neg_up - edge_up > settle_outputs
-  let settle_outputs = cross_neg_up - edge_up
-end
-if cross_pos_down - edge_down > settle_outputs
-  let settle_outputs = cross_pos_down - edge_down
-end
-if cross_neg_down - edge_down > settle_outputs
-  let settle_outputs = cross_neg_down - edge_down
-end
-let settle_outputs = 1e9 * settle_outputs
+let alone_pos_up = cross_pos_up - edge_up
+let alone_pos_down = cross_pos_down - edge_down
+let alone_neg_up = cross_neg_up - edge_up
+let alone_neg_down = cross_neg_down - edge_down
+compose alone values $&alone_pos_up $&alone_pos_down $&alone_neg_up $&alone_neg_down
+let settle_outputs = 1e9 * vecmax(alone)
 echo "settle_outputs_ns = $&settle_outputs"
 
 * the output must hold its old code until the capturing edge
