@@ -74,8 +74,9 @@ mostly between cells.
 The same CI run holds the settling row at ss_1v62_85 (ss, 1.62 V, 85 C, high
 resistors and capacitors), the slowest crossing of supply and temperature,
 through `signoff run signoff/csdac_hot.toml` (SIGNOFF PASS): the extracted
-step settles in 1.380 ns there, against 1.551 ns with the 0.42 um keepers of
-04414fe.
+step settles in 1.380 ns there, against 1.551 ns with the 0.42 um keepers
+(`signoff run signoff/csdac_hot.toml` on 04414fe, extracted array, SIGNOFF
+FAIL).
 
 The bias loop holds no part of the array, and its figures from the same CI
 run are given below.
@@ -222,8 +223,8 @@ with low resistors, fast and hot with high resistors), on e8968ea with the
 redrawn array extracted. Every block works there and every row that those
 benches feed holds, with the least stack margin of 59.9 mV at ff_1v62_85.
 doc/crossings.md gives the figures of that run and of the earlier one on the
-schematic. On 2e4c5ba the same four benches were run again at those three
-corners, and the step bench at every crossing of 1.62 V and 1.98 V with
+schematic. On 2e4c5ba (`make crossings`, extracted array) the same four benches
+were run again at those three corners, and the step bench at every crossing of 1.62 V and 1.98 V with
 -40 C and 85 C for each process: slow transistors at 1.62 V and 85 C are the
 slowest, 1.380 ns against the 1.5 ns row, and every crossing holds it
 (doc/crossings.md, sections 4 and 5).
