@@ -229,20 +229,21 @@ were run again at those three corners, and the step bench at every crossing of 1
 slowest, 1.380 ns against the 1.5 ns row, and every crossing holds it
 (doc/crossings.md, sections 4 and 5).
 
-The last clean-clone CI run, of 241289e (`.ci/run` in a clean clone beside
-the shared folder, HOME empty, under `/usr/bin/time -v`, nothing else on the
-machine), ran on a machine with `nproc` 8 and an Intel(R) Xeon(R) Processor
-@ 2.00GHz with one 35.8 MiB L3 cache. It took 1,418 s (23.6 minutes) of wall
-time and 7,534 s (126 core-minutes) of user and system time, inside the aims
-of 30 minutes on 8 cores and 150 core-minutes, and ended in SIGNOFF PASS for
-current_array, csdac and csdac_hot, exit 0. Every bench's time-out held at
-least 4.2 times its longest run there (the model, 281 s against 20 minutes).
-Commit 241289e adds documents only to b059b55, and every row figure that
-this README takes from the run of b059b55 came out the same; the figures of section 2 name the run of b059b55, on a
+The last clean-clone CI run, of 4fb6643 (`HOME=$(mktemp -d) bash .ci/run` in
+a clean clone beside the shared folder, under `/usr/bin/time -v`, nothing
+else on the machine), ran on a machine with `nproc` 8 and an Intel(R)
+Xeon(R) Processor @ 2.00GHz with one 35.8 MiB L3 cache. It took 1,458 s
+(24.3 minutes) of wall time and 7,678 s (128 core-minutes) of user and system
+time, inside the aims of 30 minutes on 8 cores and 150 core-minutes, and
+ended in SIGNOFF PASS for current_array, csdac and csdac_hot, exit 0. Every
+bench's time-out held at least 4.1 times its longest run there (the model,
+286 s against 20 minutes). Commit 4fb6643 holds the circuits of b059b55, and
+every row and bench figure that this README takes from the run of b059b55
+came out the same; the figures of section 2 name the run of b059b55, on a
 machine with `nproc` 8 and an AMD EPYC processor with one 32 MiB L3 cache,
 which took 860 s and 78 core-minutes, with every time-out at least 6.1 times
 its longest run. The run of 0ed7935 on an Intel machine like that of
-241289e, with the first drawn array, took 1,281 s and 127 core-minutes.
+4fb6643, with the first drawn array, took 1,281 s and 127 core-minutes.
 The runs of 455a8a4 and cfe294b took 2,142 s and 2,240 s and 224 and 239
 core-minutes on that kind of machine, and a run of f205d89 on a slower one
 4,522 s and 457 core-minutes, with five runs past their time-outs. doc/ci.md

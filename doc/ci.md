@@ -6,42 +6,42 @@ CI must end within 30 minutes on 8 cores and within 150 core-minutes (user and s
 
 ## 1. Last clean-clone run
 
-`.ci/run` was run in a clean clone of 241289e beside the shared folder, with an empty HOME, under `/usr/bin/time -v`, on 2026-12-22, with nothing else on the machine. All three configurations ended in SIGNOFF PASS and the run exited 0. Commit 241289e holds the circuits, benches and configurations of b059b55 and adds documents only, and every row figure that the documents take from the run of b059b55 came out the same in this run. The machine and the figures are given below.
+`.ci/run` was run as `HOME=$(mktemp -d) bash .ci/run` in a clean clone of 4fb6643 beside the shared folder, under `/usr/bin/time -v`, on 2026-12-22, with nothing else on the machine. All three configurations ended in SIGNOFF PASS and the run exited 0. Commit 4fb6643 holds the circuits and configurations of b059b55; its step bench takes the latest settling of each output alone with one vecmax, and gives the same figures. Every row figure and bench figure that the documents take from the run of b059b55 came out the same in this run. The machine and the figures are given below.
 
 | Measure | Value | Aim |
 |---|---|---|
 | Machine | `nproc` 8, Intel(R) Xeon(R) Processor @ 2.00GHz, one 35.8 MiB L3 cache | - |
-| Wall time | 1,418 s (23.6 minutes; `ci wall time` 1,418 s) | 30 minutes or less |
-| User and system time | 7,534 s (126 core-minutes) | 150 core-minutes or less |
+| Wall time | 1,458 s (24.3 minutes; `ci wall time` 1,458 s) | 30 minutes or less |
+| User and system time | 7,678 s (128 core-minutes) | 150 core-minutes or less |
 | Largest resident set | 1.3 GB | - |
-| Longest run against its time-out | 4.2 times or more for every bench (least for the model, 281 s against 20 minutes) | 3 times or more |
+| Longest run against its time-out | 4.1 times or more for every bench (least for the model, 286 s against 20 minutes) | 3 times or more |
 
-The run before it, of b059b55 on a machine with `nproc` 8 and an AMD EPYC processor with one 32 MiB L3 cache, took 860 s and 78 core-minutes, with every time-out at least 6.1 times its longest run (the model, 197 s). The run of 127971d on that AMD machine took 809 s and 82 core-minutes and ended in SIGNOFF PASS for current_array and csdac; it had no csdac_hot configuration, and switch-driver keepers of 0.42 um. b059b55 and 241289e hold the same circuits and benches, and the run of 241289e took 1.6 times the core time and 1.6 times the wall time of that of b059b55, so for this design the Intel machine is the slower by about that factor.
+The run before it, of 241289e (documents only on b059b55) on the same machine, took 1,418 s and 126 core-minutes, with every time-out at least 4.2 times its longest run. The run of b059b55, on a machine with `nproc` 8 and an AMD EPYC processor with one 32 MiB L3 cache, took 860 s and 78 core-minutes, with every time-out at least 6.1 times its longest run (the model, 197 s). The run of 127971d on that AMD machine took 809 s and 82 core-minutes and ended in SIGNOFF PASS for current_array and csdac; it had no csdac_hot configuration, and switch-driver keepers of 0.42 um. b059b55 and 241289e hold the same circuits and benches, and the run of 241289e took 1.6 times the core time and 1.6 times the wall time of that of b059b55, so for this design the Intel machine is the slower by about that factor.
 
-Before that, the run of e1c9666 on the AMD machine took 723 s and 71 core-minutes and ended in SIGNOFF FAIL, because ff_1v98_85 sample 9 of the static bench crashed (design review R42). That run had switches of twice the first W/L, and its other binding rows were met. The run of 0ed7935, with the first drawn array, on an Intel machine like that of 241289e, took 1,281 s and 127 core-minutes (section 5). Since then the array was redrawn (the same devices, about 4 % more extracted capacitors), the switches were made 1.5 times their first W/L, the keepers 1.0 um, and the csdac_hot configuration was added, whose one step run took 222 s; the run of 241289e took 126 core-minutes all the same.
+Before that, the run of e1c9666 on the AMD machine took 723 s and 71 core-minutes and ended in SIGNOFF FAIL, because ff_1v98_85 sample 9 of the static bench crashed (design review R42). That run had switches of twice the first W/L, and its other binding rows were met. The run of 0ed7935, with the first drawn array, on an Intel machine like that of 4fb6643, took 1,281 s and 127 core-minutes (section 5). Since then the array was redrawn (the same devices, about 4 % more extracted capacitors), the switches were made 1.5 times their first W/L, the keepers 1.0 um, and the csdac_hot configuration was added, whose one step run took 211 s; the run of 4fb6643 took 128 core-minutes all the same.
 
 ## 2. Where the time goes
 
-The table below gives each bench's runs in the clean-clone CI run of 241289e, with eight runs side by side, beside the run of 0ed7935 on the same kind of Intel machine. A run's time is from the first to the last file of its run folder, so a command bench's time holds its trim search, and the time an iteration is a run's time over its transient iterations, so it holds the trim search and the operating points too. The model bench runs two ngspice processes at once, so its core time is up to twice its wall time.
+The table below gives each bench's runs in the clean-clone CI run of 4fb6643, with eight runs side by side, beside the run of 0ed7935 on the same kind of Intel machine. A run's time is from the first to the last file of its run folder, so a command bench's time holds its trim search, and the time an iteration is a run's time over its transient iterations, so it holds the trim search and the operating points too. The model bench runs two ngspice processes at once, so its core time is up to twice its wall time.
 
-| Bench | Runs | Time a run, 0ed7935 | Time a run, 241289e | Transient iterations a run, 241289e | Time an iteration, 241289e (ms) | Core-minutes, 241289e | Budget a run (plan) | Time-out |
+| Bench | Runs | Time a run, 0ed7935 | Time a run, 4fb6643 | Transient iterations a run, 4fb6643 | Time an iteration, 4fb6643 (ms) | Core-minutes, 4fb6643 | Budget a run (plan) | Time-out |
 |---|---|---|---|---|---|---|---|---|
-| static | 33 | 47 to 119 s | 47 to 173 s | - | - | 40.9 | 2 minutes | 15 minutes |
-| transfer | 1 | 145 s | 105 s | - | - | 1.8 | 3 minutes | 10 minutes |
-| tone | 3 | 704 to 725 s | 623 to 638 s | 51,490 to 52,832 | 11.8 to 12.4 | 31.4 | 8 minutes | 50 minutes |
-| step (two transients) | 3 | 235 to 263 s | 203 to 254 s | 13,468 to 13,839 | 14.8 to 18.9 | 11.2 | 2.5 minutes | 20 minutes |
-| step of csdac_hot, ss_1v62_85 (two transients) | 1 | - | 222 s | 13,257 | 16.8 | 3.7 | 2.5 minutes (as the step) | 20 minutes |
-| crossing | 3 | 106 to 127 s | 91 to 115 s | 4,736 to 5,026 | 18.5 to 22.8 | 5.0 | 1.2 minutes | 30 minutes |
-| startup (two transients) | 3 | 120 to 137 s | 116 to 165 s | 9,717 to 13,920 | 11.1 to 12.0 | 6.9 | 1.2 minutes | 30 minutes |
+| static | 33 | 47 to 119 s | 46 to 175 s | - | - | 42.3 | 2 minutes | 15 minutes |
+| transfer | 1 | 145 s | 122 s | - | - | 2.0 | 3 minutes | 10 minutes |
+| tone | 3 | 704 to 725 s | 635 to 649 s | 51,490 to 52,832 | 12.3 to 12.6 | 32.2 | 8 minutes | 50 minutes |
+| step (two transients) | 3 | 235 to 263 s | 197 to 246 s | 13,468 to 13,839 | 14.4 to 18.3 | 10.9 | 2.5 minutes | 20 minutes |
+| step of csdac_hot, ss_1v62_85 (two transients) | 1 | - | 211 s | 13,257 | 15.9 | 3.5 | 2.5 minutes (as the step) | 20 minutes |
+| crossing | 3 | 106 to 127 s | 89 to 115 s | 4,736 to 5,026 | 17.8 to 23.0 | 4.9 | 1.2 minutes | 30 minutes |
+| startup (two transients) | 3 | 120 to 137 s | 116 to 151 s | 9,717 to 13,920 | 10.4 to 12.0 | 6.6 | 1.2 minutes | 30 minutes |
 | loop | 3 | 1 s or less | 1 s or less | - | - | 0.0 | 1.2 minutes | 30 minutes |
-| model (two lanes, then Icarus) | 3 | 204 to 224 s | 159 to 281 s | 11,561 to 11,977 | 13.7 to 23.9 | up to 20.6 | 3 minutes | 20 minutes |
-| logic | 1 | 12 s | 12 s | - | - | 0.2 | 3 minutes | 30 minutes |
-| flow | 1 | 185 s | 139 s | - | - | 2.3 | 3 minutes | 15 minutes |
-| unit (current_array) | 90 | 3 to 7 s | 3 to 7 s | - | - | 5.1 | 2 minutes in all | 30 minutes |
-| gradient and wiring (current_array) | 2 | - | 3 s and less than 1 s | - | - | 0.0 | - | 30 minutes |
-| planted faults of csdac | 3 | 181 s in all | 146 s in all | - | - | about 2.6 | 2 minutes | as their benches |
+| model (two lanes, then Icarus) | 3 | 204 to 224 s | 167 to 286 s | 11,561 to 11,977 | 14.4 to 24.3 | up to 21.8 | 3 minutes | 20 minutes |
+| logic | 1 | 12 s | 9 s | - | - | 0.2 | 3 minutes | 30 minutes |
+| flow | 1 | 185 s | 150 s | - | - | 2.5 | 3 minutes | 15 minutes |
+| unit (current_array) | 90 | 3 to 7 s | 2 to 6 s | - | - | 4.4 | 2 minutes in all | 30 minutes |
+| gradient and wiring (current_array) | 2 | - | 2 s and less than 1 s | - | - | 0.0 | - | 30 minutes |
+| planted faults of csdac | 3 | 181 s in all | 178 s in all | - | - | 3.2, up to 6.1 with the model's two lanes | 2 minutes | as their benches |
 
-On this machine the budgets of the plan are met by the transfer, loop, logic and flow benches, and missed by 5 of the 33 static runs (all at ss_1v62_m40, the longest 173 s) and by the tone, step, crossing, startup and model benches, which the whole run absorbs inside both aims. Since 1446428 the static decks start every analysis with dynamic gmin stepping, also at 1.8 V and 1.98 V, where they went straight to source stepping before.
+On this machine the budgets of the plan are met by the transfer, loop, logic and flow benches, and missed by 5 of the 33 static runs (all at ss_1v62_m40, the longest 175 s) and by the tone, step, crossing, startup and model benches, which the whole run absorbs inside both aims. Since 1446428 the static decks start every analysis with dynamic gmin stepping, also at 1.8 V and 1.98 V, where they went straight to source stepping before.
 
 The same benches took the times below alone at one corner before and after, from the runs that the changes are recorded with. Each pair of hand runs ran side by side, and the `signoff sim` runs with two to four other simulations on the machine.
 

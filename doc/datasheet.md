@@ -63,7 +63,7 @@ A limit is the specification's, and a budget is the architecture's (Architecture
 | Ideal | measure/spectrum.py on the tone bench's 128 codes, each held for one clock period (tests/test_ideal_tone.py) | this revision | none |
 | MODEL | `make model`: the model bench at tt_1v80_27, every odd bin from 1 to 63, 1,000 mismatch draws with the unit sigma of the CI run's static samples at tt_1v80_27 | b059b55 | extracted |
 
-Commit b059b55 holds the same circuits as 2e4c5ba and adds documents only, and the clean-clone CI run of 241289e, which adds documents only to b059b55, gave every row figure that this datasheet takes from the CI run the same. The MC and Outcap runs are from e8968ea, whose circuits differ from those of b059b55 only in the two keepers of each switch driver (0.42 um then, 1.0 um now); they were not repeated. Both benches hold every switch gate at a rail, and the ten static samples a corner of the CI run give the same INL and DNL, to the fourth decimal, as the CI run of 127971d on the circuits of e8968ea.
+Commit b059b55 holds the same circuits as 2e4c5ba and adds documents only, and the clean-clone CI runs of 241289e and 4fb6643, whose circuits are those of b059b55, gave every row figure that this datasheet takes from the CI run the same. The MC and Outcap runs are from e8968ea, whose circuits differ from those of b059b55 only in the two keepers of each switch driver (0.42 um then, 1.0 um now); they were not repeated. Both benches hold every switch gate at a rail, and the ten static samples a corner of the CI run give the same INL and DNL, to the fourth decimal, as the CI run of 127971d on the circuits of e8968ea.
 
 ### 3.2 Dynamic and DC figures
 
